@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=pmos
+format="@spiceprefix@name @pinlist pfet"
+template="name=PM1 spiceprefix=X"
+}
+V {}
+S {}
+E {}
+L 4 5 -30 5 30 {}
+L 4 5 -20 20 -20 {}
+L 4 20 -30 20 -20 {}
+L 4 5 20 20 20 {}
+L 4 20 20 20 30 {}
+L 4 -5 -15 -5 15 {}
+L 4 -20 0 -15 0 {}
+L 4 10 0 20 0 {}
+L 4 10 -5 5 0 {}
+L 4 10 5 5 0 {}
+A 4 -10 0 5 180 360 {}
+B 5 17.5 -32.5 22.5 -27.5 {name=D dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=G dir=in}
+B 5 17.5 27.5 22.5 32.5 {name=S dir=inout}
+B 5 17.5 -2.5 22.5 2.5 {name=B dir=in}
+T {@name} 25 7.5 0 0 0.2 0.2 {}
+T {pfet} 25 -17.5 0 0 0.15 0.15 {}

@@ -1,0 +1,5 @@
+# scavolt cell library
+set XSCHEM_LIBRARY_PATH $XSCHEM_SHAREDIR/xschem_library
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/symbols
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set top_subckt 1

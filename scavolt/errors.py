@@ -1,0 +1,5 @@
+"""Input errors"""
+
+
+class InputError(Exception):
+    """A bad or missing input, named by file, line or key."""

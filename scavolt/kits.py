@@ -1,0 +1,61 @@
+"""Process kits"""
+
+import dataclasses
+import os
+from pathlib import Path
+
+from .errors import InputError
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff: str
+    folder: str
+    nfet: str
+    pfet: str
+    library: str
+    sections: dict
+    mismatch: str
+    scale: float
+    nominal_vdd: float
+    contacted_diffusion_um: float
+
+    @property
+    def root(self):
+        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.folder
+
+    def length(self, micrometres):
+        """A length in the netlist's own unit."""
+        value = micrometres * self.scale
+        return f"{value:.6g}" if self.scale == 1 else f"{value * 1e6:.6g}u"
+
+    def area(self, square_micrometres):
+        value = square_micrometres * self.scale * self.scale
+        return f"{value:.6g}" if self.scale == 1 else f"{value * 1e12:.6g}p"
+
+
+KITS = {
+    "sky130A": Kit(
+        name="sky130A", signoff="sky130", folder="sky130A",
+        nfet="sky130_fd_pr__nfet_01v8", pfet="sky130_fd_pr__pfet_01v8",
+        library="libs.tech/combined/sky130.lib.spice",
+        sections={"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"},
+        mismatch="tt_mm", scale=1.0, nominal_vdd=1.8, contacted_diffusion_um=0.29),
+    "ihp-sg13g2": Kit(
+        name="ihp-sg13g2", signoff="ihp-sg13g2", folder="ihp-sg13g2",
+        nfet="sg13_lv_nmos", pfet="sg13_lv_pmos",
+        library="libs.tech/ngspice/models/cornerMOSlv.lib",
+        sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"},
+        mismatch="mos_tt_mismatch", scale=1e-6, nominal_vdd=1.2, contacted_diffusion_um=0.31),
+}
+
+
+def kit(name):
+    """The kit of a --pdk name, refused before any run where it is unknown or not installed."""
+    if name not in KITS:
+        raise InputError(f"--pdk {name}: unknown kit; scavolt knows {', '.join(KITS)}")
+    found = KITS[name]
+    if not (found.root / found.library).is_file():
+        raise InputError(f"--pdk {name}: the kit is not installed ({found.root / found.library} is missing)")
+    return found
