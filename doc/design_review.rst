@@ -1,0 +1,84 @@
+Design review table
+===================
+
+This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) and each case of the second review of the plan (C1 and C2, its cases 1 and 2). A finding whose part is not built yet names the step of the plan's order of work that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - On the all-minimum P10T, MN2 at minimum and PM3 widened fourfold move the SKY130 write margin by a few millivolts only, so the ``write_assist_sizes`` fault with ``fails = "spec:wm"`` does not fail.
+     - medium
+     - The fault is planted as a ``[[fault]]`` entry and run with ``signoff sim`` at the five corners on the schematic. Where the write margin still passes, the entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither bench nor cell is changed to catch it.
+     - ``[[fault]] write_assist_sizes`` in the SKY130 sign-off configuration, and the fault run in the P10T on SKY130 page.
+   * - R2
+     - Without corner lists, the sizer's ``worst()`` would take leakage at the fs corner and reject cells that meet the specification.
+     - high
+     - Not built yet. The sizer (step 3, ``scavolt size``) carries each row's corners and stretch flag from the locked row.
+     - Step 3.
+   * - R3
+     - ``signoff run`` checks the LEF and the committed views, so views written only by ``scavolt views`` fail ``lef`` and ``rebuilt``.
+     - medium
+     - Not built yet. ``make`` will write LEF, symbol and Verilog before ``signoff run`` (step 8). Until then ``p10t_sky130:lef`` and ``p10t_sky130:rebuilt`` stay pending.
+     - Step 8.
+   * - R4
+     - The KLayout LVS deck that the specification asks for on SG13G2 is never run, because ``signoff`` runs Magic and netgen.
+     - high
+     - The README says so, and the item stays open as the ``tool:`` row ``scavolt:lvs:sg13g2_klayout``, with the kit's KLayout deck as the stand-in check on ``p10t`` and ``p10t_8x8`` (see C2).
+     - Step 7.
+   * - R5
+     - The sizer never sees mismatch, so a sized cell can fail mean less three sigma over 40 samples.
+     - high
+     - The 40-sample rows ``hsnm_mc`` and ``wm_mc`` are judged on the schematic by ``make schematic`` and on the extracted cell by ``signoff run``. The Pelgrom term of the sizer is step 3.
+     - ``make schematic`` in CI, then step 3.
+   * - R6
+     - A write sweep without a set start state can begin in the written state or count a crossing in the wrong direction.
+     - high
+     - The write bench sets Q and QB before each sweep, checks at WL = 0 that the cell holds the old value with Q and QB at least 0.8 VDD apart, and counts only a crossing in the direction of the write. The run fails where the start check fails.
+     - The wrong-start test deck of the bench tests.
+   * - R7
+     - A pattern test that writes each cell in one direction only can pass a cell that cannot be written the other way.
+     - high
+     - Not built yet. The pattern bench of the 8x8 array (step 6) follows the 16-cycle definition of the plan.
+     - Step 6.
+   * - R8
+     - A sweep that ends at WL = VDD finds no crossing for a cell that cannot be written, so the run is void and no figure is printed.
+     - high
+     - The write sweep goes on to the device's nominal supply (1.8 V on SKY130), so a late flip prints a negative margin and a cell that never flips prints VDD minus that voltage.
+     - The MN4-removed test deck of the bench tests.
+   * - R9
+     - Narrowing the broad locked row ``p10t_sky130:faults`` early would lock out later faults.
+     - medium
+     - The broad row stays until every fault under it has landed.
+     - ``signoff lock`` in every ``signoff run``.
+   * - R10
+     - CI can run past its time on a 2-core machine once the extracted array runs at five corners twice.
+     - medium
+     - CI is timed once on 8 cores and once under ``taskset -c 0,1`` whenever simulation runs are added, and the README gives both times. The array period and the measured array run time T come with step 6.
+     - The CI timings in the README.
+   * - R11
+     - A sized candidate sits exactly on its limit, so the equations' error and the Monte Carlo draw can move it below.
+     - high
+     - Not built yet. The guard band and the retargeting come with the sizer (step 3).
+     - Step 3.
+   * - R12
+     - A Monte Carlo butterfly built from two copies of the cell mixes the mismatch of two cells.
+     - high
+     - The hold and read benches sweep one copy twice in one run, forcing Q and then QB through bench resistors that are altered between sweeps. The write bench writes 0 and 1 on one copy in one run.
+     - The one-instance test of the bench tests.
+   * - C1
+     - ``signoff run`` judges only the extracted netlists, so a row missed on the schematic and met after extraction would pass, and the schematic array is never simulated.
+     - high
+     - Fixed for the bitcell. ``make test`` runs ``signoff sim`` on the schematic for every bench, which judges every locked row at its corners and the two 40-sample statistics, and fails on a miss. The schematic run of the array's pattern row comes with the array (step 6), and the ``scavolt:array:8x8`` row says so.
+     - ``make schematic`` in CI.
+   * - C2
+     - The KLayout LVS that the specification asks for on SG13G2 would be dropped with only a README note, and the pending list could empty without it.
+     - high
+     - The ``tool:`` row ``scavolt:lvs:sg13g2_klayout`` keeps the item open, and the kit's KLayout LVS deck is to stand in on ``p10t`` and ``p10t_8x8`` when SG13G2 is drawn (step 7).
+     - Step 7.

@@ -1,0 +1,99 @@
+"""scavolt command line"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from . import cells, netlist
+from .errors import InputError
+from .kits import kit as find_kit
+
+LATER = {
+    "fit": "scavolt:fit",
+    "size": "scavolt:size:p10t",
+    "margins": "scavolt:margins",
+    "views": "scavolt:views:lef",
+}
+
+
+def configuration(cell, pdk, root=cells.ROOT):
+    """signoff/CELL_KIT.toml for a cell and a --pdk name."""
+    kit = find_kit(pdk)
+    short = kit.signoff.replace("ihp-", "")
+    path = Path(root) / "signoff" / f"{cell}_{short}.toml"
+    if not path.is_file():
+        raise InputError(f"{path.relative_to(root)}: no sign-off configuration for cell {cell} on {pdk}")
+    return path
+
+
+def pdks(words):
+    if words == "both":
+        return ["sky130A", "ihp-sg13g2"]
+    return [word.strip() for word in words.split(",") if word.strip()]
+
+
+def command_netlist(args):
+    for pdk in pdks(args.pdk):
+        find_kit(pdk)
+        path = netlist.build(args.cell, pdk)
+        print(f"netlist {args.cell} on {pdk}: {path.relative_to(cells.ROOT)}")
+    return 0
+
+
+def command_layout(args):
+    from . import layout
+
+    for pdk in pdks(args.pdk):
+        find_kit(pdk)
+        path, area = layout.draw(args.cell, pdk, cells.ROOT)
+        print(f"layout {args.cell} on {pdk}: {Path(path).relative_to(cells.ROOT)}, area {area:.3f} um2")
+    return 0
+
+
+def command_signoff(args):
+    # Check every configuration first, so that no run starts on a bad request
+    paths = [configuration(args.cell, pdk) for pdk in pdks(args.pdk)]
+    status = 0
+    for path in paths:
+        done = subprocess.run(["signoff", "run", str(path.relative_to(cells.ROOT))], cwd=cells.ROOT)
+        status = status or done.returncode
+    return status
+
+
+def command_later(args):
+    row = LATER[args.command]
+    raise InputError(f"scavolt {args.command} is not built yet; signoff/pending lists it as {row}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="scavolt", description="Size, measure, draw and sign off low-voltage SRAM bitcells.")
+    commands = top.add_subparsers(dest="command", required=True)
+    for name, action, text in (("netlist", command_netlist, "render the schematic netlist for a kit"),
+                               ("layout", command_layout, "draw the cell's layout"),
+                               ("signoff", command_signoff, "run signoff on the cell's configuration")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("cell")
+        sub.add_argument("--pdk", required=True, help="sky130A, ihp-sg13g2, a list with commas, or both")
+        sub.set_defaults(action=action)
+    for name in LATER:
+        sub = commands.add_parser(name, help="not built yet")
+        sub.add_argument("words", nargs="*")
+        sub.add_argument("--pdk")
+        sub.set_defaults(action=command_later)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        if getattr(args, "cell", None) is not None:
+            cells.description(args.cell)
+        return args.action(args)
+    except InputError as error:
+        print(f"scavolt: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

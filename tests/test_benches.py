@@ -1,0 +1,394 @@
+"""P10T benches and their second opinions"""
+
+import concurrent.futures
+import importlib.util
+import math
+import re
+import sys
+from bisect import bisect_left
+from pathlib import Path
+
+import pytest
+
+from scavolt import netlist, spice
+from scavolt.errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+VDD = 0.9
+
+
+def say(text):
+    print(f"  {text}", file=sys.__stderr__, flush=True)
+
+
+def load_snm():
+    found = importlib.util.spec_from_file_location("snm", BENCHES / "snm.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+snm = load_snm()
+
+
+@pytest.fixture(scope="module")
+def cell_netlist():
+    path = ROOT / "build" / "sky130A" / "netlist" / "p10t.spice"
+    if not path.is_file():
+        say("building the p10t netlist for sky130A")
+        netlist.build("p10t", "sky130A")
+    return path
+
+
+# Synthetic butterflies
+
+def step_curves(trip_q, trip_qb, top=VDD, points=200):
+    """Ideal inverters: QB falls at Q = trip_q, Q falls at QB = trip_qb."""
+    grid = [top * i / points for i in range(points + 1)]
+    forced_q = [(x, top) for x in grid if x < trip_q] + [(trip_q, top), (trip_q, 0.0)] + [(x, 0.0) for x in grid if x > trip_q]
+    forced_qb = [(top, y) for y in grid if y < trip_qb] + [(top, trip_qb), (0.0, trip_qb)] + [(0.0, y) for y in grid if y > trip_qb]
+    return forced_q, forced_qb
+
+
+def logistic_curves(trip_q, trip_qb, floor=0.0, top=VDD, steepness=0.03):
+    """Smooth inverters; floor lifts the low level of the inverter that drives Q."""
+    grid = [top * i / 900 for i in range(901)]
+    forced_q = [(x, top / (1 + math.exp((x - trip_q) / steepness))) for x in grid]
+    forced_qb = [(floor + (top - floor) / (1 + math.exp((y - trip_qb) / steepness)), y) for y in grid]
+    return forced_q, forced_qb
+
+
+def write_curves(folder, forced_q, forced_qb):
+    for name, points in ((snm.FORCED_Q, forced_q), (snm.FORCED_QB, forced_qb)):
+        rows = [" v-sweep v(xdut.q) v(xdut.qb)"] + [f" {i:.6e} {q:.8e} {qb:.8e}" for i, (q, qb) in enumerate(points)]
+        (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def run_snm(folder, monkeypatch, capsys, name="hsnm"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = snm.main([name])
+    out = capsys.readouterr()
+    return code, spice.figures(out.out), out.err
+
+
+@pytest.mark.parametrize("side, limit", [(0.121, 120), (0.119, 120), (0.061, 60), (0.059, 60)])
+def test_square_just_past_each_limit(side, limit):
+    say(f"square finder: lobe of {side * 1e3:.0f} mV beside the limit of {limit} mV")
+    zero, one = snm.lobes(*step_curves(side, VDD / 2))
+    assert zero * 1e3 == pytest.approx(side * 1e3, abs=0.05)
+    assert one * 1e3 == pytest.approx(VDD / 2 * 1e3, abs=0.05)
+    assert (zero * 1e3 >= limit) == (side * 1e3 >= limit)
+
+
+@pytest.mark.parametrize("trip_q, trip_qb, smaller", [(0.30, 0.45, 0), (0.60, 0.45, 1)])
+def test_smaller_lobe_is_the_figure(tmp_path, monkeypatch, capsys, trip_q, trip_qb, smaller):
+    say(f"square finder: unequal lobes, the lobe around Q = {smaller} smaller")
+    write_curves(tmp_path, *step_curves(trip_q, trip_qb))
+    code, figures, _ = run_snm(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    expected = (min(trip_q, VDD - trip_qb), min(VDD - trip_q, trip_qb))
+    assert figures["hsnm0_mv"] == pytest.approx(expected[0] * 1e3, abs=0.05)
+    assert figures["hsnm1_mv"] == pytest.approx(expected[1] * 1e3, abs=0.05)
+    assert expected[smaller] < expected[1 - smaller]
+    assert figures["hsnm_mv"] == pytest.approx(expected[smaller] * 1e3, abs=0.05)
+
+
+def test_rectangular_lobe_gives_its_short_side():
+    say("square finder: lobes that are rectangles, not squares")
+    zero, one = snm.lobes(*step_curves(0.25, 0.40))
+    assert zero == pytest.approx(0.25, abs=5e-5)
+    assert one == pytest.approx(0.40, abs=5e-5)
+
+
+def test_smooth_butterfly_is_symmetric():
+    say("square finder: a symmetric smooth butterfly has equal lobes")
+    zero, one = snm.lobes(*logistic_curves(0.45, 0.45))
+    assert zero == pytest.approx(one, abs=1e-4)
+    assert 0.25 < zero < 0.45
+
+
+def test_closed_lobe_is_negative():
+    say("square finder: a cell that can hold only 1 gives a negative figure")
+    zero, one = snm.lobes(*logistic_curves(0.25, 0.45, floor=0.35))
+    assert zero < 0 < one
+
+
+def test_missing_curve_fails(tmp_path, monkeypatch, capsys):
+    say("square finder: a missing curve file")
+    write_curves(tmp_path, *step_curves(0.3, 0.45))
+    (tmp_path / snm.FORCED_QB).unlink()
+    code, figures, error = run_snm(tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "no transfer curve" in error
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("v(xdut.qb)", ""), "expected the columns"),
+    (lambda text: text.replace("e-01", "e-O1", 1), "not a number"),
+    (lambda text: "\n".join(text.split("\n")[:5]), "too few"),
+    (lambda text: text.replace("\n 3.", "\n nan 3.", 1), "three finite numbers"),
+])
+def test_garbled_curve_fails(tmp_path, monkeypatch, capsys, damage, message):
+    say(f"square finder: a garbled curve ({message})")
+    write_curves(tmp_path, *logistic_curves(0.45, 0.45))
+    path = tmp_path / snm.FORCED_Q
+    path.write_text(damage(path.read_text()))
+    code, figures, error = run_snm(tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert message in error
+
+
+def test_curve_that_turns_back_fails():
+    say("square finder: a transfer curve that rises again")
+    forced_q, forced_qb = logistic_curves(0.45, 0.45)
+    forced_q[500] = (forced_q[500][0], forced_q[500][1] + 0.2)
+    with pytest.raises(snm.CurveError, match="does not fall steadily"):
+        snm.lobes(forced_q, forced_qb)
+
+
+def test_curve_swept_on_the_wrong_node_fails():
+    say("square finder: the Q-forced curve given twice")
+    forced_q, _ = logistic_curves(0.45, 0.45)
+    with pytest.raises(snm.CurveError, match="does not sweep QB"):
+        snm.lobes(forced_q, forced_q)
+
+
+def test_disjoint_curves_fail():
+    say("square finder: curves with no common span")
+    forced_q = [(x / 100, 0.9) for x in range(20)]
+    forced_qb = [(0.9, 0.5 + y / 100) for y in range(20)]
+    with pytest.raises(snm.CurveError):
+        snm.lobes(forced_q, forced_qb)
+
+
+def test_bad_usage_fails(capsys):
+    say("square finder: no figure name")
+    assert snm.main([]) != 0
+    assert "usage" in capsys.readouterr().err
+
+
+# Decks
+
+@pytest.mark.parametrize("bench, copies", [("hold", 1), ("read", 1), ("write", 1), ("standby", 2)])
+def test_deck_form(bench, copies):
+    say(f"{bench}.sp: title, one thread, supply from vdd, {copies} copy of the cell")
+    text = (BENCHES / f"{bench}.sp").read_text()
+    lines = text.split("\n")
+    assert lines[0].strip() and not lines[0].startswith(("*", "."))
+    assert "set num_threads=1" in text
+    assert re.search(r"(?m)^vsupply\w* +\w+ +0 +\{vdd\}$", text)
+    assert not re.search(r"(?im)^\.(lib|include|temp)\b", text)
+    assert len(re.findall(r"(?im)^x\w+ .* p10t$", text)) == copies
+    spice.deck_body(text, bench)
+
+
+def test_both_curves_come_from_one_copy():
+    say("hold.sp and read.sp: both sweeps force and record the same instance")
+    for bench in ("hold", "read"):
+        text = (BENCHES / f"{bench}.sp").read_text()
+        instances = re.findall(r"(?im)^(x\w+) .* p10t$", text)
+        assert instances == ["xdut"]
+        assert re.findall(r"(?im)^rforce\w+ force (\S+)", text) == ["xdut.q", "xdut.qb"]
+        assert re.findall(r"(?im)^wrdata \S+ (.*)$", text) == ["v(xdut.q) v(xdut.qb)"] * 2
+
+
+def test_write_sweep_reaches_the_nominal_supply():
+    say("write.sp: the sweep end is a parameter, 1.8 V on sky130A")
+    text = (BENCHES / "write.sp").read_text()
+    assert re.search(r"(?m)^\.param vnominal=1\.8$", text)
+    assert "dc vwl 0 $nominal 1m" in text
+
+
+def test_wrong_start_case_differs_only_in_its_start():
+    say("tests/cases/write_wrong_start.sp: the bench with the start state inverted")
+    bench = (BENCHES / "write.sp").read_text().split("\n")
+    case = (CASES / "write_wrong_start.sp").read_text().split("\n")
+    changed = [(old, new) for old, new in zip(bench, case) if old != new]
+    assert len(bench) == len(case)
+    assert [new for _, new in changed][-1] == ".nodeset v(xdut.q)={data*vdd} v(xdut.qb)={(1 - data)*vdd}"
+    assert len(changed) == 3
+
+
+@pytest.mark.parametrize("case, removed", [("p10t_without_mn4", ("XMN4",)), ("p10t_without_write_gate", ("XMN4", "XPM4"))])
+def test_case_netlist_matches_the_cell(cell_netlist, case, removed):
+    say(f"tests/cases/{case}.spice: the rendered netlist less {' and '.join(removed)}")
+    full = cell_netlist.read_text().split("\n")[1:]
+    lines = (CASES / f"{case}.spice").read_text().split("\n")[1:]
+    assert lines == [line for line in full if line.split(" ")[0] not in removed]
+    assert len(lines) == len(full) - len(removed)
+
+
+# Runner
+
+def test_unknown_kit_is_refused_before_any_run():
+    say("runner: --pdk nokit")
+    with pytest.raises(InputError, match="nokit"):
+        spice.run(BENCHES / "hold.sp", pdk="nokit")
+
+
+def test_missing_bench_and_netlist_are_refused(tmp_path):
+    say("runner: a missing bench and a missing netlist")
+    with pytest.raises(InputError, match="bench not found"):
+        spice.run(tmp_path / "none.sp")
+    with pytest.raises(InputError, match="no netlist"):
+        spice.run(BENCHES / "hold.sp", netlist=tmp_path / "none.spice")
+
+
+def test_deck_with_its_own_models_is_refused(tmp_path):
+    say("runner: a bench that loads models itself")
+    deck = tmp_path / "models.sp"
+    deck.write_text("own models\n.lib /some/models.lib tt\n.end\n")
+    with pytest.raises(InputError, match="leaves models"):
+        spice.run(deck)
+
+
+def test_missing_figure_fails(cell_netlist):
+    say("runner: the hold bench without its post script prints no hsnm_mv")
+    with pytest.raises(spice.RunError, match="printed no figure hsnm_mv"):
+        spice.run(BENCHES / "hold.sp", expect=["hsnm_mv"])
+
+
+def test_ngspice_error_fails(cell_netlist, tmp_path):
+    say("runner: a deck with an unknown command")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nxdut bl rbl wl wlb wlpu wlpd rwl vdd 0 p10t\nvsupply vdd 0 {vdd}\n"
+                    ".control\nset num_threads=1\nop\nfrobnicate\n.endc\n.end\n")
+    with pytest.raises(spice.RunError, match="ngspice failed"):
+        spice.run(deck)
+
+
+def test_time_out_guard_fails(cell_netlist):
+    say("runner: a guard of 0.5 s on a run that needs seconds")
+    with pytest.raises(spice.RunError, match="guard"):
+        spice.run(BENCHES / "write.sp", timeout=0.5)
+
+
+def test_failing_post_script_fails(cell_netlist):
+    say("runner: a post script that finds no curves")
+    with pytest.raises(spice.RunError, match="exited with 1"):
+        spice.run(BENCHES / "standby.sp", post="python3 benches/snm.py hsnm")
+
+
+# Second opinion on the hold margin
+
+def curve_function(points):
+    points = sorted(points)
+    xs, ys = [p[0] for p in points], [p[1] for p in points]
+
+    def at(x):
+        i = min(max(bisect_left(xs, x), 1), len(xs) - 1)
+        return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - xs[i - 1]) / (xs[i] - xs[i - 1])
+
+    return at
+
+
+def brute_force_square(forced_q, forced_qb, lobe, top=VDD, coarse=0.01, fine=0.001, edge=10):
+    """Largest upright square whose whole edge lies in a lobe, over a grid of lower left corners."""
+    qb_of_q = curve_function(forced_q)
+    q_of_qb = curve_function([(qb, q) for q, qb in forced_qb])
+    if lobe == 0:
+        def inside(x, y):
+            return y < qb_of_q(x) and x > q_of_qb(y)
+    else:
+        def inside(x, y):
+            return y > qb_of_q(x) and x < q_of_qb(y)
+    share = [i / edge for i in range(edge + 1)]
+
+    def fits(x, y, side):
+        return all(inside(x + a * side, y) and inside(x + a * side, y + side) and inside(x, y + a * side)
+                   and inside(x + side, y + a * side) for a in share)
+
+    def largest(x, y):
+        if not inside(x, y):
+            return 0.0
+        low, high = 0.0, top
+        while high - low > 1e-4:
+            middle = (low + high) / 2
+            low, high = (middle, high) if fits(x, y, middle) else (low, middle)
+        return low
+
+    count = round(top / coarse)
+    best = max((largest(i * coarse, j * coarse), i * coarse, j * coarse) for i in range(count + 1) for j in range(count + 1))
+    _, x, y = best
+    return max(best, *((largest(x + i * fine, y + j * fine), 0, 0) for i in range(-10, 11) for j in range(-10, 11)))[0]
+
+
+@pytest.mark.parametrize("seed", [None, 5])
+def test_hold_margin_against_brute_force(cell_netlist, seed):
+    point = "tt" if seed is None else f"tt mismatch sample {seed}, whose lobes differ by about 70 mV"
+    say(f"hold: bench against a brute-force square search at {point}")
+    run = spice.run(BENCHES / "hold.sp", seed=seed, post="python3 benches/snm.py hsnm", expect=["hsnm_mv", "hsnm0_mv", "hsnm1_mv"])
+    forced_q = snm.read_curve(run.folder / snm.FORCED_Q)
+    forced_qb = snm.read_curve(run.folder / snm.FORCED_QB)
+    for lobe in (0, 1):
+        found = brute_force_square(forced_q, forced_qb, lobe) * 1e3
+        bench = run.figures[f"hsnm{lobe}_mv"]
+        say(f"  lobe around Q = {lobe}: bench {bench:.2f} mV, brute force {found:.2f} mV")
+        assert bench == pytest.approx(found, abs=2.0)
+    assert run.figures["hsnm_mv"] == min(run.figures["hsnm0_mv"], run.figures["hsnm1_mv"])
+
+
+# Second opinion on the write margin
+
+@pytest.fixture(scope="module")
+def write_run(cell_netlist):
+    say("write: wordline sweep at tt")
+    return spice.run(BENCHES / "write.sp", expect=["wm_mv", "wm0_mv", "wm1_mv"])
+
+
+def test_write_margin_against_transient(write_run):
+    cases = []
+    for bit in (0, 1):
+        flip = VDD - write_run.figures[f"wm{bit}_mv"] / 1e3
+        cases += [(bit, round(flip - 0.02, 4), False), (bit, round(flip + 0.02, 4), True)]
+    say("write: transient writes 20 mV below and above each flip point, three at a time")
+
+    def written(case):
+        bit, level, _ = case
+        run = spice.run(CASES / "write_transient.sp", params={"data": bit, "level": level}, expect=["start_v", "end_v"])
+        sign = 1 if bit == 0 else -1
+        assert sign * run.figures["start_v"] > 0.8 * VDD, f"writing {bit} at WL = {level} V did not start from the old value"
+        return sign * run.figures["end_v"] < 0
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        outcomes = list(pool.map(written, cases))
+    for (bit, level, expected), outcome in zip(cases, outcomes):
+        say(f"  writing {bit} with WL held at {level:.3f} V: {'written' if outcome else 'not written'}")
+        assert outcome == expected
+
+
+def test_write_margin_is_the_worse_direction(write_run):
+    say("write: wm_mv is the smaller of wm0_mv and wm1_mv")
+    figures = write_run.figures
+    assert figures["wm_mv"] == min(figures["wm0_mv"], figures["wm1_mv"])
+
+
+# Decks that must fail
+
+def test_write_from_the_wrong_state_fails(cell_netlist):
+    say("write: a sweep that starts at the new value must fail the run")
+    with pytest.raises(spice.RunError, match="does not hold the old value") as caught:
+        spice.run(CASES / "write_wrong_start.sp", expect=["wm_mv"])
+    log = Path(re.search(r"see (\S+run\.log)", str(caught.value))[1]).read_text()
+    assert re.search(r"(?m)^wm0_start_mv = -", log)
+    assert not re.search(r"(?m)^wm0?_mv =", log)
+
+
+# Listed miss: without MN4, PM4 alone writes 0 once WLB falls to about 0.21 V, because the
+# assist has already cut PM1 off from VDD, so wm_mv stays positive (212 mV at tt).
+@pytest.mark.xfail(strict=True, reason="listed miss: PM4 alone writes 0 without MN4, wm_mv is +212 mV at tt")
+def test_write_without_mn4_prints_a_negative_margin(cell_netlist):
+    say("write: the cell without MN4 must print a negative wm_mv, without a crash")
+    run = spice.run(BENCHES / "write.sp", netlist=CASES / "p10t_without_mn4.spice", expect=["wm_mv", "wm0_mv", "wm1_mv"])
+    say(f"  wm0_mv = {run.figures['wm0_mv']}, wm1_mv = {run.figures['wm1_mv']}")
+    assert run.figures["wm_mv"] < 0
+
+
+def test_write_without_the_write_gate_never_flips_to_0(cell_netlist):
+    say("write: the cell without MN4 and PM4 must print VDD minus 1.8 V for writing 0")
+    run = spice.run(BENCHES / "write.sp", netlist=CASES / "p10t_without_write_gate.spice", expect=["wm_mv", "wm0_mv"])
+    say(f"  wm0_mv = {run.figures['wm0_mv']}, wm1_mv = {run.figures.get('wm1_mv')}")
+    assert run.figures["wm0_mv"] == pytest.approx((VDD - 1.8) * 1e3, abs=1e-3)
+    assert run.figures["wm_mv"] == run.figures["wm0_mv"]
