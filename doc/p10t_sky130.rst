@@ -98,13 +98,13 @@ Second opinions
 Results on the schematic
 ------------------------
 
-All figures were measured on the schematic netlist at 0.9 V and 27 C with the sizes in ``cells/sizes/sky130A/p10t.toml``. Each corner's figures come from these commands, where ``build/dev-bench/p10t_benchdev.toml`` is ``signoff/p10t_sky130.toml`` with its own ``name`` and the two ``post`` lines shown above::
+All figures were measured on the schematic netlist at 0.9 V and 27 C with the sizes in ``cells/sizes/sky130A/p10t.toml``. They come from ``make schematic``, which runs every bench at every corner of its rows and the two 40-sample rows at tt (seeds 1 to 40) in one command, and fails on a missed row::
 
-   signoff sim build/dev-bench/p10t_benchdev.toml BENCH --schematic --corner CORNER --samples 0 -j 3 --out build/signoff/p10t_benchdev/BENCH-CORNER
-   signoff sim build/dev-bench/p10t_benchdev.toml hold --schematic --corner tt --samples 40 -j 3 --out build/signoff/p10t_benchdev/hold-tt
-   signoff sim build/dev-bench/p10t_benchdev.toml write --schematic --corner tt --samples 40 -j 3 --out build/signoff/p10t_benchdev/write-tt
+   signoff sim signoff/p10t_sky130.toml hold read write standby --schematic
 
-The first line was run for each bench (``hold``, ``read``, ``write``, ``standby``) at each corner (``ss``, ``ff``, ``sf``, ``fs``), and with ``--samples 0`` at tt for ``read`` and ``standby``.
+No row asks for leakage at ss, sf and fs, so those figures come from one more run::
+
+   signoff sim signoff/p10t_sky130.toml standby --schematic --corner ss,sf,fs --samples 0
 
 .. list-table::
    :header-rows: 1
