@@ -1,0 +1,373 @@
+"""P10T bitcell layout"""
+
+import math
+
+from ..errors import InputError
+from .primitives import Drawing, nanometres
+
+DEVICES = ("PM3", "PM1", "MN3", "MN2", "PM2", "MN5", "MN4", "PM4", "MN6", "MN1")
+PORTS = ("BL", "RBL", "WL", "WLB", "WLPU", "WLPD", "RWL", "VDD", "VSS")
+
+# Devices of each diffusion strip, left to right, and the gate column of each device
+PULL_UP = ("PM4", "PM1", "PM3", "PM2")
+PULL_DOWN = ("MN4", "MN3", "MN2", "MN5")
+READ = ("MN1", "MN6")
+GATE = {"PM4": "word_gate", "MN4": "word_gate", "PM1": "qb_gate", "MN3": "qb_gate", "MN1": "qb_gate",
+        "PM3": "assist_gate", "MN2": "assist_gate", "PM2": "q_gate", "MN5": "q_gate", "MN6": "read_gate"}
+
+
+class Strip:
+    """Gates on one diffusion, aligned at base and growing by sign (+1 up, -1 down): gates are (left, right, width)."""
+
+    def __init__(self, drawing, base, sign, left, right, gates):
+        self.drawing, self.base, self.sign = drawing, base, sign
+        self.left, self.right, self.gates = left, right, gates
+
+    def span(self, width):
+        return (self.base, self.base + width) if self.sign > 0 else (self.base - width, self.base)
+
+    def width(self, junction):
+        """Width where contacts may sit in a junction (0 is the left end): the narrower neighbour's."""
+        sides = self.gates[max(junction - 1, 0):junction + 1]
+        return min(width for _, _, width in sides)
+
+    def draw(self):
+        """Draw the diffusion, with a step set back by poly.4 from the narrower gate where two widths meet."""
+        box, setback = self.drawing.box, self.drawing.rules.poly_diff_space
+        first, last = self.gates[0], self.gates[-1]
+        box("diff", self.left, self.span(first[2])[0], first[0], self.span(first[2])[1])
+        box("diff", last[1], self.span(last[2])[0], self.right, self.span(last[2])[1])
+        for left, right, width in self.gates:
+            box("diff", left, self.span(width)[0], right, self.span(width)[1])
+        for (_, start, before), (end, _, after) in zip(self.gates, self.gates[1:]):
+            box("diff", start, self.span(min(before, after))[0], end, self.span(min(before, after))[1])
+            if before > after:
+                box("diff", start, self.span(before)[0], end - setback, self.span(before)[1])
+            elif after > before:
+                box("diff", start + setback, self.span(after)[0], end, self.span(after)[1])
+
+    def cuts(self, junction):
+        """Bottom and top of each licon in a junction."""
+        rules = self.drawing.rules
+        low, high = self.span(self.width(junction))
+        margin = rules.diff_enclose_licon_one
+        return self.drawing.cuts(rules.licon_size, rules.licon_space, low + margin, high - margin)
+
+    def reach(self, junction):
+        """Bottom and top of the li1 over a junction's licons."""
+        cuts, reach = self.cuts(junction), self.drawing.rules.li_enclose_licon_one
+        return cuts[0][0] - reach, cuts[-1][1] + reach
+
+    def contact(self, junction, left):
+        """Licons with their left edge at left: the bottom and top of their li1."""
+        for bottom, top in self.cuts(junction):
+            self.drawing.box("licon", left, bottom, left + self.drawing.rules.licon_size, top)
+        return self.reach(junction)
+
+
+def poly_contact(drawing, left, bottom, column):
+    """A licon on a poly pad that also covers its gate column where they overlap: the licon box."""
+    rules, size = drawing.rules, drawing.rules.licon_size
+    drawing.box("licon", left, bottom, left + size, bottom + size)
+    drawing.box("poly", min(left - rules.poly_enclose_licon, column[0]), bottom - rules.poly_enclose_licon_one,
+                max(left + size + rules.poly_enclose_licon, column[1]), bottom + size + rules.poly_enclose_licon_one)
+    return (left, bottom, left + size, bottom + size)
+
+
+def gates(x, width, length, devices):
+    """The (left, right, width) of each device's gate in a strip."""
+    return [(x[GATE[device]], x[GATE[device]] + length[device], width[device]) for device in devices]
+
+
+def track_width(rules):
+    """Height of a met1 row: an mcon with m1.4 above and below, m1.5 being met along the row."""
+    return rules.mcon_size + 2 * rules.m1_enclose_mcon
+
+
+def bitline_half(rules):
+    """Half the width of a met2 column over its via."""
+    return rules.via_size // 2 + rules.m2_enclose_via
+
+
+def lone_reach(drawing):
+    """How far a lone li1 pad on a poly contact reaches past its licon: li.5, or enough for li.6's area, and a grid step."""
+    rules = drawing.rules
+    area = drawing.snap_up(math.ceil((rules.li_area * 1e6 / rules.licon_size - rules.licon_size) / 2))
+    return max(rules.li_enclose_licon_one, area) + rules.grid
+
+
+def draw(sizes, rules, layers):
+    """The drawing of one P10T cell and its area in um2, from sizes {device: (w, l)} in um."""
+    drawing = Drawing("p10t", rules, layers)
+    width, length = {}, {}
+    for device in DEVICES:
+        w, l = sizes[device]
+        width[device] = nanometres(w, f"{device} w", rules.grid)
+        length[device] = nanometres(l, f"{device} l", rules.grid)
+        if width[device] < rules.gate_width:
+            raise InputError(f"{device} w = {w:g} um is below the kit's transistor width of {rules.gate_width / 1000:g} um (difftap.2)")
+        if length[device] < rules.poly_width:
+            raise InputError(f"{device} l = {l:g} um is below the kit's poly width of {rules.poly_width / 1000:g} um (poly.1a)")
+    x = columns(drawing, width, length)
+    y = rows(drawing, width, length, x)
+    shapes(drawing, width, length, x, y)
+    return drawing, x["width"] * y["height"] / 1e6
+
+
+def columns(d, width, length):
+    """Places of the contact and gate columns and the strips' ends, and the cell's width, in nm from its left edge."""
+    r = d.rules
+    licon, gate_space, li_space, enclose = r.licon_size, r.licon_gate_space, r.li_space, r.poly_enclose_licon
+    column = {name: max(length[device] for device in GATE if GATE[device] == name) for name in set(GATE.values())}
+
+    def junction(*pairs):
+        """Diffusion between two gates: poly.7 on each side, and room for a step where the widths differ."""
+        return max(r.diff_extension + (r.poly_diff_space if width[a] != width[b] else 0) for a, b in pairs)
+
+    # Place the shared columns from the strips' left end, each contact clear of its neighbours' li1
+    x = {"bl": r.diff_enclose_licon}
+    x["word_gate"] = max(x["bl"] + licon + gate_space, r.diff_extension)
+    x["q"] = x["word_gate"] + column["word_gate"] + gate_space
+    x["qb_gate"] = max(x["q"] + licon + gate_space, x["word_gate"] + column["word_gate"] + junction(("PM4", "PM1"), ("MN4", "MN3")))
+    qb_right = x["qb_gate"] + column["qb_gate"]
+    x["qb_contact"] = max(d.snap(x["qb_gate"] + (column["qb_gate"] - licon) // 2), x["q"] + licon + li_space)
+    x["assist_gate"] = max(x["qb_contact"] + licon + enclose + r.poly_space, qb_right + junction(("PM1", "PM3"), ("MN3", "MN2")))
+    assist_right = x["assist_gate"] + column["assist_gate"]
+    x["assist_contact"] = max(qb_right + r.poly_space + enclose, x["assist_gate"] - licon - enclose, x["q"] + licon + li_space)
+    x["assist_pad"] = max(x["assist_contact"] + licon + enclose, assist_right)
+    x["supply"] = max(assist_right + gate_space, x["assist_contact"] + licon + li_space)
+    x["q_gate"] = max(x["supply"] + licon + gate_space, assist_right + junction(("PM3", "PM2"), ("MN2", "MN5")))
+    x["q_contact"] = max(assist_right + r.poly_space + enclose, x["q_gate"] - licon - enclose)
+    x["qb"] = max(x["q_gate"] + column["q_gate"] + gate_space, x["q_contact"] + licon + li_space)
+    x["strip_right"] = max(x["qb"] + licon + r.diff_enclose_licon, x["q_gate"] + column["q_gate"] + r.diff_extension)
+    x["word_contact"] = d.snap(x["word_gate"] + (column["word_gate"] - licon) // 2)
+
+    # Read stack: VSS under the Q column, MN1 on the QB column, MN6 clear of the WLPD pad, its RWL pad clear of MN1
+    x["read_left"] = x["q"] - r.diff_enclose_licon
+    x["read_gate"] = max(qb_right + junction(("MN1", "MN6")), x["assist_pad"] + r.poly_space,
+                         qb_right + r.poly_space + enclose + li_space + licon - column["read_gate"] - gate_space)
+    x["rbl"] = x["read_gate"] + column["read_gate"] + gate_space
+    x["read_right"] = max(x["rbl"] + licon + r.diff_enclose_licon, x["read_gate"] + column["read_gate"] + r.diff_extension)
+    x["rwl_contact"] = x["rbl"] - li_space - licon
+    x["vss_strap"] = x["rbl"] + licon + li_space
+
+    # Shift right by what the left edge needs for the mirrored neighbour, then find the right edge
+    bitline = bitline_half(r)
+    origin = max(r.nwell_enclose_pdiff, d.half(r.diff_space), d.half(li_space) - x["bl"],
+                 d.half(r.m2_space) + bitline - x["bl"] - licon // 2,
+                 d.half(r.poly_space) + enclose - x["word_contact"], d.half(r.npc_space) + r.npc_enclose_poly_licon - x["word_contact"])
+    x = {name: d.snap_up(origin) + value for name, value in x.items()}
+    right = max(x["strip_right"] + r.nwell_enclose_pdiff, x["read_right"] + d.half(r.diff_space),
+                x["vss_strap"] + r.li_width + d.half(li_space), x["vss_strap"] + r.mcon_size + d.half(r.mcon_space),
+                x["rbl"] + licon // 2 + bitline + d.half(r.m2_space))
+
+    # Well tie at the top right, right of the WLPU contact
+    x["ntap"] = max(x["assist_contact"] + licon + r.poly_licon_diff_space, x["assist_pad"] + r.poly_tap_space)
+    right = max(right, x["ntap"] + licon + 2 * r.tap_enclose_licon_one + r.nwell_enclose_ntap)
+    x["width"] = d.snap_up(right)
+    x["ntap_right"] = x["width"] - r.nwell_enclose_ntap
+    return x
+
+
+def rows(d, width, length, x):
+    """Places of the rows, contacts and strip edges, and the cell's height, in nm from its bottom edge."""
+    r = d.rules
+    licon, li_space, reach = r.licon_size, r.li_space, r.li_enclose_licon_one
+    track = track_width(r)
+    pitch = track + r.m1_space
+    pad = d.via_pad()[1]
+    lone = lone_reach(d)
+
+    # Substrate tie and VSS on the bottom edge, then the RWL track, then the read stack clear of the tie
+    y = {"ptap": d.half(r.diff_space)}
+    y["ptap_licon"] = y["ptap"] + r.diff_enclose_licon
+    y["ptap_top"] = y["ptap_licon"] + licon + r.diff_enclose_licon
+    y["vss_top"] = y["ptap_licon"] + licon + r.m1_enclose_mcon
+    y["rwl"] = y["vss_top"] + r.m1_space
+    lowest = max(d.half(r.poly_space) + r.poly_enclose_licon_one, d.half(li_space) + reach,
+                 d.half(r.npc_space) + r.npc_enclose_poly_licon)
+    y["read_bottom"] = max(y["ptap_top"] + r.diff_space, lowest + licon + r.poly_licon_diff_space)
+    y["read_top"] = y["read_bottom"] + max(width[device] for device in READ)
+    y["rwl_contact"] = y["read_bottom"] - r.poly_licon_diff_space - licon
+    y["rbl_via"] = y["rwl"] + track + r.m1_space + pad // 2
+    read = Strip(d, y["read_top"], -1, 0, 0, gates(x, width, length, READ))
+
+    # WL and WLPD contacts between the read stack and the pull-downs, clear of both strips' li1
+    y["word_contact"] = max(y["read_top"] + r.poly_licon_diff_space, read.reach(0)[1] + li_space,
+                            y["rbl_via"] + pad // 2 + r.m1_space + track // 2 - licon // 2)
+    y["wl"] = y["word_contact"] + licon // 2 - track // 2
+    y["wlpd"] = y["wl"] + pitch
+    word_top = y["word_contact"] + licon
+    pull_down = Strip(d, 0, -1, 0, 0, gates(x, width, length, PULL_DOWN))
+    y["jog"] = max(read.reach(2)[1], y["rbl_via"] + licon // 2) + li_space
+    y["pull_down"] = max(word_top + r.poly_licon_diff_space + max(width[device] for device in PULL_DOWN),
+                         *(word_top + li_space - pull_down.reach(junction)[0] for junction in (0, 1)),
+                         y["jog"] + r.li_width + li_space - pull_down.reach(4)[0])
+
+    # Cross-couple in the gap: QB reaches the PM1/MN3 gate low, Q the PM2/MN5 gate high, on two li1 tracks
+    y["qb_contact"] = max(y["pull_down"] + r.poly_licon_diff_space, y["pull_down"] + pull_down.reach(3)[1] + li_space)
+    y["q_contact"] = y["qb_contact"] + licon + reach + li_space
+    pull_up = Strip(d, 0, +1, 0, 0, gates(x, width, length, PULL_UP))
+    y["pull_up"] = max(y["q_contact"] + licon + r.poly_licon_pdiff_space,
+                       y["pull_down"] + r.nwell_space_ndiff + r.nwell_enclose_pdiff,
+                       y["q_contact"] + licon + reach + li_space - pull_up.reach(3)[0])
+    y["pull_up_top"] = y["pull_up"] + max(width[device] for device in PULL_UP)
+
+    # WLB on its contacts above the pull-ups; VDD and WLPU below it, WLPU's li1 clear of the Q track
+    y["top_contact"] = max(y["pull_up_top"] + r.poly_licon_pdiff_space,
+                           *(y["pull_up"] + pull_up.reach(junction)[1] + li_space + lone for junction in (0, 1)),
+                           y["q_contact"] + licon + li_space - r.m1_enclose_mcon + 2 * pitch + track // 2 - licon // 2,
+                           y["pull_up"] + pull_up.reach(3)[0] - r.m1_enclose_mcon + pitch + track // 2 - licon // 2)
+    y["wlb"] = y["top_contact"] + licon // 2 - track // 2
+    y["vdd"] = y["wlb"] - pitch
+    y["wlpu"] = y["vdd"] - pitch
+    y["bl_via"] = d.snap((y["wlpd"] + track + y["wlpu"]) // 2)
+    if y["wlpu"] - y["wlpd"] - track < 2 * r.m1_space + pad:
+        raise ValueError("p10t: no room for the BL via between the WLPD and WLPU tracks")
+
+    # Well tie above the pull-ups, then the top edge
+    y["ntap"] = max(y["pull_up_top"] + r.diff_space, y["pull_up"] + pull_up.reach(4)[1] + li_space - r.diff_enclose_licon)
+    y["ntap_licon"] = y["ntap"] + r.diff_enclose_licon
+    y["ntap_top"] = y["ntap_licon"] + licon + r.diff_enclose_licon
+    top = max(y["ntap_top"] + r.nwell_enclose_ntap, y["ntap_licon"] + licon + d.half(li_space),
+              y["wlb"] + track + d.half(r.m1_space), y["top_contact"] + licon + lone + d.half(li_space),
+              y["top_contact"] + licon + r.poly_enclose_licon_one + d.half(r.poly_space),
+              y["top_contact"] + licon + r.npc_enclose_poly_licon + d.half(r.npc_space))
+    y["height"] = d.snap_up(top)
+    y["nwell"] = d.snap((y["pull_down"] + r.nwell_space_ndiff + y["pull_up"] - r.nwell_enclose_pdiff) // 2)
+    return y
+
+
+def shapes(d, width, length, x, y):
+    """Draw the cell from its columns and rows."""
+    r = d.rules
+    licon, reach, track, endcap = r.licon_size, r.li_enclose_licon_one, track_width(r), r.poly_endcap
+
+    # Diffusion strips and their contacts
+    strip_left = x["bl"] - r.diff_enclose_licon
+    pull_up = Strip(d, y["pull_up"], +1, strip_left, x["strip_right"], gates(x, width, length, PULL_UP))
+    pull_down = Strip(d, y["pull_down"], -1, strip_left, x["strip_right"], gates(x, width, length, PULL_DOWN))
+    read = Strip(d, y["read_top"], -1, x["read_left"], x["read_right"], gates(x, width, length, READ))
+    for strip in (pull_up, pull_down, read):
+        strip.draw()
+    junctions = {"bl": 0, "q": 1, "supply": 3, "qb": 4}
+    up = {name: pull_up.contact(junction, x[name]) for name, junction in junctions.items()}
+    down = {name: pull_down.contact(junction, x[name]) for name, junction in junctions.items()}
+    read_vss = read.contact(0, x["q"])
+    read_rbl = read.contact(2, x["rbl"])
+
+    # Poly contacts, each pad covering its gate column
+    def lane(device):
+        return x[GATE[device]], x[GATE[device]] + length[device]
+
+    wlb = poly_contact(d, x["word_contact"], y["top_contact"], lane("PM4"))
+    wlpu = poly_contact(d, x["assist_contact"], y["top_contact"], lane("PM3"))
+    qb_pad = poly_contact(d, x["qb_contact"], y["qb_contact"], (x["qb_gate"], x["qb_gate"] + min(length["PM1"], length["MN3"])))
+    q_pad = poly_contact(d, x["q_contact"], y["q_contact"], (x["q_gate"], x["q_gate"] + min(length["PM2"], length["MN5"])))
+    wl = poly_contact(d, x["word_contact"], y["word_contact"], lane("MN4"))
+    wlpd = poly_contact(d, x["assist_contact"], y["word_contact"], lane("MN2"))
+    rwl = poly_contact(d, x["rwl_contact"], y["rwl_contact"], lane("MN6"))
+
+    # Gates, each reaching its pad's licon or the next gate of its column
+    def gate(device, bottom, top):
+        d.box("poly", x[GATE[device]], bottom, x[GATE[device]] + length[device], top)
+
+    def bridge(upper, lower, bottom, top):
+        d.box("poly", x[GATE[upper]], bottom, x[GATE[upper]] + min(length[upper], length[lower]), top)
+
+    up_top = {device: y["pull_up"] + width[device] + endcap for device in PULL_UP}
+    down_bottom = {device: y["pull_down"] - width[device] - endcap for device in PULL_DOWN}
+    gate("PM4", y["pull_up"] - endcap, wlb[1])
+    gate("MN4", wl[3], y["pull_down"] + endcap)
+    gate("PM1", y["pull_up"] - endcap, up_top["PM1"])
+    bridge("PM1", "MN3", y["pull_down"] + endcap, y["pull_up"] - endcap)
+    gate("MN3", down_bottom["MN3"], y["pull_down"] + endcap)
+    bridge("MN3", "MN1", y["read_top"] + endcap, down_bottom["MN3"])
+    gate("MN1", y["read_top"] - width["MN1"] - endcap, y["read_top"] + endcap)
+    gate("PM3", y["pull_up"] - endcap, wlpu[1])
+    gate("MN2", wlpd[3], y["pull_down"] + endcap)
+    gate("PM2", y["pull_up"] - endcap, up_top["PM2"])
+    bridge("PM2", "MN5", y["pull_down"] + endcap, y["pull_up"] - endcap)
+    gate("MN5", down_bottom["MN5"], y["pull_down"] + endcap)
+    gate("MN6", rwl[3], y["read_top"] + endcap)
+
+    # Nitride poly cut over each row of poly contacts
+    cut = r.npc_enclose_poly_licon
+    for left, right in ((wlb, wlpu), (qb_pad, q_pad), (wl, wlpd), (rwl, rwl)):
+        d.box("npc", left[0] - cut, left[1] - cut, right[2] + cut, right[3] + cut)
+
+    # Substrate tie on the bottom edge, clear of the RWL contact, with the VSS contacts on it
+    ptap = (d.half(r.diff_space), x["rwl_contact"] - r.poly_licon_pdiff_space)
+    d.box("tap", ptap[0], y["ptap"], ptap[1], y["ptap_top"])
+    cuts = d.cuts(licon, r.licon_space, ptap[0] + r.tap_enclose_licon_one, ptap[1] - r.tap_enclose_licon_one)
+    for left, right in cuts:
+        d.box("licon", left, y["ptap_licon"], right, y["ptap_licon"] + licon)
+    ptap_li = d.box("li", cuts[0][0] - reach, y["ptap_licon"], cuts[-1][1] + reach, y["ptap_licon"] + licon)
+    for left, right in d.cuts(r.mcon_size, r.mcon_space, ptap_li[0], ptap_li[2]):
+        d.box("mcon", left, y["ptap_licon"], right, y["ptap_licon"] + r.mcon_size)
+
+    # Well tie at the top right, reached by the VDD strap
+    d.box("tap", x["ntap"], y["ntap"], x["ntap_right"], y["ntap_top"])
+    cuts = d.cuts(licon, r.licon_space, x["ntap"] + r.tap_enclose_licon_one, x["ntap_right"] - r.tap_enclose_licon_one)
+    for left, right in cuts:
+        d.box("licon", left, y["ntap_licon"], right, y["ntap_licon"] + licon)
+    d.box("li", min(x["supply"], cuts[0][0] - reach), y["ntap_licon"], cuts[-1][1] + reach, y["ntap_licon"] + licon)
+
+    # Join the bitline, Q and QB contacts of both strips through the gap, and cross-couple on two tracks
+    for name in ("bl", "q", "qb"):
+        d.box("li", x[name], down[name][0], x[name] + licon, up[name][1])
+    q_track = d.box("li", x["q"], q_pad[1], q_pad[2], q_pad[3])
+    qb_track = d.box("li", qb_pad[0], qb_pad[1], x["qb"] + licon, qb_pad[3])
+    for pad in (q_pad, qb_pad):
+        d.box("li", pad[0], pad[1] - reach, pad[2], pad[3] + reach)
+    d.label("li", "Q", q_track, pin=False)
+    d.label("li", "QB", qb_track, pin=False)
+
+    # Supply straps: VDD up to the well tie, VSS of the pull-downs round the read stack to the bottom edge
+    d.box("li", x["supply"], up["supply"][0], x["supply"] + licon, y["ntap_licon"] + licon)
+    d.box("li", x["supply"], y["jog"], x["supply"] + licon, down["supply"][1])
+    d.box("li", x["supply"], y["jog"], x["vss_strap"] + r.li_width, y["jog"] + r.li_width)
+    d.box("li", x["vss_strap"], y["ptap_licon"], x["vss_strap"] + r.li_width, y["jog"] + r.li_width)
+    d.box("li", x["q"], y["ptap_licon"], x["q"] + licon, read_vss[1])
+
+    # Word-line contacts, reaching their tracks where the track is not over them
+    lone = lone_reach(d)
+    d.box("li", wlb[0], wlb[1] - lone, wlb[2], wlb[3] + lone)
+    d.box("li", wl[0] - lone, wl[1], wl[2] + lone, wl[3])
+    d.box("li", wlpu[0], y["wlpu"] + r.m1_enclose_mcon, wlpu[2], wlpu[3] + reach)
+    d.box("li", wlpd[0], wlpd[1] - reach, wlpd[2], y["wlpd"] + r.m1_enclose_mcon + r.mcon_size)
+    d.box("li", rwl[0], rwl[1] - reach, rwl[2], y["rwl"] + r.m1_enclose_mcon + r.mcon_size)
+    rbl_mcon = y["rbl_via"] - r.mcon_size // 2
+    d.box("li", x["rbl"], min(read_rbl[0], rbl_mcon), x["rbl"] + licon, max(read_rbl[1], rbl_mcon + r.mcon_size))
+
+    # Metal contacts from li1 to the met1 rows and via pads
+    places = [(x["vss_strap"], y["ptap_licon"]), (x["rwl_contact"], y["rwl"] + r.m1_enclose_mcon),
+              (x["word_contact"], y["word_contact"]), (x["assist_contact"], y["wlpd"] + r.m1_enclose_mcon),
+              (x["assist_contact"], y["wlpu"] + r.m1_enclose_mcon), (x["supply"], y["vdd"] + r.m1_enclose_mcon),
+              (x["word_contact"], y["top_contact"]), (x["rbl"], rbl_mcon), (x["bl"], y["bl_via"] - r.mcon_size // 2)]
+    for left, bottom in places:
+        d.box("mcon", left, bottom, left + r.mcon_size, bottom + r.mcon_size)
+
+    # Rows in met1 across the cell: VSS on the bottom edge, VDD over the pull-ups, word lines between
+    rows = {"VSS": (0, y["vss_top"]), "RWL": (y["rwl"], y["rwl"] + track), "WL": (y["wl"], y["wl"] + track),
+            "WLPD": (y["wlpd"], y["wlpd"] + track), "WLPU": (y["wlpu"], y["wlpu"] + track),
+            "VDD": (y["vdd"], y["vdd"] + track), "WLB": (y["wlb"], y["wlb"] + track)}
+    for name, (bottom, top) in rows.items():
+        d.label("met1", name, d.box("met1", 0, bottom, x["width"], top))
+
+    # Columns in met2 across the cell, each reached by one via on a met1 pad
+    pad_width, pad_height = d.via_pad()
+    for name, centre, middle in (("BL", x["bl"] + licon // 2, y["bl_via"]), ("RBL", x["rbl"] + licon // 2, y["rbl_via"])):
+        via = r.via_size // 2
+        d.box("via", centre - via, middle - via, centre + via, middle + via)
+        d.box("met1", centre - pad_width // 2, middle - pad_height // 2, centre + pad_width // 2, middle + pad_height // 2)
+        d.label("met2", name, d.box("met2", centre - bitline_half(r), 0, centre + bitline_half(r), y["height"]))
+
+    # Implants, well and boundary
+    implant = r.implant_enclose_diff
+    d.box("psdm", 0, 0, ptap[1] + implant, y["ptap_top"] + implant)
+    d.box("nsdm", 0, y["read_bottom"] - implant, x["width"], y["pull_down"] + implant)
+    d.box("psdm", 0, y["pull_up"] - implant, x["width"], y["pull_up_top"] + implant)
+    d.box("nsdm", x["ntap"] - implant, y["ntap"] - implant, x["width"], y["height"])
+    d.box("nwell", 0, y["nwell"], x["width"], y["height"])
+    d.box("boundary", 0, 0, x["width"], y["height"])

@@ -1,0 +1,167 @@
+"""Bitcell layout"""
+
+import klayout.db as db
+import pytest
+
+from scavolt import layout
+from scavolt.errors import InputError
+from scavolt.layout.rules import SKY130A_LAYERS
+
+PINS = {"BL": "met2", "RBL": "met2", "WL": "met1", "WLB": "met1", "WLPU": "met1", "WLPD": "met1", "RWL": "met1",
+        "VDD": "met1", "VSS": "met1"}
+
+
+def read(path):
+    found = db.Layout()
+    found.read(str(path))
+    return found
+
+
+def region(found, name):
+    return db.Region(found.top_cell().begin_shapes_rec(found.layer(*SKY130A_LAYERS[name])))
+
+
+def texts(found, metal):
+    shapes = found.top_cell().shapes(found.layer(*SKY130A_LAYERS[f"{metal}.label"]))
+    return {shape.text_string: db.Point(shape.text_pos.x, shape.text_pos.y) for shape in shapes.each(db.Shapes.STexts)}
+
+
+def gates(found):
+    """Width and length in um of each transistor channel, from poly over diffusion."""
+    channels = region(found, "poly") & region(found, "diff")
+    return sorted((round(box.height() / 1000, 3), round(box.width() / 1000, 3)) for box in (polygon.bbox() for polygon in channels.each()))
+
+
+def resize(project, device, key, value):
+    path = project / "cells" / "sizes" / "sky130A" / "p10t.toml"
+    text = path.read_text()
+    start = text.index(f"[{device}]")
+    line = text.index(f"{key} = ", start)
+    end = text.index("\n", line)
+    path.write_text(text[:line] + f"{key} = {value}" + text[end:])
+
+
+@pytest.fixture
+def drawn(project):
+    path, area = layout.draw("p10t", "sky130A", project)
+    print(f"drew {path.name}: {area:.3f} um2")
+    return path, area, read(path)
+
+
+def test_gds_is_written_with_top_cell_p10t(project, drawn):
+    print("checking the GDS and its top cell")
+    path, _, found = drawn
+    assert path == project / "build" / "sky130A" / "gds" / "p10t.gds"
+    assert [cell.name for cell in found.top_cells()] == ["p10t"]
+    assert not [spare.name for spare in path.parent.iterdir() if spare != path]
+
+
+def test_area_is_the_boundary(drawn):
+    print("checking the area against the cell boundary")
+    _, area, found = drawn
+    boundary = region(found, "boundary").bbox()
+    assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
+    assert found.top_cell().bbox() == boundary
+    assert 5 < area < 20
+
+
+@pytest.mark.parametrize("name", [*PINS, "Q", "QB"])
+def test_label_lies_on_metal(drawn, name):
+    print(f"checking the label {name}")
+    found = drawn[2]
+    metal = PINS.get(name, "li")
+    point = texts(found, metal).get(name)
+    assert point is not None, f"no {name} label on {metal}"
+    assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
+    if name in PINS:
+        assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+
+
+def test_rows_and_columns_span_the_cell(drawn):
+    print("checking that row lines cross the cell and column lines run its height")
+    found = drawn[2]
+    boundary = region(found, "boundary").bbox()
+    for name, metal in PINS.items():
+        point = texts(found, metal)[name]
+        shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
+        if metal == "met2":
+            assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), name
+        else:
+            assert (shape.left, shape.right) == (boundary.left, boundary.right), name
+
+
+def test_gates_follow_the_sizes(drawn):
+    print("checking that each drawn gate has its device's width and length")
+    assert gates(drawn[2]) == sorted([(0.42, 0.15)] * 8 + [(0.64, 0.15)] * 2)
+
+
+def test_size_change_redraws(project, drawn):
+    print("checking that a wider MN6 gives another layout")
+    path, area, _ = drawn
+    before = path.read_bytes()
+    resize(project, "MN6", "w", 0.84)
+    path, wider = layout.draw("p10t", "sky130A", project)
+    print(f"redrew with MN6 at 0.84 um: {wider:.3f} um2")
+    assert path.read_bytes() != before
+    assert gates(read(path)) == sorted([(0.42, 0.15)] * 8 + [(0.64, 0.15), (0.84, 0.15)])
+    assert wider > area
+
+
+def test_unknown_kit_is_refused(project):
+    print("checking that nokit and a kit without a generator are refused")
+    with pytest.raises(InputError, match="nokit: unknown kit"):
+        layout.draw("p10t", "nokit", project)
+    with pytest.raises(InputError, match="not drawn yet"):
+        layout.draw("p10t", "ihp-sg13g2", project)
+    assert not (project / "build").exists()
+
+
+def test_unknown_cell_is_refused(project):
+    print("checking that a cell without a generator is refused")
+    with pytest.raises(InputError, match="'nocell': no layout generator"):
+        layout.draw("nocell", "sky130A", project)
+
+
+def test_ports_unlike_the_drawing_fail(project):
+    print("checking a cell description whose ports differ from the drawn ones")
+    path = project / "cells" / "p10t.toml"
+    path.write_text(path.read_text().replace('"VDD", "VSS"]', '"VDD", "VSS", "BLB"]', 1))
+    with pytest.raises(InputError, match="differ from those the layout draws"):
+        layout.draw("p10t", "sky130A", project)
+
+
+def test_garbled_sizes_fail(project):
+    print("checking a garbled sizes file")
+    path = project / "cells" / "sizes" / "sky130A" / "p10t.toml"
+    path.write_text(path.read_text().replace("[MN6]", "[MN6"))
+    with pytest.raises(InputError, match=r"p10t.toml: .*line"):
+        layout.draw("p10t", "sky130A", project)
+    assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("key, value, message", [("w", 0.415, "below the kit's transistor width"),
+                                                  ("l", 0.145, "below the kit's poly width"),
+                                                  ("w", 0.423, "off the kit's 0.005 um manufacturing grid")])
+def test_size_past_a_kit_limit_fails(project, key, value, message):
+    print(f"checking MN4 {key} = {value}")
+    resize(project, "MN4", key, value)
+    with pytest.raises(InputError, match=message):
+        layout.draw("p10t", "sky130A", project)
+
+
+def test_size_at_the_kit_limit_draws(project):
+    print("checking MN4 at exactly the kit's minimum width and length")
+    resize(project, "MN4", "w", 0.42)
+    resize(project, "MN4", "l", 0.15)
+    path, _ = layout.draw("p10t", "sky130A", project)
+    assert path.is_file()
+
+
+def test_failed_draw_keeps_the_last_gds(project, drawn):
+    print("checking that a refused redraw leaves the last GDS as it was")
+    path = drawn[0]
+    before = path.read_bytes()
+    resize(project, "MN6", "w", 0.415)
+    with pytest.raises(InputError):
+        layout.draw("p10t", "sky130A", project)
+    assert path.read_bytes() == before
