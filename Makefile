@@ -37,4 +37,4 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: layout pytest schematic signoff pending
+test: layout pytest schematic signoff

@@ -1,5 +1,5 @@
-P10T benches on SKY130
-======================
+P10T on SKY130
+==============
 
 The P10T cell is measured by four ngspice decks in ``benches/``. Each deck instantiates the cell ``p10t`` by name, feeds it from ``{vdd}`` and prints its figures as ``name = number``. The decks carry no models, temperature or cells of their own. ``signoff`` supplies them for every corner and mismatch sample, and ``scavolt.spice.run`` supplies them when you run a deck from Python. The control levels follow the hold, read and write rows of the cell's control table.
 
@@ -332,3 +332,152 @@ The test netlists give these write margins at tt. Without MN4 the cell still wri
      - -900.00
 
 The cell without MN4 and PM4 still prints a positive margin for writing 1, because once WLPU and WLPD have cut off the inverter that drives Q, leakage alone pulls Q up.
+
+Layout
+------
+
+``scavolt layout p10t --pdk sky130A`` draws the cell with the project's own ``klayout.db`` primitives into ``build/sky130A/gds/p10t.gds``. No PCell or kit cell is used. Every rule value sits in one table (``scavolt/layout/rules.py``) with the name of its rule, and every position is computed from those rules and the sizes, so a change of size redraws the cell.
+
+The cell has three diffusion strips. The pull-ups sit in the n-well in the order BL, PM4, Q, PM1, NPU, PM3, VDD, PM2, QB, the pull-downs share their gate columns below, and the read stack (MN1 on the QB gate column, then MN6) sits below the pull-downs. Q and QB cross over on two li1 tracks between the pull-up and pull-down strips. The substrate tie lies on the bottom edge under the VSS rail, and the well tie at the top right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Net
+     - Layer
+     - Run
+   * - VSS
+     - met1
+     - horizontal, on the bottom edge
+   * - RWL, WL, WLPD, WLPU
+     - met1
+     - horizontal, full width, bottom to top in that order
+   * - VDD
+     - met1
+     - horizontal, over the pull-ups
+   * - WLB
+     - met1
+     - horizontal, at the top
+   * - BL, RBL
+     - met2
+     - vertical, full height
+   * - Q, QB
+     - li1
+     - labelled, no pin
+
+Every port carries a label and a pin shape on its metal in the top cell. The cell measures 2.59 um by 4.40 um, so its area is 11.396 um2. That misses the 10 um2 stretch row of the specification, which gates nothing. Reaching it would take another floorplan.
+
+The substrate and well ties sit just inside the cell's edges and are not shared with a mirrored neighbour yet. A mirrored 2 by 2 tile of the cell was checked with the kit's DRC deck during the layout work, and passed.
+
+Sign-off
+--------
+
+``signoff run signoff/p10t_sky130.toml`` runs the kit's KLayout DRC deck and Magic's full rules, LVS with Magic and netgen, extraction with resistance and capacitance, every row of the specification on the extracted cell and the planted faults. It gave this result on the sizes above, in 51 s on 8 cores::
+
+   SIGNOFF OPEN p10t_sky130 (not signed off): 4 passed; open: spec, faults; not applicable: lef, rebuilt, goals
+
+DRC, LVS and extraction pass on ``p10t`` (6.29 fF of wiring capacitance). The array ``p10t_8x8`` has no layout yet, so it is only noted, and its pattern row stays pending. The table compares the worst figure of each row on the schematic (``make schematic``) and on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Row
+     - Bound
+     - Schematic
+     - Extracted
+     - Where
+   * - hsnm
+     - at least 120 mV
+     - 264.32 mV
+     - 264.58 mV
+     - fs
+   * - rsnm
+     - at least 60 mV
+     - 264.32 mV
+     - 264.58 mV
+     - fs
+   * - wm
+     - at least 200 mV
+     - 315.71 mV
+     - 315.71 mV
+     - fs
+   * - leak_hold0
+     - at most 200 pA
+     - 15.25 pA
+     - 15.25 pA
+     - tt
+   * - leak_hold1
+     - at most 200 pA
+     - 9.88 pA
+     - 9.88 pA
+     - tt
+   * - iread
+     - at least 2 uA
+     - 8.13 uA
+     - 7.95 uA
+     - tt
+   * - hsnm_mc
+     - at least 0 mV
+     - 276.35 mV
+     - 278.01 mV
+     - tt, 40 samples
+   * - wm_mc
+     - at least 0 mV
+     - 308.58 mV
+     - 286.08 mV
+     - tt, 40 samples
+   * - pattern
+     - at most 0 bits
+     - not built
+     - not built
+     - pending
+   * - area (stretch)
+     - at most 10 um2
+     -
+     - 11.396 um2
+     -
+   * - iread_ss (stretch)
+     - at least 2 uA
+     - 5.23 uA
+     - 5.14 uA
+     - ss
+   * - leak_hold0_ff (stretch)
+     - at most 200 pA
+     - 114.93 pA
+     - 114.93 pA
+     - ff
+   * - leak_hold1_ff (stretch)
+     - at most 200 pA
+     - 59.68 pA
+     - 59.68 pA
+     - ff
+
+The write margin is a DC figure, so the extracted resistance does not move it, and the extracted cell gives the same 315.71 mV at fs. The Monte Carlo statistics differ between the two netlists because ``signoff`` draws the mismatch of each device of the netlist that it simulates, and the extracted netlist numbers its devices differently.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 14 24
+
+   * - Fault
+     - Planted as
+     - Must fail
+     - Result
+   * - ``spacing_cut``
+     - the Q cross-couple track moved 0.04 um towards the QB track, leaving 0.13 um of li1 spacing where li.3 asks for 0.17 um
+     - ``drc``
+     - caught
+   * - ``q_qb_short_lvs``
+     - a met1 bar with two mcons joining Q and QB
+     - ``lvs``
+     - caught
+   * - ``write_assist_sizes``
+     - PM3 widened fourfold to 1.68 um; MN2 is already at the minimum width of 0.42 um
+     - ``spec:wm``
+     - not caught
+
+The write-assist fault moves the worst write margin from 315.71 mV to 318.68 mV at fs (``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0`` on a copy with the patch applied), because PM3 and MN2 are nearly off at the flip. Its entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither the bench nor the cell is changed to catch it.

@@ -9,9 +9,9 @@ Two commands do the whole set-up and work.
 | command | what it does |
 |---|---|
 | `make run` | renders the P10T netlist, draws its layout on sky130A and runs `scavolt signoff p10t --pdk sky130A` |
-| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematic with `signoff sim`, runs `signoff run` whole and prints `signoff/pending` |
+| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematic with `signoff sim`, and runs `signoff run` whole |
 
-CI runs `.ci/run`, which installs the Debian packages and a virtual environment from PyPI and then calls `make test`. Put the virtual environment's `bin` first on `PATH` (`python3 -m venv .venv && .venv/bin/pip install ".[test]"`) before you call either command by hand.
+CI runs `.ci/run`, which installs the Debian packages and a virtual environment from PyPI, prints `signoff/pending` and then calls `make test`, so that its output ends with the verdict of `signoff run`. Put the virtual environment's `bin` first on `PATH` (`python3 -m venv .venv && .venv/bin/pip install ".[test]"`) before you call either command by hand.
 
 ## Tools
 
