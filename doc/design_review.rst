@@ -51,7 +51,7 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - A sweep that ends at WL = VDD finds no crossing for a cell that cannot be written, so the run is void and no figure is printed.
      - high
      - The write sweep goes on to the device's nominal supply (1.8 V on SKY130), so a late flip prints a negative margin and a cell that never flips prints VDD minus that voltage.
-     - The MN4-removed test deck of the bench tests.
+     - The bench test without MN4 and PM4, which prints VDD minus 1.8 V for writing 0. The bench test without MN4 alone is a listed miss: PM4 alone still writes 0 once WLB has fallen to about 0.21 V, because the assist has cut PM1 off from VDD, so ``wm_mv`` is +212 mV at tt and not negative.
    * - R9
      - Narrowing the broad locked row ``p10t_sky130:faults`` early would lock out later faults.
      - medium
@@ -71,7 +71,7 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - A Monte Carlo butterfly built from two copies of the cell mixes the mismatch of two cells.
      - high
      - The hold and read benches sweep one copy twice in one run, forcing Q and then QB through bench resistors that are altered between sweeps. The write bench writes 0 and 1 on one copy in one run.
-     - The one-instance test of the bench tests.
+     - The bench tests check that each butterfly deck instantiates one copy and forces and records that copy in both sweeps, and compare the lobes of mismatch sample 5 with a brute-force square search. No test compares one sample's curves with a second instance.
    * - C1
      - ``signoff run`` judges only the extracted netlists, so a row missed on the schematic and met after extraction would pass, and the schematic array is never simulated.
      - high

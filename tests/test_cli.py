@@ -1,10 +1,14 @@
 """Command line and input checks"""
 
+import re
+
 import pytest
 
 from scavolt import cells, cli, netlist
 from scavolt.errors import InputError
 from scavolt.kits import kit
+
+from conftest import ROOT
 
 
 def test_unknown_kit_is_refused(capsys):
@@ -95,3 +99,13 @@ def test_units_per_kit():
     assert kit("sky130A").length(0.42) == "0.42"
     assert kit("ihp-sg13g2").length(0.42) == "0.42u"
     assert kit("ihp-sg13g2").area(0.1218) == "0.1218p"
+
+
+def test_schematic_symbols_resolve_with_an_empty_home(tmp_path, monkeypatch):
+    print("netlisting p10t.sch with HOME empty and checking every symbol it places")
+    monkeypatch.setenv("HOME", str(tmp_path))
+    text = netlist.xschem_netlist("p10t", out=tmp_path / "out")
+    assert "IS MISSING" not in text
+    placed = set(re.findall(r"(?m)^C \{([^}]+)\}", (ROOT / "cells" / "p10t.sch").read_text()))
+    assert placed == {"nfet.sym", "pfet.sym", "devices/iopin.sym", "devices/lab_pin.sym"}
+    assert (ROOT / "cells" / "symbols" / "nfet.sym").is_file() and (ROOT / "cells" / "symbols" / "pfet.sym").is_file()

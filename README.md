@@ -31,3 +31,11 @@ LVS on both kits is Magic and netgen through `signoff`. The specification asks f
 | `scavolt fit`, `size`, `margins`, `views` | not built yet, and each exits with the pending row that lists it |
 
 A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
+
+## Results
+
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The worst figures are a hold and read margin of 264.6 mV and a write margin of 315.7 mV, both at fs, with 15.3 pA of leakage and 7.95 uA of read current at tt. The cell measures 11.396 um2, which misses the 10 um2 stretch row. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. The page P10T on SKY130 (`doc/p10t_sky130.rst`) has every figure at every corner, the runs that made them and the faults. The design review table is in `doc/design_review.rst`.
+
+## CI time
+
+`.ci/run` was timed on a clean clone with an empty HOME. With the machine's 8 cores it took 2 min 29 s. Under `taskset -c 0,1` it took 5 min 36 s, of which about 1 min was pytest and about 2 min was `signoff run`.
