@@ -38,4 +38,4 @@ The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky13
 
 ## CI time
 
-`.ci/run` was timed on a clean clone with an empty HOME. With the machine's 8 cores it took 2 min 29 s. Under `taskset -c 0,1` it took 5 min 36 s, of which about 1 min was pytest and about 2 min was `signoff run`.
+`.ci/run` was timed on a clean clone with an empty HOME. With the machine's 8 cores it took 2 min 29 s. Under `taskset -c 0,1` it took 5 min 36 s, of which pytest took 63 s.
