@@ -38,4 +38,4 @@ The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky13
 
 ## CI time
 
-`.ci/run` was timed on a clean clone with an empty HOME. With the machine's 8 cores it took 2 min 29 s. Under `taskset -c 0,1` it took 5 min 36 s, of which pytest took 63 s.
+`.ci/run` was timed on clean clones with an empty HOME on 25 December 2026, while the P10T cell was added. With the machine's 8 cores two runs took 2 min 29 s and 4 min 8 s, the later one with one more test. Under `taskset -c 0,1` one run took 5 min 36 s, of which pytest took 63 s.
