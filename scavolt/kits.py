@@ -20,10 +20,19 @@ class Kit:
     scale: float
     nominal_vdd: float
     contacted_diffusion_um: float
+    spice_init: tuple = ()
+    osdi_folder: str = ""
 
     @property
     def root(self):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.folder
+
+    def startup(self):
+        """The kit's own lines of an ngspice .spiceinit: compatibility mode and compiled models."""
+        lines = list(self.spice_init)
+        if self.osdi_folder:
+            lines += [f"osdi {path}" for path in sorted((self.root / self.osdi_folder).glob("*.osdi"))]
+        return lines
 
     def length(self, micrometres):
         """A length in the netlist's own unit."""
@@ -41,13 +50,15 @@ KITS = {
         nfet="sky130_fd_pr__nfet_01v8", pfet="sky130_fd_pr__pfet_01v8",
         library="libs.tech/combined/sky130.lib.spice",
         sections={"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"},
-        mismatch="tt_mm", scale=1.0, nominal_vdd=1.8, contacted_diffusion_um=0.29),
+        mismatch="tt_mm", scale=1.0, nominal_vdd=1.8, contacted_diffusion_um=0.29,
+        spice_init=("set ngbehavior=hsa",)),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2", signoff="ihp-sg13g2", folder="ihp-sg13g2",
         nfet="sg13_lv_nmos", pfet="sg13_lv_pmos",
         library="libs.tech/ngspice/models/cornerMOSlv.lib",
         sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"},
-        mismatch="mos_tt_mismatch", scale=1e-6, nominal_vdd=1.2, contacted_diffusion_um=0.31),
+        mismatch="mos_tt_mismatch", scale=1e-6, nominal_vdd=1.2, contacted_diffusion_um=0.31,
+        osdi_folder="libs.tech/ngspice/osdi"),
 }
 
 

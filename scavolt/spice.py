@@ -16,7 +16,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 ERROR = re.compile(r"^\s*(?:error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"too many args|unable to open input file|too (?:few|many) parameters for subcircuit", re.I)
-START = {"sky130A": ["set ngbehavior=hsa"], "ihp-sg13g2": []}
 
 
 class RunError(InputError):
@@ -46,10 +45,8 @@ def deck_body(text, where):
 
 
 def startup(kit):
-    """Lines of the run's .spiceinit: one thread, and the kit's compatibility mode or compiled models."""
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *START.get(kit.name, [])]
-    if kit.name == "ihp-sg13g2":
-        lines += [f"osdi {path}" for path in sorted((kit.root / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
+    """Lines of the run's .spiceinit: one thread, then the kit's own."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *kit.startup()]
     return "\n".join(lines) + "\n"
 
 
