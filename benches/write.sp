@@ -15,10 +15,11 @@ vrbl rbl 0 {vdd}
 vrwl rwl 0 0
 
 * Row lines, WLPU with WL, WLB and WLPD as VDD minus WL
+* Past VDD they stay at their write levels, so only WL overdrives the gate
 vwl wl 0 0
-ewlb wlb vdd wl 0 -1
-bwlpu wlpu 0 v = assist*v(vdd) + (1 - assist)*v(wl)
-bwlpd wlpd 0 v = (1 - assist)*(v(vdd) - v(wl))
+bwlb wlb 0 v = max(v(vdd) - v(wl), 0)
+bwlpu wlpu 0 v = assist*v(vdd) + (1 - assist)*min(v(wl), v(vdd))
+bwlpd wlpd 0 v = (1 - assist)*max(v(vdd) - v(wl), 0)
 
 * Old value, the inverse of the data
 .nodeset v(xdut.q)={(1 - data)*vdd} v(xdut.qb)={data*vdd}
