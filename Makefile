@@ -1,16 +1,35 @@
 # scavolt
 
 PDK ?= sky130A
-PYTHON ?= python3
-SCAVOLT = PYTHONPATH=$(CURDIR) $(PYTHON) -m scavolt
 CONFIG = signoff/p10t_sky130.toml
+VENV = .venv
 
-.PHONY: all run test netlists layout pytest schematic signoff pending
+# Python that builds the environment, found before the environment goes first on PATH
+HOST_PYTHON := $(shell command -v python3)
+
+# Run everything in the environment, the post scripts of signoff too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)
+PYTHON = $(CURDIR)/$(VENV)/bin/python
+SCAVOLT = $(PYTHON) -m scavolt
+
+.PHONY: all run test venv netlists layout pytest schematic signoff pending
 
 all: layout
 
+# Build the virtual environment from PyPI
+$(VENV)/installed: pyproject.toml
+	@test -n "$(HOST_PYTHON)" || { echo "make: python3 is not on PATH"; exit 1; }
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
+
 # Render the schematic netlists
-netlists:
+netlists: venv
 	$(SCAVOLT) netlist p10t --pdk $(PDK)
 
 # Draw the layouts
@@ -23,7 +42,7 @@ run: layout
 
 # Run the project's own tests
 pytest: netlists
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Judge every row of the specification on the schematic
 schematic: netlists
