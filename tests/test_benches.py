@@ -4,23 +4,17 @@ import concurrent.futures
 import importlib.util
 import math
 import re
-import sys
 from bisect import bisect_left
-from pathlib import Path
 
 import pytest
 
+from conftest import ROOT, say, signoff_sim
 from scavolt import netlist, spice
 from scavolt.errors import InputError
 
-ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 VDD = 0.9
-
-
-def say(text):
-    print(f"  {text}", file=sys.__stderr__, flush=True)
 
 
 def load_snm():
@@ -181,7 +175,6 @@ def test_deck_form(bench, copies):
     assert re.search(r"(?m)^vsupply\w* +\w+ +0 +\{vdd\}$", text)
     assert not re.search(r"(?im)^\.(lib|include|temp)\b", text)
     assert len(re.findall(r"(?im)^x\w+ .* p10t$", text)) == copies
-    spice.deck_body(text, bench)
 
 
 def test_both_curves_come_from_one_copy():
@@ -201,6 +194,15 @@ def test_write_sweep_reaches_the_nominal_supply():
     assert "dc vwl 0 $nominal 1m" in text
 
 
+def test_write_row_lines_stop_at_their_write_levels():
+    say("write.sp: past VDD, WLB and WLPD stay at 0 and WLPU at VDD")
+    text = (BENCHES / "write.sp").read_text()
+    assert re.search(r"(?m)^bwlb wlb 0 v = max\(v\(vdd\) - v\(wl\), 0\)$", text)
+    assert re.search(r"(?m)^bwlpu wlpu 0 v = assist\*v\(vdd\) \+ \(1 - assist\)\*min\(v\(wl\), v\(vdd\)\)$", text)
+    assert re.search(r"(?m)^bwlpd wlpd 0 v = \(1 - assist\)\*max\(v\(vdd\) - v\(wl\), 0\)$", text)
+    assert not re.search(r"(?im)^e\w+ ", text)
+
+
 def test_wrong_start_case_differs_only_in_its_start():
     say("tests/cases/write_wrong_start.sp: the bench with the start state inverted")
     bench = (BENCHES / "write.sp").read_text().split("\n")
@@ -211,43 +213,78 @@ def test_wrong_start_case_differs_only_in_its_start():
     assert len(changed) == 3
 
 
+def device_lines(path):
+    return [line for line in path.read_text().split("\n")[1:]]
+
+
 @pytest.mark.parametrize("case, removed", [("p10t_without_mn4", ("XMN4",)), ("p10t_without_write_gate", ("XMN4", "XPM4"))])
-def test_case_netlist_matches_the_cell(cell_netlist, case, removed):
+def test_case_netlist_lacks_only_its_devices(cell_netlist, case, removed):
     say(f"tests/cases/{case}.spice: the rendered netlist less {' and '.join(removed)}")
-    full = cell_netlist.read_text().split("\n")[1:]
-    lines = (CASES / f"{case}.spice").read_text().split("\n")[1:]
+    full = device_lines(cell_netlist)
+    lines = device_lines(CASES / f"{case}.spice")
     assert lines == [line for line in full if line.split(" ")[0] not in removed]
     assert len(lines) == len(full) - len(removed)
 
 
-# Runner
+@pytest.mark.parametrize("case, resistor", [("p10t_q_gap_079", "610k"), ("p10t_q_gap_081", "650k")])
+def test_gap_netlist_adds_only_its_resistor(cell_netlist, case, resistor):
+    say(f"tests/cases/{case}.spice: the rendered netlist with {resistor} from Q to VSS")
+    full = device_lines(cell_netlist)
+    lines = device_lines(CASES / f"{case}.spice")
+    assert lines == full[:-2] + [f"RGAP Q VSS {resistor}"] + full[-2:]
+
+
+def test_read_stack_netlist_narrows_only_the_read_stack(cell_netlist):
+    say("tests/cases/p10t_read_stack_042.spice: the rendered netlist with MN6 and MN1 at 0.42 um")
+    full = device_lines(cell_netlist)
+    lines = device_lines(CASES / "p10t_read_stack_042.spice")
+    narrow = {"W=0.64": "W=0.42", "ad=0.1856 as=0.1856 pd=1.86 ps=1.86": "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"}
+
+    def narrowed(line):
+        if line.split(" ")[0] in ("XMN6", "XMN1"):
+            for wide, small in narrow.items():
+                line = line.replace(wide, small)
+        return line
+
+    assert lines == [narrowed(line) for line in full]
+    assert lines != full
+
+
+# Runner of the project's own decks
 
 def test_unknown_kit_is_refused_before_any_run():
     say("runner: --pdk nokit")
     with pytest.raises(InputError, match="nokit"):
-        spice.run(BENCHES / "hold.sp", pdk="nokit")
+        spice.run(CASES / "hold_gap.sp", pdk="nokit")
 
 
-def test_missing_bench_and_netlist_are_refused(tmp_path):
-    say("runner: a missing bench and a missing netlist")
-    with pytest.raises(InputError, match="bench not found"):
+def test_missing_deck_and_netlist_are_refused(tmp_path):
+    say("runner: a missing deck and a missing netlist")
+    with pytest.raises(InputError, match="deck not found"):
         spice.run(tmp_path / "none.sp")
     with pytest.raises(InputError, match="no netlist"):
-        spice.run(BENCHES / "hold.sp", netlist=tmp_path / "none.spice")
+        spice.run(CASES / "hold_gap.sp", netlist=tmp_path / "none.spice")
 
 
-def test_deck_with_its_own_models_is_refused(tmp_path):
-    say("runner: a bench that loads models itself")
-    deck = tmp_path / "models.sp"
-    deck.write_text("own models\n.lib /some/models.lib tt\n.end\n")
-    with pytest.raises(InputError, match="leaves models"):
+@pytest.mark.parametrize("bench", ["hold", "write"])
+def test_bench_deck_is_refused(bench):
+    say(f"runner: benches/{bench}.sp belongs to signoff sim")
+    with pytest.raises(InputError, match="runs through signoff sim"):
+        spice.run(BENCHES / f"{bench}.sp")
+
+
+def test_deck_without_title_is_refused(tmp_path):
+    say("runner: a deck that begins with a card")
+    deck = tmp_path / "untitled.sp"
+    deck.write_text(".control\nop\n.endc\n.end\n")
+    with pytest.raises(InputError, match="title line"):
         spice.run(deck)
 
 
 def test_missing_figure_fails(cell_netlist):
-    say("runner: the hold bench without its post script prints no hsnm_mv")
+    say("runner: a figure that the deck never prints")
     with pytest.raises(spice.RunError, match="printed no figure hsnm_mv"):
-        spice.run(BENCHES / "hold.sp", expect=["hsnm_mv"])
+        spice.run(CASES / "hold_gap.sp", expect=["hsnm_mv"])
 
 
 def test_ngspice_error_fails(cell_netlist, tmp_path):
@@ -262,13 +299,14 @@ def test_ngspice_error_fails(cell_netlist, tmp_path):
 def test_time_out_guard_fails(cell_netlist):
     say("runner: a guard of 0.5 s on a run that needs seconds")
     with pytest.raises(spice.RunError, match="guard"):
-        spice.run(BENCHES / "write.sp", timeout=0.5)
+        spice.run(CASES / "write_transient.sp", timeout=0.5)
 
 
-def test_failing_post_script_fails(cell_netlist):
-    say("runner: a post script that finds no curves")
-    with pytest.raises(spice.RunError, match="exited with 1"):
-        spice.run(BENCHES / "standby.sp", post="python3 benches/snm.py hsnm")
+def test_run_files_say_what_wrote_them(cell_netlist):
+    say("runner: run.sp and .spiceinit name their writer")
+    run = spice.run(CASES / "hold_gap.sp", expect=["gap_ratio"])
+    assert "written by scavolt.spice from" in (run.folder / "run.sp").read_text().split("\n")[0]
+    assert (run.folder / ".spiceinit").read_text().startswith("* written by scavolt.spice")
 
 
 # Second opinion on the hold margin
@@ -315,33 +353,41 @@ def brute_force_square(forced_q, forced_qb, lobe, top=VDD, coarse=0.01, fine=0.0
     return max(best, *((largest(x + i * fine, y + j * fine), 0, 0) for i in range(-10, 11) for j in range(-10, 11)))[0]
 
 
-@pytest.mark.parametrize("seed", [None, 5])
-def test_hold_margin_against_brute_force(cell_netlist, seed):
-    point = "tt" if seed is None else f"tt mismatch sample {seed}, whose lobes differ by about 70 mV"
+@pytest.fixture(scope="module")
+def hold_runs(cell_netlist):
+    return signoff_sim("hold_brute_force", ["hold"], samples=5, cores=2)
+
+
+@pytest.mark.parametrize("where", ["tt", "tt_sample_5"])
+def test_hold_margin_against_brute_force(hold_runs, where):
+    point = "tt" if where == "tt" else "tt mismatch sample 5, whose lobes differ by about 70 mV"
     say(f"hold: bench against a brute-force square search at {point}")
-    run = spice.run(BENCHES / "hold.sp", seed=seed, post="python3 benches/snm.py hsnm", expect=["hsnm_mv", "hsnm0_mv", "hsnm1_mv"])
-    forced_q = snm.read_curve(run.folder / snm.FORCED_Q)
-    forced_qb = snm.read_curve(run.folder / snm.FORCED_QB)
+    assert hold_runs.status == 0, hold_runs.output
+    folder = hold_runs.run("hold", where)
+    figures = hold_runs.figures("hold", where)
+    forced_q = snm.read_curve(folder / snm.FORCED_Q)
+    forced_qb = snm.read_curve(folder / snm.FORCED_QB)
     for lobe in (0, 1):
         found = brute_force_square(forced_q, forced_qb, lobe) * 1e3
-        bench = run.figures[f"hsnm{lobe}_mv"]
+        bench = figures[f"hsnm{lobe}_mv"]
         say(f"  lobe around Q = {lobe}: bench {bench:.2f} mV, brute force {found:.2f} mV")
         assert bench == pytest.approx(found, abs=2.0)
-    assert run.figures["hsnm_mv"] == min(run.figures["hsnm0_mv"], run.figures["hsnm1_mv"])
+    assert figures["hsnm_mv"] == min(figures["hsnm0_mv"], figures["hsnm1_mv"])
 
 
 # Second opinion on the write margin
 
 @pytest.fixture(scope="module")
-def write_run(cell_netlist):
-    say("write: wordline sweep at tt")
-    return spice.run(BENCHES / "write.sp", expect=["wm_mv", "wm0_mv", "wm1_mv"])
+def write_figures(cell_netlist):
+    sim = signoff_sim("write_tt", ["write"])
+    assert sim.status == 0, sim.output
+    return sim.figures("write")
 
 
-def test_write_margin_against_transient(write_run):
+def test_write_margin_against_transient(write_figures):
     cases = []
     for bit in (0, 1):
-        flip = VDD - write_run.figures[f"wm{bit}_mv"] / 1e3
+        flip = VDD - write_figures[f"wm{bit}_mv"] / 1e3
         cases += [(bit, round(flip - 0.02, 4), False), (bit, round(flip + 0.02, 4), True)]
     say("write: transient writes 20 mV below and above each flip point, three at a time")
 
@@ -359,36 +405,87 @@ def test_write_margin_against_transient(write_run):
         assert outcome == expected
 
 
-def test_write_margin_is_the_worse_direction(write_run):
+def test_write_margin_is_the_worse_direction(write_figures):
     say("write: wm_mv is the smaller of wm0_mv and wm1_mv")
-    figures = write_run.figures
-    assert figures["wm_mv"] == min(figures["wm0_mv"], figures["wm1_mv"])
+    assert write_figures["wm_mv"] == min(write_figures["wm0_mv"], write_figures["wm1_mv"])
 
 
-# Decks that must fail
+# Decks and netlists that must fail
 
 def test_write_from_the_wrong_state_fails(cell_netlist):
     say("write: a sweep that starts at the new value must fail the run")
-    with pytest.raises(spice.RunError, match="does not hold the old value") as caught:
-        spice.run(CASES / "write_wrong_start.sp", expect=["wm_mv"])
-    log = Path(re.search(r"see (\S+run\.log)", str(caught.value))[1]).read_text()
+    sim = signoff_sim("write_wrong_start", ["write_wrong_start"], config="tests/cases/p10t_sky130_cases.toml")
+    assert sim.status != 0
+    assert "does not hold the old value" in sim.output
+    log = (sim.run("write_wrong_start") / "run.log").read_text()
     assert re.search(r"(?m)^wm0_start_mv = -", log)
     assert not re.search(r"(?m)^wm0?_mv =", log)
 
 
-# Listed miss: without MN4, PM4 alone writes 0 once WLB falls to about 0.21 V, because the
-# assist has already cut PM1 off from VDD, so wm_mv stays positive (212 mV at tt).
-@pytest.mark.xfail(strict=True, reason="listed miss: PM4 alone writes 0 without MN4, wm_mv is +212 mV at tt")
+# Listed miss scavolt:miss:write_without_mn4. Without MN4, PM4 alone writes 0 once WLB falls to
+# about 0.21 V, because the assist has already cut PM1 off from VDD, so wm_mv stays at +212 mV at tt.
+@pytest.mark.xfail(strict=True, reason="listed miss scavolt:miss:write_without_mn4: wm_mv is +211.95 mV at tt")
 def test_write_without_mn4_prints_a_negative_margin(cell_netlist):
     say("write: the cell without MN4 must print a negative wm_mv, without a crash")
-    run = spice.run(BENCHES / "write.sp", netlist=CASES / "p10t_without_mn4.spice", expect=["wm_mv", "wm0_mv", "wm1_mv"])
-    say(f"  wm0_mv = {run.figures['wm0_mv']}, wm1_mv = {run.figures['wm1_mv']}")
-    assert run.figures["wm_mv"] < 0
+    sim = signoff_sim("write_without_mn4", ["write"], netlist=CASES / "p10t_without_mn4.spice")
+    figures = sim.figures("write")
+    say(f"  wm0_mv = {figures.get('wm0_mv')}, wm1_mv = {figures.get('wm1_mv')}")
+    assert figures["wm_mv"] < 0
 
 
 def test_write_without_the_write_gate_never_flips_to_0(cell_netlist):
     say("write: the cell without MN4 and PM4 must print VDD minus 1.8 V for writing 0")
-    run = spice.run(BENCHES / "write.sp", netlist=CASES / "p10t_without_write_gate.spice", expect=["wm_mv", "wm0_mv"])
-    say(f"  wm0_mv = {run.figures['wm0_mv']}, wm1_mv = {run.figures.get('wm1_mv')}")
-    assert run.figures["wm0_mv"] == pytest.approx((VDD - 1.8) * 1e3, abs=1e-3)
-    assert run.figures["wm_mv"] == run.figures["wm0_mv"]
+    sim = signoff_sim("write_without_write_gate", ["write"], netlist=CASES / "p10t_without_write_gate.spice")
+    figures = sim.figures("write")
+    say(f"  wm0_mv = {figures.get('wm0_mv')}, wm1_mv = {figures.get('wm1_mv')}")
+    assert sim.status != 0 and "row wm, missed" in sim.output
+    assert figures["wm0_mv"] == pytest.approx((VDD - 1.8) * 1e3, abs=1e-3)
+    assert figures["wm_mv"] == figures["wm0_mv"]
+
+
+# Start threshold, one resistor on Q each side of 0.8 VDD
+
+@pytest.mark.parametrize("case, low, high", [("p10t_q_gap_079", 0.785, 0.795), ("p10t_q_gap_081", 0.805, 0.815)])
+def test_gap_netlist_sits_where_it_claims(cell_netlist, case, low, high):
+    say(f"hold: {case} holding 1, gap between Q and QB from an own operating-point deck")
+    run = spice.run(CASES / "hold_gap.sp", netlist=CASES / f"{case}.spice", expect=["gap_ratio"])
+    say(f"  gap = {run.figures['gap_ratio']:.4f} VDD")
+    assert low < run.figures["gap_ratio"] < high
+
+
+def test_start_just_below_the_threshold_fails(cell_netlist):
+    say("write and standby: Q holding 1 only 0.79 VDD above QB must fail both runs")
+    sim = signoff_sim("start_gap_079", ["write", "standby"], netlist=CASES / "p10t_q_gap_079.spice", cores=2)
+    assert sim.status != 0
+    write, standby = sim.figures("write"), sim.figures("standby")
+    say(f"  wm0_start_mv = {write.get('wm0_start_mv')}, leak1_start_mv = {standby.get('leak1_start_mv')}")
+    assert "does not hold the old value before writing 0" in sim.output
+    assert "the copy that should hold 1 does not" in sim.output
+    assert write["wm0_start_mv"] == pytest.approx(0.79 * VDD * 1e3, abs=3)
+    assert standby["leak1_start_mv"] == pytest.approx(0.79 * VDD * 1e3, abs=3)
+    assert "wm0_mv" not in write and "wm_mv" not in write and "leak1_pa" not in standby
+
+
+def test_start_just_above_the_threshold_measures(cell_netlist):
+    say("write and standby: Q holding 1 at 0.81 VDD above QB must pass the start check and print figures")
+    sim = signoff_sim("start_gap_081", ["write", "standby"], netlist=CASES / "p10t_q_gap_081.spice", cores=2)
+    write, standby = sim.figures("write"), sim.figures("standby")
+    say(f"  wm0_mv = {write.get('wm0_mv')}, leak1_pa = {standby.get('leak1_pa')}")
+    assert "does not hold the old value" not in sim.output and "should hold" not in sim.output
+    assert "wm0_start_mv" not in write and "leak1_start_mv" not in standby
+    assert math.isfinite(write["wm0_mv"]) and math.isfinite(write["wm_mv"])
+    # The resistor draws about 1.1 uA from the supply, so the leakage row is missed
+    assert standby["leak1_pa"] == pytest.approx(0.81 * VDD / 650e3 * 1e12, rel=0.05)
+
+
+# Read current of the minimum read stack, the reason for MN6 and MN1 at 0.64 um
+
+def test_minimum_read_stack_at_ss(cell_netlist):
+    say("read: MN6 and MN1 at 0.42 um against the sized 0.64 um stack at ss")
+    narrow = signoff_sim("read_stack_042_ss", ["read"], corner="ss", netlist=CASES / "p10t_read_stack_042.spice")
+    sized = signoff_sim("read_stack_064_ss", ["read"], corner="ss")
+    assert narrow.status == 0 and sized.status == 0, narrow.output + sized.output
+    small, wide = narrow.figures("read", "ss")["iread_ua"], sized.figures("read", "ss")["iread_ua"]
+    say(f"  iread_ua at ss: {small:.3f} at 0.42 um, {wide:.3f} at 0.64 um")
+    assert 1.9 < small < 2.3
+    assert wide > 2 * 1.2
