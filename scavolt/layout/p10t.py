@@ -8,7 +8,7 @@ from .primitives import Drawing, nanometres
 DEVICES = ("PM3", "PM1", "MN3", "MN2", "PM2", "MN5", "MN4", "PM4", "MN6", "MN1")
 PORTS = ("BL", "RBL", "WL", "WLB", "WLPU", "WLPD", "RWL", "VDD", "VSS")
 
-# Devices of each diffusion strip, left to right, and the gate column of each device
+# Strip order and gate columns
 PULL_UP = ("PM4", "PM1", "PM3", "PM2")
 PULL_DOWN = ("MN4", "MN3", "MN2", "MN5")
 READ = ("MN1", "MN6")
@@ -17,7 +17,7 @@ GATE = {"PM4": "word_gate", "MN4": "word_gate", "PM1": "qb_gate", "MN3": "qb_gat
 
 
 class Strip:
-    """Gates on one diffusion, aligned at base and growing by sign (+1 up, -1 down): gates are (left, right, width)."""
+    """Gates on one diffusion strip, growing up or down from its base."""
 
     def __init__(self, drawing, base, sign, left, right, gates):
         self.drawing, self.base, self.sign = drawing, base, sign
@@ -27,12 +27,12 @@ class Strip:
         return (self.base, self.base + width) if self.sign > 0 else (self.base - width, self.base)
 
     def width(self, junction):
-        """Width where contacts may sit in a junction (0 is the left end): the narrower neighbour's."""
+        """Contact width of a junction, counted from 0 at the left end."""
         sides = self.gates[max(junction - 1, 0):junction + 1]
         return min(width for _, _, width in sides)
 
     def draw(self):
-        """Draw the diffusion, with a step set back by poly.4 from the narrower gate where two widths meet."""
+        """Draw the diffusion, stepping back by poly.4 where two widths meet."""
         box, setback = self.drawing.box, self.drawing.rules.poly_diff_space
         first, last = self.gates[0], self.gates[-1]
         box("diff", self.left, self.span(first[2])[0], first[0], self.span(first[2])[1])
@@ -59,14 +59,14 @@ class Strip:
         return cuts[0][0] - reach, cuts[-1][1] + reach
 
     def contact(self, junction, left):
-        """Licons with their left edge at left: the bottom and top of their li1."""
+        """Draw a junction's licons and return the bottom and top of their li1."""
         for bottom, top in self.cuts(junction):
             self.drawing.box("licon", left, bottom, left + self.drawing.rules.licon_size, top)
         return self.reach(junction)
 
 
 def poly_contact(drawing, left, bottom, column):
-    """A licon on a poly pad that also covers its gate column where they overlap: the licon box."""
+    """Draw a licon on a poly pad over its gate column and return the licon box."""
     rules, size = drawing.rules, drawing.rules.licon_size
     drawing.box("licon", left, bottom, left + size, bottom + size)
     drawing.box("poly", min(left - rules.poly_enclose_licon, column[0]), bottom - rules.poly_enclose_licon_one,
@@ -80,7 +80,7 @@ def gates(x, width, length, devices):
 
 
 def track_width(rules):
-    """Height of a met1 row: an mcon with m1.4 above and below, m1.5 being met along the row."""
+    """Height of a met1 row over an mcon, with m1.5 met along the row."""
     return rules.mcon_size + 2 * rules.m1_enclose_mcon
 
 
@@ -90,14 +90,14 @@ def bitline_half(rules):
 
 
 def lone_reach(drawing):
-    """How far a lone li1 pad on a poly contact reaches past its licon: li.5, or enough for li.6's area, and a grid step."""
+    """Reach of a lone li1 pad past its poly licon, for li.5 and li.6 plus one grid step."""
     rules = drawing.rules
     area = drawing.snap_up(math.ceil((rules.li_area * 1e6 / rules.licon_size - rules.licon_size) / 2))
     return max(rules.li_enclose_licon_one, area) + rules.grid
 
 
 def draw(sizes, rules, layers):
-    """The drawing of one P10T cell and its area in um2, from sizes {device: (w, l)} in um."""
+    """The drawing of one P10T cell and its area in um2, from device sizes in um."""
     drawing = Drawing("p10t", rules, layers)
     width, length = {}, {}
     for device in DEVICES:
@@ -115,16 +115,16 @@ def draw(sizes, rules, layers):
 
 
 def columns(d, width, length):
-    """Places of the contact and gate columns and the strips' ends, and the cell's width, in nm from its left edge."""
+    """Column places and the cell width, in nm from the left edge."""
     r = d.rules
     licon, gate_space, li_space, enclose = r.licon_size, r.licon_gate_space, r.li_space, r.poly_enclose_licon
     column = {name: max(length[device] for device in GATE if GATE[device] == name) for name in set(GATE.values())}
 
     def junction(*pairs):
-        """Diffusion between two gates: poly.7 on each side, and room for a step where the widths differ."""
+        """Diffusion between two gates, with room for a step where their widths differ."""
         return max(r.diff_extension + (r.poly_diff_space if width[a] != width[b] else 0) for a, b in pairs)
 
-    # Place the shared columns from the strips' left end, each contact clear of its neighbours' li1
+    # Place the shared columns
     x = {"bl": r.diff_enclose_licon}
     x["word_gate"] = max(x["bl"] + licon + gate_space, r.diff_extension)
     x["q"] = x["word_gate"] + column["word_gate"] + gate_space
@@ -142,7 +142,7 @@ def columns(d, width, length):
     x["strip_right"] = max(x["qb"] + licon + r.diff_enclose_licon, x["q_gate"] + column["q_gate"] + r.diff_extension)
     x["word_contact"] = d.snap(x["word_gate"] + (column["word_gate"] - licon) // 2)
 
-    # Read stack: VSS under the Q column, MN1 on the QB column, MN6 clear of the WLPD pad, its RWL pad clear of MN1
+    # Place the read stack
     x["read_left"] = x["q"] - r.diff_enclose_licon
     x["read_gate"] = max(qb_right + junction(("MN1", "MN6")), x["assist_pad"] + r.poly_space,
                          qb_right + r.poly_space + enclose + li_space + licon - column["read_gate"] - gate_space)
@@ -151,17 +151,19 @@ def columns(d, width, length):
     x["rwl_contact"] = x["rbl"] - li_space - licon
     x["vss_strap"] = x["rbl"] + licon + li_space
 
-    # Shift right by what the left edge needs for the mirrored neighbour, then find the right edge
+    # Shift for the mirrored neighbour
     bitline = bitline_half(r)
     origin = max(r.nwell_enclose_pdiff, d.half(r.diff_space), d.half(li_space) - x["bl"],
                  d.half(r.m2_space) + bitline - x["bl"] - licon // 2,
                  d.half(r.poly_space) + enclose - x["word_contact"], d.half(r.npc_space) + r.npc_enclose_poly_licon - x["word_contact"])
     x = {name: d.snap_up(origin) + value for name, value in x.items()}
+
+    # Find the right edge
     right = max(x["strip_right"] + r.nwell_enclose_pdiff, x["read_right"] + d.half(r.diff_space),
                 x["vss_strap"] + r.li_width + d.half(li_space), x["vss_strap"] + r.mcon_size + d.half(r.mcon_space),
                 x["rbl"] + licon // 2 + bitline + d.half(r.m2_space))
 
-    # Well tie at the top right, right of the WLPU contact
+    # Place the well tie
     x["ntap"] = max(x["assist_contact"] + licon + r.poly_licon_diff_space, x["assist_pad"] + r.poly_tap_space)
     right = max(right, x["ntap"] + licon + 2 * r.tap_enclose_licon_one + r.nwell_enclose_ntap)
     x["width"] = d.snap_up(right)
@@ -170,7 +172,7 @@ def columns(d, width, length):
 
 
 def rows(d, width, length, x):
-    """Places of the rows, contacts and strip edges, and the cell's height, in nm from its bottom edge."""
+    """Row places and the cell height, in nm from the bottom edge."""
     r = d.rules
     licon, li_space, reach = r.licon_size, r.li_space, r.li_enclose_licon_one
     track = track_width(r)
@@ -178,12 +180,14 @@ def rows(d, width, length, x):
     pad = d.via_pad()[1]
     lone = lone_reach(d)
 
-    # Substrate tie and VSS on the bottom edge, then the RWL track, then the read stack clear of the tie
+    # Place the substrate tie, VSS and RWL
     y = {"ptap": d.half(r.diff_space)}
     y["ptap_licon"] = y["ptap"] + r.diff_enclose_licon
     y["ptap_top"] = y["ptap_licon"] + licon + r.diff_enclose_licon
     y["vss_top"] = y["ptap_licon"] + licon + r.m1_enclose_mcon
     y["rwl"] = y["vss_top"] + r.m1_space
+
+    # Place the read stack
     lowest = max(d.half(r.poly_space) + r.poly_enclose_licon_one, d.half(li_space) + reach,
                  d.half(r.npc_space) + r.npc_enclose_poly_licon)
     y["read_bottom"] = max(y["ptap_top"] + r.diff_space, lowest + licon + r.poly_licon_diff_space)
@@ -192,28 +196,32 @@ def rows(d, width, length, x):
     y["rbl_via"] = y["rwl"] + track + r.m1_space + pad // 2
     read = Strip(d, y["read_top"], -1, 0, 0, gates(x, width, length, READ))
 
-    # WL and WLPD contacts between the read stack and the pull-downs, clear of both strips' li1
+    # Place the WL and WLPD contacts
     y["word_contact"] = max(y["read_top"] + r.poly_licon_diff_space, read.reach(0)[1] + li_space,
                             y["rbl_via"] + pad // 2 + r.m1_space + track // 2 - licon // 2)
     y["wl"] = y["word_contact"] + licon // 2 - track // 2
     y["wlpd"] = y["wl"] + pitch
     word_top = y["word_contact"] + licon
+
+    # Place the pull-downs
     pull_down = Strip(d, 0, -1, 0, 0, gates(x, width, length, PULL_DOWN))
     y["jog"] = max(read.reach(2)[1], y["rbl_via"] + licon // 2) + li_space
     y["pull_down"] = max(word_top + r.poly_licon_diff_space + max(width[device] for device in PULL_DOWN),
                          *(word_top + li_space - pull_down.reach(junction)[0] for junction in (0, 1)),
                          y["jog"] + r.li_width + li_space - pull_down.reach(4)[0])
 
-    # Cross-couple in the gap: QB reaches the PM1/MN3 gate low, Q the PM2/MN5 gate high, on two li1 tracks
+    # Place the cross-couple contacts
     y["qb_contact"] = max(y["pull_down"] + r.poly_licon_diff_space, y["pull_down"] + pull_down.reach(3)[1] + li_space)
     y["q_contact"] = y["qb_contact"] + licon + reach + li_space
+
+    # Place the pull-ups
     pull_up = Strip(d, 0, +1, 0, 0, gates(x, width, length, PULL_UP))
     y["pull_up"] = max(y["q_contact"] + licon + r.poly_licon_pdiff_space,
                        y["pull_down"] + r.nwell_space_ndiff + r.nwell_enclose_pdiff,
                        y["q_contact"] + licon + reach + li_space - pull_up.reach(3)[0])
     y["pull_up_top"] = y["pull_up"] + max(width[device] for device in PULL_UP)
 
-    # WLB on its contacts above the pull-ups; VDD and WLPU below it, WLPU's li1 clear of the Q track
+    # Place WLB, VDD and WLPU
     y["top_contact"] = max(y["pull_up_top"] + r.poly_licon_pdiff_space,
                            *(y["pull_up"] + pull_up.reach(junction)[1] + li_space + lone for junction in (0, 1)),
                            y["q_contact"] + licon + li_space - r.m1_enclose_mcon + 2 * pitch + track // 2 - licon // 2,
@@ -221,19 +229,25 @@ def rows(d, width, length, x):
     y["wlb"] = y["top_contact"] + licon // 2 - track // 2
     y["vdd"] = y["wlb"] - pitch
     y["wlpu"] = y["vdd"] - pitch
+
+    # Place the BL via
     y["bl_via"] = d.snap((y["wlpd"] + track + y["wlpu"]) // 2)
     if y["wlpu"] - y["wlpd"] - track < 2 * r.m1_space + pad:
         raise ValueError("p10t: no room for the BL via between the WLPD and WLPU tracks")
 
-    # Well tie above the pull-ups, then the top edge
+    # Place the well tie
     y["ntap"] = max(y["pull_up_top"] + r.diff_space, y["pull_up"] + pull_up.reach(4)[1] + li_space - r.diff_enclose_licon)
     y["ntap_licon"] = y["ntap"] + r.diff_enclose_licon
     y["ntap_top"] = y["ntap_licon"] + licon + r.diff_enclose_licon
+
+    # Find the top edge
     top = max(y["ntap_top"] + r.nwell_enclose_ntap, y["ntap_licon"] + licon + d.half(li_space),
               y["wlb"] + track + d.half(r.m1_space), y["top_contact"] + licon + lone + d.half(li_space),
               y["top_contact"] + licon + r.poly_enclose_licon_one + d.half(r.poly_space),
               y["top_contact"] + licon + r.npc_enclose_poly_licon + d.half(r.npc_space))
     y["height"] = d.snap_up(top)
+
+    # Place the nwell edge midway
     y["nwell"] = d.snap((y["pull_down"] + r.nwell_space_ndiff + y["pull_up"] - r.nwell_enclose_pdiff) // 2)
     return y
 
@@ -243,7 +257,7 @@ def shapes(d, width, length, x, y):
     r = d.rules
     licon, reach, track, endcap = r.licon_size, r.li_enclose_licon_one, track_width(r), r.poly_endcap
 
-    # Diffusion strips and their contacts
+    # Draw the strips and contacts
     strip_left = x["bl"] - r.diff_enclose_licon
     pull_up = Strip(d, y["pull_up"], +1, strip_left, x["strip_right"], gates(x, width, length, PULL_UP))
     pull_down = Strip(d, y["pull_down"], -1, strip_left, x["strip_right"], gates(x, width, length, PULL_DOWN))
@@ -256,7 +270,7 @@ def shapes(d, width, length, x, y):
     read_vss = read.contact(0, x["q"])
     read_rbl = read.contact(2, x["rbl"])
 
-    # Poly contacts, each pad covering its gate column
+    # Draw the poly contacts
     def lane(device):
         return x[GATE[device]], x[GATE[device]] + length[device]
 
@@ -268,7 +282,7 @@ def shapes(d, width, length, x, y):
     wlpd = poly_contact(d, x["assist_contact"], y["word_contact"], lane("MN2"))
     rwl = poly_contact(d, x["rwl_contact"], y["rwl_contact"], lane("MN6"))
 
-    # Gates, each reaching its pad's licon or the next gate of its column
+    # Draw the gates
     def gate(device, bottom, top):
         d.box("poly", x[GATE[device]], bottom, x[GATE[device]] + length[device], top)
 
@@ -291,12 +305,12 @@ def shapes(d, width, length, x, y):
     gate("MN5", down_bottom["MN5"], y["pull_down"] + endcap)
     gate("MN6", rwl[3], y["read_top"] + endcap)
 
-    # Nitride poly cut over each row of poly contacts
+    # Cover the poly contacts with npc
     cut = r.npc_enclose_poly_licon
     for left, right in ((wlb, wlpu), (qb_pad, q_pad), (wl, wlpd), (rwl, rwl)):
         d.box("npc", left[0] - cut, left[1] - cut, right[2] + cut, right[3] + cut)
 
-    # Substrate tie on the bottom edge, clear of the RWL contact, with the VSS contacts on it
+    # Draw the substrate tie
     ptap = (d.half(r.diff_space), x["rwl_contact"] - r.poly_licon_pdiff_space)
     d.box("tap", ptap[0], y["ptap"], ptap[1], y["ptap_top"])
     cuts = d.cuts(licon, r.licon_space, ptap[0] + r.tap_enclose_licon_one, ptap[1] - r.tap_enclose_licon_one)
@@ -306,16 +320,18 @@ def shapes(d, width, length, x, y):
     for left, right in d.cuts(r.mcon_size, r.mcon_space, ptap_li[0], ptap_li[2]):
         d.box("mcon", left, y["ptap_licon"], right, y["ptap_licon"] + r.mcon_size)
 
-    # Well tie at the top right, reached by the VDD strap
+    # Draw the well tie
     d.box("tap", x["ntap"], y["ntap"], x["ntap_right"], y["ntap_top"])
     cuts = d.cuts(licon, r.licon_space, x["ntap"] + r.tap_enclose_licon_one, x["ntap_right"] - r.tap_enclose_licon_one)
     for left, right in cuts:
         d.box("licon", left, y["ntap_licon"], right, y["ntap_licon"] + licon)
     d.box("li", min(x["supply"], cuts[0][0] - reach), y["ntap_licon"], cuts[-1][1] + reach, y["ntap_licon"] + licon)
 
-    # Join the bitline, Q and QB contacts of both strips through the gap, and cross-couple on two tracks
+    # Join the strips
     for name in ("bl", "q", "qb"):
         d.box("li", x[name], down[name][0], x[name] + licon, up[name][1])
+
+    # Cross-couple Q and QB
     q_track = d.box("li", x["q"], q_pad[1], q_pad[2], q_pad[3])
     qb_track = d.box("li", qb_pad[0], qb_pad[1], x["qb"] + licon, qb_pad[3])
     for pad in (q_pad, qb_pad):
@@ -323,24 +339,28 @@ def shapes(d, width, length, x, y):
     d.label("li", "Q", q_track, pin=False)
     d.label("li", "QB", qb_track, pin=False)
 
-    # Supply straps: VDD up to the well tie, VSS of the pull-downs round the read stack to the bottom edge
+    # Draw the VDD strap
     d.box("li", x["supply"], up["supply"][0], x["supply"] + licon, y["ntap_licon"] + licon)
+
+    # Route VSS round the read stack
     d.box("li", x["supply"], y["jog"], x["supply"] + licon, down["supply"][1])
     d.box("li", x["supply"], y["jog"], x["vss_strap"] + r.li_width, y["jog"] + r.li_width)
     d.box("li", x["vss_strap"], y["ptap_licon"], x["vss_strap"] + r.li_width, y["jog"] + r.li_width)
     d.box("li", x["q"], y["ptap_licon"], x["q"] + licon, read_vss[1])
 
-    # Word-line contacts, reaching their tracks where the track is not over them
+    # Pad the WLB and WL contacts only for li.5 and li.6, as they sit under their own tracks
     lone = lone_reach(d)
     d.box("li", wlb[0], wlb[1] - lone, wlb[2], wlb[3] + lone)
     d.box("li", wl[0] - lone, wl[1], wl[2] + lone, wl[3])
+
+    # Reach the other word-line tracks
     d.box("li", wlpu[0], y["wlpu"] + r.m1_enclose_mcon, wlpu[2], wlpu[3] + reach)
     d.box("li", wlpd[0], wlpd[1] - reach, wlpd[2], y["wlpd"] + r.m1_enclose_mcon + r.mcon_size)
     d.box("li", rwl[0], rwl[1] - reach, rwl[2], y["rwl"] + r.m1_enclose_mcon + r.mcon_size)
     rbl_mcon = y["rbl_via"] - r.mcon_size // 2
     d.box("li", x["rbl"], min(read_rbl[0], rbl_mcon), x["rbl"] + licon, max(read_rbl[1], rbl_mcon + r.mcon_size))
 
-    # Metal contacts from li1 to the met1 rows and via pads
+    # Draw the mcons
     places = [(x["vss_strap"], y["ptap_licon"]), (x["rwl_contact"], y["rwl"] + r.m1_enclose_mcon),
               (x["word_contact"], y["word_contact"]), (x["assist_contact"], y["wlpd"] + r.m1_enclose_mcon),
               (x["assist_contact"], y["wlpu"] + r.m1_enclose_mcon), (x["supply"], y["vdd"] + r.m1_enclose_mcon),
@@ -348,14 +368,14 @@ def shapes(d, width, length, x, y):
     for left, bottom in places:
         d.box("mcon", left, bottom, left + r.mcon_size, bottom + r.mcon_size)
 
-    # Rows in met1 across the cell: VSS on the bottom edge, VDD over the pull-ups, word lines between
+    # Draw the met1 rows
     rows = {"VSS": (0, y["vss_top"]), "RWL": (y["rwl"], y["rwl"] + track), "WL": (y["wl"], y["wl"] + track),
             "WLPD": (y["wlpd"], y["wlpd"] + track), "WLPU": (y["wlpu"], y["wlpu"] + track),
             "VDD": (y["vdd"], y["vdd"] + track), "WLB": (y["wlb"], y["wlb"] + track)}
     for name, (bottom, top) in rows.items():
         d.label("met1", name, d.box("met1", 0, bottom, x["width"], top))
 
-    # Columns in met2 across the cell, each reached by one via on a met1 pad
+    # Draw the met2 bitlines
     pad_width, pad_height = d.via_pad()
     for name, centre, middle in (("BL", x["bl"] + licon // 2, y["bl_via"]), ("RBL", x["rbl"] + licon // 2, y["rbl_via"])):
         via = r.via_size // 2
@@ -363,7 +383,7 @@ def shapes(d, width, length, x, y):
         d.box("met1", centre - pad_width // 2, middle - pad_height // 2, centre + pad_width // 2, middle + pad_height // 2)
         d.label("met2", name, d.box("met2", centre - bitline_half(r), 0, centre + bitline_half(r), y["height"]))
 
-    # Implants, well and boundary
+    # Draw implants, well and boundary
     implant = r.implant_enclose_diff
     d.box("psdm", 0, 0, ptap[1] + implant, y["ptap_top"] + implant)
     d.box("nsdm", 0, y["read_bottom"] - implant, x["width"], y["pull_down"] + implant)

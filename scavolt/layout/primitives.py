@@ -21,7 +21,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
 
     def box(self, name, left, bottom, right, top):
-        """A rectangle on a named layer; every edge must sit on the grid."""
+        """Draw an on-grid box on a named layer and return its edges."""
         edges = (left, bottom, right, top)
         if any(edge % self.rules.grid for edge in edges) or left >= right or bottom >= top:
             raise ValueError(f"{self.cell.name}: {name} box {edges} is empty or off the {self.rules.grid} nm grid")
@@ -43,7 +43,7 @@ class Drawing:
         return -(-value // self.rules.grid) * self.rules.grid
 
     def half(self, space):
-        """Half a spacing on the grid: the room a shape keeps from an edge where the neighbour is a mirror image."""
+        """Half a spacing on the grid, kept from an edge shared with a mirrored neighbour."""
         return self.snap_up(math.ceil(space / 2))
 
     def cuts(self, size, space, low, high):
@@ -81,7 +81,7 @@ class Drawing:
 
 
 def nanometres(value, what, grid):
-    """A size in micrometres as nanometres; a size off the manufacturing grid is an input error."""
+    """A size in micrometres as nanometres, which must sit on the manufacturing grid."""
     exact = value * 1000
     rounded = round(exact)
     if abs(exact - rounded) > 1e-6 or rounded % grid:

@@ -5,7 +5,7 @@ import dataclasses
 
 @dataclasses.dataclass(frozen=True)
 class Rules:
-    """One kit's rule values in nanometres, areas in um2; the kit's table gives the rule behind each."""
+    """One kit's rule values in nanometres, with areas in um2."""
 
     grid: int
     diff_space: int
@@ -49,7 +49,7 @@ class Rules:
     m2_enclose_via: int
 
 
-# sky130A, from the SkyWater SKY130 periphery rules, each with its rule's name
+# SkyWater SKY130 periphery rules
 SKY130A = Rules(
     grid=5,                         # x.1b manufacturing grid
     diff_space=270,                 # difftap.3
@@ -93,7 +93,7 @@ SKY130A = Rules(
     m2_enclose_via=55,              # m2.4
 )
 
-# GDS layer and datatype of each drawn layer on sky130
+# Sky130 GDS layers
 SKY130A_LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
