@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) and each case of the second review of the plan (C1 and C2, its cases 1 and 2). A finding whose part is not built yet names the step of the plan's order of work that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
+This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) and each case of the second review of the plan (C1 and C2, its cases 1 and 2). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,69 +16,69 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - On the all-minimum P10T, MN2 at minimum and PM3 widened fourfold move the SKY130 write margin by a few millivolts only, so the ``write_assist_sizes`` fault with ``fails = "spec:wm"`` does not fail.
      - medium
      - The fault is planted as a ``[[fault]]`` entry and run with ``signoff sim`` at the five corners on the schematic. Where the write margin still passes, the entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither bench nor cell is changed to catch it.
-     - ``[[fault]] write_assist_sizes`` in the SKY130 sign-off configuration, and the fault run in the P10T on SKY130 page.
+     - ``[[fault]] write_assist_sizes`` in the SKY130 sign-off configuration, and runs F1 and E1 of the P10T on SKY130 page.
    * - R2
      - Without corner lists, the sizer's ``worst()`` would take leakage at the fs corner and reject cells that meet the specification.
      - high
-     - Not built yet. The sizer (step 3, ``scavolt size``) carries each row's corners and stretch flag from the locked row.
-     - Step 3.
+     - The sizer is to carry each row's corners and stretch flag from the locked row.
+     - Not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.
    * - R3
      - ``signoff run`` checks the LEF and the committed views, so views written only by ``scavolt views`` fail ``lef`` and ``rebuilt``.
      - medium
-     - Not built yet. ``make`` will write LEF, symbol and Verilog before ``signoff run`` (step 8). Until then ``p10t_sky130:lef`` and ``p10t_sky130:rebuilt`` stay pending.
-     - Step 8.
+     - ``make`` is to write the LEF, symbol and Verilog before ``signoff run``. Until then the configuration lists no LEF and no committed view, so ``signoff run`` reports ``lef`` and ``rebuilt`` as not applicable and no pending row stands for them.
+     - Not built yet: ``scavolt views``.
    * - R4
      - The KLayout LVS deck that the specification asks for on SG13G2 is never run, because ``signoff`` runs Magic and netgen.
      - high
      - The README says so, and the item stays open as the ``tool:`` row ``scavolt:lvs:sg13g2_klayout``, with the kit's KLayout deck as the stand-in check on ``p10t`` and ``p10t_8x8`` (see C2).
-     - Step 7.
+     - Not built yet: P10T on SG13G2, with the two own rule checks.
    * - R5
      - The sizer never sees mismatch, so a sized cell can fail mean less three sigma over 40 samples.
      - high
-     - The 40-sample rows ``hsnm_mc`` and ``wm_mc`` are judged on the schematic by ``make schematic`` and on the extracted cell by ``signoff run``. The Pelgrom term of the sizer is step 3.
-     - ``make schematic`` in CI, then step 3.
+     - The 40-sample rows ``hsnm_mc`` and ``wm_mc`` are judged on the schematic by ``make schematic`` and on the extracted cell by ``signoff run``. The sizer's mismatch table is not built yet.
+     - ``make schematic`` and ``make signoff`` in CI (runs S1 and E1 of the P10T on SKY130 page). The sizer part is not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.
    * - R6
      - A write sweep without a set start state can begin in the written state or count a crossing in the wrong direction.
      - high
      - The write bench sets Q and QB before each sweep, checks at WL = 0 that the cell holds the old value with Q and QB at least 0.8 VDD apart, and counts only a crossing in the direction of the write. The run fails where the start check fails.
-     - The wrong-start test deck of the bench tests.
+     - ``test_write_from_the_wrong_state_fails``, and the two start-threshold cases ``test_start_just_below_the_threshold_fails`` and ``test_start_just_above_the_threshold_measures``, which put Q 0.79 VDD and 0.81 VDD above QB.
    * - R7
      - A pattern test that writes each cell in one direction only can pass a cell that cannot be written the other way.
      - high
-     - Not built yet. The pattern bench of the 8x8 array (step 6) follows the 16-cycle definition of the plan.
-     - Step 6.
+     - The pattern bench of the 8x8 array is to follow the 16-cycle definition of the plan.
+     - Not built yet: the 8x8 array and its pattern test.
    * - R8
      - A sweep that ends at WL = VDD finds no crossing for a cell that cannot be written, so the run is void and no figure is printed.
      - high
      - The write sweep goes on to the device's nominal supply (1.8 V on SKY130), so a late flip prints a negative margin and a cell that never flips prints VDD minus that voltage.
-     - The bench test without MN4 and PM4, which prints VDD minus 1.8 V for writing 0. The bench test without MN4 alone is a listed miss: PM4 alone still writes 0 once WLB has fallen to about 0.21 V, because the assist has cut PM1 off from VDD, so ``wm_mv`` is +212 mV at tt and not negative.
+     - ``test_write_without_the_write_gate_never_flips_to_0``, which prints VDD minus 1.8 V for writing 0 without MN4 and PM4. ``test_write_without_mn4_prints_a_negative_margin`` fails and stays in as the listed miss ``scavolt:miss:write_without_mn4``: PM4 alone still writes 0 once WLB has fallen to about 0.21 V, because the assist has cut PM1 off from VDD, so ``wm_mv`` is positive at tt.
    * - R9
      - Narrowing the broad locked row ``p10t_sky130:faults`` early would lock out later faults.
      - medium
-     - The broad row stays until every fault under it has landed.
-     - ``signoff lock`` in every ``signoff run``.
+     - The broad row stayed until the review narrowed the lock to the faults still open by name. The project's list narrows it further to ``p10t_sky130:faults:write_assist_sizes``, the one planted fault that is not caught.
+     - The lock check of every ``signoff run`` and ``signoff lock``.
    * - R10
      - CI can run past its time on a 2-core machine once the extracted array runs at five corners twice.
      - medium
-     - CI is timed once on 8 cores and once under ``taskset -c 0,1`` whenever simulation runs are added, and the README gives both times. The array period and the measured array run time T come with step 6.
-     - The CI timings in the README.
+     - CI is timed once on 8 cores and once under ``taskset -c 0,1`` whenever simulation runs are added, and the README gives both times. The array period and the measured array run time T are not built yet.
+     - The CI timings in the README. The array part is not built yet: the 8x8 array and its pattern test.
    * - R11
      - A sized candidate sits exactly on its limit, so the equations' error and the Monte Carlo draw can move it below.
      - high
-     - Not built yet. The guard band and the retargeting come with the sizer (step 3).
-     - Step 3.
+     - The guard band and the retargeting are to come with the sizer.
+     - Not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.
    * - R12
      - A Monte Carlo butterfly built from two copies of the cell mixes the mismatch of two cells.
      - high
      - The hold and read benches sweep one copy twice in one run, forcing Q and then QB through bench resistors that are altered between sweeps. The write bench writes 0 and 1 on one copy in one run.
-     - The bench tests check that each butterfly deck instantiates one copy and forces and records that copy in both sweeps, and compare the lobes of mismatch sample 5 with a brute-force square search. No test compares one sample's curves with a second instance.
+     - ``test_both_curves_come_from_one_copy`` checks that each butterfly deck instantiates one copy and forces and records that copy in both sweeps, and ``test_hold_margin_against_brute_force`` compares the lobes of mismatch sample 5 of a ``signoff sim`` run with a brute-force square search. No test compares one sample's curves with a second instance.
    * - C1
      - ``signoff run`` judges only the extracted netlists, so a row missed on the schematic and met after extraction would pass, and the schematic array is never simulated.
      - high
-     - Fixed for the bitcell. ``make test`` runs ``signoff sim`` on the schematic for every bench, which judges every locked row at its corners and the two 40-sample statistics, and fails on a miss. The schematic run of the array's pattern row comes with the array (step 6), and the ``scavolt:array:8x8`` row says so.
-     - ``make schematic`` in CI.
+     - Fixed for the bitcell. ``make test`` runs ``signoff sim`` on the schematic for every bench, which judges every locked row at its corners and the two 40-sample statistics, and fails on a miss. The schematic run of the array's pattern row is to come with the array, and the ``scavolt:array:8x8`` row says so.
+     - ``make schematic`` in CI (run S1 of the P10T on SKY130 page). The array part is not built yet: the 8x8 array and its pattern test.
    * - C2
      - The KLayout LVS that the specification asks for on SG13G2 would be dropped with only a README note, and the pending list could empty without it.
      - high
-     - The ``tool:`` row ``scavolt:lvs:sg13g2_klayout`` keeps the item open, and the kit's KLayout LVS deck is to stand in on ``p10t`` and ``p10t_8x8`` when SG13G2 is drawn (step 7).
-     - Step 7.
+     - The ``tool:`` row ``scavolt:lvs:sg13g2_klayout`` keeps the item open, and the kit's KLayout LVS deck is to stand in on ``p10t`` and ``p10t_8x8`` when SG13G2 is drawn.
+     - Not built yet: P10T on SG13G2, with the two own rule checks.

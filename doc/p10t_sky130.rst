@@ -1,7 +1,169 @@
 P10T on SKY130
 ==============
 
-The P10T cell is measured by four ngspice decks in ``benches/``. Each deck instantiates the cell ``p10t`` by name, feeds it from ``{vdd}`` and prints its figures as ``name = number``. The decks carry no models, temperature or cells of their own. ``signoff`` supplies them for every corner and mismatch sample, and ``scavolt.spice.run`` supplies them when you run a deck from Python. The control levels follow the hold, read and write rows of the cell's control table.
+The P10T cell is a ten-transistor low-leakage SRAM bitcell after Section 3 of the P10T paper. Two cross-coupled inverters hold Q and QB. The inverter that drives Q has a header PM3 on WLPU and a footer MN2 on WLPD, which are turned off during a write so that the transmission gate MN4 and PM4 (on WL and WLB) writes Q against leakage only. A read goes through its own stack, MN6 on RWL and MN1 driven by QB, so a read never loads Q or QB. The copy of the paper that the project holds has no figure of the cell, so the names PM1, PM2, MN3 and MN5 are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 10 10 52
+
+   * - Device
+     - Type
+     - Drain
+     - Gate
+     - Source
+     - Role
+   * - PM3
+     - pfet
+     - NPU
+     - WLPU
+     - VDD
+     - header of the inverter that drives Q
+   * - PM1
+     - pfet
+     - Q
+     - QB
+     - NPU
+     - pull-up of Q
+   * - MN3
+     - nfet
+     - Q
+     - QB
+     - NPD
+     - pull-down of Q
+   * - MN2
+     - nfet
+     - NPD
+     - WLPD
+     - VSS
+     - footer of the inverter that drives Q
+   * - PM2
+     - pfet
+     - QB
+     - Q
+     - VDD
+     - pull-up of QB
+   * - MN5
+     - nfet
+     - QB
+     - Q
+     - VSS
+     - pull-down of QB
+   * - MN4
+     - nfet
+     - BL
+     - WL
+     - Q
+     - write gate, n side
+   * - PM4
+     - pfet
+     - BL
+     - WLB
+     - Q
+     - write gate, p side
+   * - MN6
+     - nfet
+     - RBL
+     - RWL
+     - NRD
+     - read access
+   * - MN1
+     - nfet
+     - NRD
+     - QB
+     - VSS
+     - read driver
+
+The bodies of the nfets are tied to VSS and those of the pfets to VDD. The sizes, each with its reason, are in ``cells/sizes/sky130A/p10t.toml``. Every device is 0.42 um by 0.15 um except the read stack, MN6 and MN1, which is 0.64 um wide for read current at ss.
+
+Ports
+-----
+
+The subcircuit ``p10t`` has its ports in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Runs
+     - Function
+   * - BL
+     - column
+     - write data, passed to Q by the write gate
+   * - RBL
+     - column
+     - read bitline, precharged to VDD and discharged through MN6 and MN1 when Q is 0
+   * - WL
+     - row
+     - gate of MN4, high to write
+   * - WLB
+     - row
+     - gate of PM4, low to write
+   * - WLPU
+     - row
+     - gate of the header PM3, high during a write
+   * - WLPD
+     - row
+     - gate of the footer MN2, low during a write
+   * - RWL
+     - row
+     - gate of MN6, high to read
+   * - VDD
+     - supply
+     - 0.9 V
+   * - VSS
+     - ground
+     -
+
+Q and QB are internal nets. They are labelled in the layout, so that a bench can force and probe them as ``xdut.q`` and ``xdut.qb``.
+
+Control
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 10 10 10 30
+
+   * - Mode
+     - WL
+     - WLB
+     - WLPU
+     - WLPD
+     - RWL
+     - BL
+     - RBL
+   * - hold
+     - 0
+     - VDD
+     - 0
+     - VDD
+     - 0
+     - VDD
+     - VDD
+   * - read
+     - 0
+     - VDD
+     - 0
+     - VDD
+     - VDD
+     - VDD
+     - precharged to VDD, then floating
+   * - write
+     - VDD
+     - 0
+     - VDD
+     - 0
+     - 0
+     - data
+     - VDD
+
+A write drives a whole row, because WL, WLB, WLPU and WLPD run along the rows. The row driver raises WLPU and lowers WLPD no later than it opens the write gate.
+
+Benches
+-------
+
+The cell is measured by four ngspice decks in ``benches/``. Each deck instantiates ``p10t`` by name, takes its supply from ``{vdd}`` and prints its figures as ``name = number``. The decks carry no models, temperature or cells. ``signoff sim`` and ``signoff run`` supply them for every corner and mismatch sample, and these two commands are the only way the decks are run, in the tests too.
 
 .. list-table::
    :header-rows: 1
@@ -12,99 +174,86 @@ The P10T cell is measured by four ngspice decks in ``benches/``. Each deck insta
      - Condition
    * - ``hold``
      - ``hsnm_mv``, ``hsnm0_mv``, ``hsnm1_mv``
-     - WL, WLPU and RWL at 0, WLB, WLPD, BL and RBL at VDD
+     - hold row of the control table
    * - ``read``
      - ``rsnm_mv``, ``rsnm0_mv``, ``rsnm1_mv``, ``iread_ua``
-     - as hold, with RWL at VDD and RBL held at VDD by a source
+     - read row, with RBL held at VDD by a source
    * - ``write``
      - ``wm_mv``, ``wm0_mv``, ``wm1_mv``, and ``wm_assist0_mv``, ``wm_assist1_mv``, ``wm_assist_mv`` as information
-     - WL swept, WLPU with WL, WLB and WLPD at VDD minus WL, RWL at 0, RBL at VDD, BL at the new data
+     - WL swept from 0, the other row lines moving with it to their write levels, RWL at 0, RBL at VDD, BL at the new data
    * - ``standby``
      - ``leak0_pa``, ``leak1_pa``, ``power0_pw``, ``power1_pw``
-     - hold, on two copies holding 0 and 1
+     - hold row, on two copies holding 0 and 1
 
 A figure that ends in 0 or 1 belongs to the state Q = 0 or Q = 1 (for the butterflies, the lobe around that state) or to the bit being written.
 
-Running a bench
----------------
+You run one bench at one corner on the schematic netlist like this::
 
-You run a bench at one corner on the schematic netlist with ``signoff sim``. The hold and read benches need their post script, so their entries in the sign-off configuration carry it::
+   signoff sim signoff/p10t_sky130.toml hold --schematic --corner ss --samples 0
 
-   [[bench]]
-   name = "hold"
-   deck = "benches/hold.sp"
-   post = "python3 benches/snm.py hsnm"
-
-   [[bench]]
-   name = "read"
-   deck = "benches/read.sp"
-   post = "python3 benches/snm.py rsnm"
-
-From Python, ``scavolt.spice.run`` writes the deck with the kit's model library and the rendered netlist into its own folder under ``build/runs/``, runs ngspice with one thread and returns the figures. A run that prints an ngspice error, meets its time-out guard or leaves out a figure named in ``expect`` raises ``scavolt.spice.RunError``.
-
-.. code-block:: python
-
-   from scavolt import spice
-   run = spice.run("benches/hold.sp", corner="ss", post="python3 benches/snm.py hsnm", expect=["hsnm_mv"])
-   print(run.figures["hsnm_mv"], run.folder)
-
-Pass ``seed=N`` for mismatch sample N at tt, and ``netlist=PATH`` to measure another netlist of the cell.
+Each run leaves its deck and log in a folder of its own under ``build/signoff/``, and ``--out`` names another folder. ``--samples 5`` adds five mismatch samples at tt, whose runs are the folders ``tt_sample_1`` to ``tt_sample_5``. The configuration's ``[vars]`` entry ``netlist`` names the schematic netlist of the cell, and ``-D netlist=PATH`` points the run at another netlist of ``p10t``, as the tests do with the netlists in ``tests/cases/``.
 
 Hold and read margins
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
-One copy of the cell is swept twice in one ngspice run, so both transfer curves of a Monte Carlo sample come from one cell. A 1 mOhm resistor forces Q from a swept source while the resistor to QB is 1 TOhm, and the deck records QB. The two resistors are then swapped with ``alter`` and the sweep is repeated with QB forced. Both sweeps run from 0 to VDD in steps of 1 mV, and the deck writes them to ``butterfly_q.txt`` and ``butterfly_qb.txt`` in the run's folder.
+One copy of the cell is swept twice in one ngspice run, so both transfer curves of a mismatch sample come from one cell. A 1 mOhm resistor forces Q from a swept source while the resistor to QB is 1 TOhm, and the deck records QB. The two resistors are then exchanged with ``alter`` and the sweep is repeated with QB forced. Both sweeps run from 0 to VDD in steps of 1 mV and are written to ``butterfly_q.txt`` and ``butterfly_qb.txt`` in the run's folder.
 
-``benches/snm.py`` finds the largest square in each lobe of the butterfly by the rotated-axis method. It turns both curves by 45 degrees, takes the gap between them along the diagonal at each point of either curve, and splits the two lobes at the metastable point, where the gap changes sign. The side of the largest square is the widest gap in the lobe divided by the square root of two. The figure is the smaller lobe. Where a lobe has closed, so that the cell holds one state only, that lobe prints the closest approach of the curves as a negative side. A missing or garbled curve file, or a curve that does not fall steadily, stops the script with a message and a non-zero exit, so the run fails.
+The post script ``benches/snm.py`` finds the largest square in each lobe by the rotated-axis method. It turns both curves by 45 degrees, takes the gap between them along the diagonal at each point of either curve, and splits the lobes at the metastable point, where the gap changes sign. The side of the largest square is the widest gap in the lobe divided by the square root of two, and the figure is the smaller lobe. A closed lobe, where the cell holds one state only, prints the closest approach of the curves as a negative side. A missing or garbled curve file, or a curve that does not fall steadily, stops the script with a message and a non-zero exit, and the run fails.
 
-The read butterfly is the same measurement with RWL at VDD and RBL held at VDD. The read port hangs on QB only through the gate of MN1, so the read margin equals the hold margin on this cell. ``iread_ua`` is the current into RBL with Q forced to 0 by the same resistor.
+The read butterfly is the same measurement in the read condition. The read port hangs on QB only through the gate of MN1, so the read margin equals the hold margin on the schematic. ``iread_ua`` is the current into RBL with Q forced to 0.
 
 Write margin
-------------
+~~~~~~~~~~~~
 
-The write bench sweeps WL from 0 to the nominal device supply (the parameter ``vnominal``, 1.8 V on SKY130) in steps of 1 mV. WLPU follows WL, and WLB and WLPD follow VDD minus WL, so past VDD they go below 0 V. Writing 0 and writing 1 are two DC sweeps of one copy in one run. Each starts from a ``.nodeset`` that puts the old value, the inverse of the data, on Q and QB, and the parameters are changed with ``alterparam`` and ``reset``, which keep the sample's mismatch.
+The write bench sweeps WL from 0 to the nominal device supply (the parameter ``vnominal``, 1.8 V on SKY130) in steps of 1 mV. Up to VDD, WLPU follows WL, and WLB and WLPD follow VDD minus WL. Past VDD, WLB and WLPD stay at 0 and WLPU at VDD, which are their write levels, so only WL is overdriven. Writing 0 and writing 1 are two DC sweeps of one copy in one run. Each starts from a ``.nodeset`` that puts the old value, the inverse of the data, on Q and QB, and the parameters are changed with ``alterparam`` and ``reset``, which keep the sample's mismatch.
 
-Before it looks for the flip, the bench checks at WL = 0 that Q and QB are at least 0.8 VDD apart with the sign of the old value. Where they are not, it prints that gap as ``wm0_start_mv`` or ``wm1_start_mv``, prints no margin and fails the run with an ngspice error line. The flip is the first point at which Q crosses QB in the direction of the write, Q falling for a written 0 and rising for a written 1, and the margin is VDD minus WL there, interpolated between the two points beside the crossing. A cell that flips only above VDD prints a negative margin, and one that never flips prints VDD minus 1.8 V. ``wm_mv`` is the smaller of ``wm0_mv`` and ``wm1_mv``.
+At WL = 0 the bench checks that Q and QB are at least 0.8 VDD apart with the sign of the old value. Where they are not, it prints that gap as ``wm0_start_mv`` or ``wm1_start_mv``, prints no margin and fails the run with an ngspice error line. The flip is the first point at which Q crosses QB in the direction of the write, Q falling for a written 0 and rising for a written 1, and the margin is VDD minus WL there, interpolated between the two points beside the crossing. A cell that flips only above VDD prints a negative margin, and one that never flips prints VDD minus 1.8 V. ``wm_mv`` is the smaller of ``wm0_mv`` and ``wm1_mv``.
 
-The assisted figures repeat both sweeps with WLPU at VDD and WLPD at 0 from the start. PM3 and MN2 are then off, so in a DC sweep only leakage holds Q. Where that leakage pulls Q to the new data before WL moves, the bench prints ``wm_assist0_start_mv`` or ``wm_assist1_start_mv`` and leaves out that margin, without failing the run. On the present sizes writing 1 under the assist is lost this way at every corner, so ``wm_assist_mv`` is not printed, and ``wm_assist0_mv`` is printed at tt, ff and fs only.
+The assisted figures repeat both sweeps with WLPU at VDD and WLPD at 0 from the start. PM3 and MN2 are then off, so in a DC sweep only leakage holds Q. Where that leakage pulls Q to the new data before WL moves, the bench prints ``wm_assist0_start_mv`` or ``wm_assist1_start_mv`` and leaves out that margin, without failing the run.
 
 Standby leakage
----------------
+~~~~~~~~~~~~~~~
 
-Two copies of the cell, each with its own sources, sit in the hold condition, one holding 0 and one holding 1 by ``.nodeset``. The bench checks that each copy holds its state with Q and QB at least 0.8 VDD apart and fails the run otherwise. The leakage of a copy is the sum of the currents that its sources at VDD deliver (VDD, BL, RBL, WLB and WLPD), and its power is that current times VDD.
+Two copies of the cell, each with its own sources, sit in the hold condition, one holding 0 and one holding 1 by ``.nodeset``. The bench checks that each copy holds its state with Q and QB at least 0.8 VDD apart, prints the gap as ``leak0_start_mv`` or ``leak1_start_mv`` where it does not, and fails the run. The leakage of a copy is the sum of the currents that its sources at VDD deliver (VDD, BL, RBL, WLB and WLPD), and its power is that current times VDD.
 
-Second opinions
----------------
+Runs
+----
 
-``tests/test_benches.py`` checks the benches against independent measurements at tt.
+Every figure below comes from one of these runs, made on 25 December 2026 on the sources of the commit that last changed this page, at 0.9 V and 27 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 8 62 30
 
-   * - Check
-     - Method
-   * - Hold margin
-     - A brute-force search over upright squares, on a grid of lower left corners with every edge sampled against both curves, is run on the same two curve files. Each lobe must agree with the bench within 2 mV, at nominal tt and at mismatch sample 5, whose lobes differ by about 70 mV.
-   * - Write margin
-     - A transient write ramps the row lines slowly to a WL level 20 mV below and 20 mV above each flip point and holds them for 1 us (``tests/cases/write_transient.sp``). Below the flip the cell must keep its value, and above it the cell must be written, in both directions.
-   * - Wrong start
-     - ``tests/cases/write_wrong_start.sp`` is the write bench with the start state inverted, and its run must fail with no margin printed.
-   * - MN4 removed
-     - The write bench on ``tests/cases/p10t_without_mn4.spice`` must print a negative ``wm_mv`` without a failed run.
-   * - Write gate removed
-     - The write bench on ``tests/cases/p10t_without_write_gate.spice``, which has neither MN4 nor PM4, must print VDD minus 1.8 V for writing 0.
+   * - Run
+     - Command
+     - Netlist
+   * - S1
+     - ``make schematic``, which is ``signoff sim signoff/p10t_sky130.toml hold read write standby --schematic``: every bench at the corners of its rows, and 40 mismatch samples at tt (seeds 1 to 40)
+     - schematic
+   * - S2
+     - ``signoff sim signoff/p10t_sky130.toml standby --schematic --corner ss,sf,fs --samples 0``, for the leakage at the corners that no row asks for
+     - schematic
+   * - E1
+     - ``signoff run signoff/p10t_sky130.toml``, the same benches and samples, and the checks and faults of sign-off (70 s on 8 cores)
+     - extracted with resistance and capacitance
+   * - T1
+     - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0 -D netlist=tests/cases/CASE.spice`` for each test netlist below
+     - test netlists
+   * - T2
+     - ``signoff sim signoff/p10t_sky130.toml write standby --schematic --corner tt --samples 0 -D netlist=tests/cases/CASE.spice`` for the two start-threshold netlists
+     - test netlists
+   * - T3
+     - ``signoff sim signoff/p10t_sky130.toml read --schematic --corner ss --samples 0 -D netlist=tests/cases/p10t_read_stack_042.spice``
+     - test netlist
+   * - F1
+     - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0`` on a copy of the project with ``tests/faults/write_assist_sizes.patch`` applied
+     - schematic
 
 Results on the schematic
 ------------------------
 
-All figures were measured on the schematic netlist at 0.9 V and 27 C with the sizes in ``cells/sizes/sky130A/p10t.toml``. They come from ``make schematic``, which runs every bench at every corner of its rows and the two 40-sample rows at tt (seeds 1 to 40) in one command, and fails on a missed row::
-
-   signoff sim signoff/p10t_sky130.toml hold read write standby --schematic
-
-No row asks for leakage at ss, sf and fs, so those figures come from one more run::
-
-   signoff sim signoff/p10t_sky130.toml standby --schematic --corner ss,sf,fs --samples 0
+Figures of runs S1 and S2. S2 gives the leakage and power at ss, sf and fs, and S1 everything else.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +330,7 @@ No row asks for leakage at ss, sf and fs, so those figures come from one more ru
      - 572.49
      - information
    * - ``wm_assist1_mv``
-     - start lost (-883.88)
+     - start lost (-883.35)
      - start lost (524.13)
      - start lost (-898.10)
      - start lost (597.39)
@@ -216,9 +365,9 @@ No row asks for leakage at ss, sf and fs, so those figures come from one more ru
      - 163.66
      -
 
-Where an assisted start is lost, the table gives the gap between Q and QB at WL = 0 in mV that the bench printed instead, which must be at least 720 mV.
+Where an assisted start is lost, the table gives the gap between Q and QB at WL = 0 in mV that the bench printed instead, which must be at least 720 mV. No row bounds leakage at fs, where the cell holding 0 leaks most.
 
-Forty mismatch samples at tt (seeds 1 to 40) give these statistics.
+Forty mismatch samples at tt in run S1 give these statistics.
 
 .. list-table::
    :header-rows: 1
@@ -255,83 +404,243 @@ Forty mismatch samples at tt (seeds 1 to 40) give these statistics.
      - 382.62
      - 564.63
 
-The worst figure of each row is below. Every row is met on the schematic.
+Results after extraction
+------------------------
+
+Figures of run E1, on the netlist that ``signoff`` extracts from the layout with Magic, with 6.295 fF and 53 resistors of wiring.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 20 36
+   :widths: 22 12 12 12 12 12 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Row
+   * - ``hsnm_mv``
+     - 371.05
+     - 359.85
+     - 367.97
+     - 344.44
+     - 264.58
+     - at least 120
+   * - ``rsnm_mv``
+     - 371.05
+     - 359.85
+     - 367.97
+     - 344.43
+     - 264.58
+     - at least 60
+   * - ``iread_ua``
+     - 7.95
+     - 5.14
+     - 12.21
+     - 15.20
+     - 3.24
+     - at least 2 at tt, at ss as a stretch
+   * - ``wm_mv``
+     - 411.64
+     - 389.62
+     - 421.63
+     - 371.63
+     - 315.71
+     - at least 200
+   * - ``leak0_pa``
+     - 15.25
+     -
+     - 114.93
+     -
+     -
+     - at most 200 at tt, at ff as a stretch
+   * - ``leak1_pa``
+     - 9.88
+     -
+     - 59.68
+     -
+     -
+     - at most 200 at tt, at ff as a stretch
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 20 14 14
+
+   * - Figure, 40 samples at tt
+     - Mean
+     - Sigma
+     - Mean less 3 sigma
+     - Least
+     - Greatest
+   * - ``hsnm_mv``
+     - 346.94
+     - 22.98
+     - 278.01
+     - 280.24
+     - 386.59
+   * - ``wm_mv``
+     - 416.01
+     - 43.31
+     - 286.08
+     - 288.66
+     - 503.63
+
+Extraction adds the resistance and capacitance of the wiring. Capacitance does not enter these DC benches, but resistance does. The read current falls by about 2 % at tt, because the wiring's resistance sits in series with the read stack, and the hold margin moves by up to 2.1 mV at sf. The write margin is the same to the printed digits at every corner. The mismatch statistics differ between the two netlists because ``signoff`` draws the mismatch of each device of the netlist that it simulates, and the extracted netlist numbers its devices otherwise.
+
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18 14 26
 
    * - Row
      - Bound
-     - Worst
-     - Where
+     - Corners
+     - Worst at
+     - Status (S1 and E1)
    * - hsnm
      - at least 120 mV
-     - 264.32 mV
+     - all five
      - fs
+     - met on both netlists
    * - rsnm
      - at least 60 mV
-     - 264.32 mV
+     - all five
      - fs
+     - met on both netlists
    * - wm
      - at least 200 mV
-     - 315.71 mV
+     - all five
      - fs, writing 0
-   * - leak_hold0
+     - met on both netlists
+   * - leak_hold0, leak_hold1
      - at most 200 pA
-     - 15.25 pA
      - tt
-   * - leak_hold1
-     - at most 200 pA
-     - 9.88 pA
      - tt
+     - met on both netlists
    * - iread
      - at least 2 uA
-     - 8.13 uA
      - tt
-   * - hsnm_mc
-     - at least 0 mV
-     - 276.35 mV
-     - tt, mean less 3 sigma of 40 samples
-   * - wm_mc
-     - at least 0 mV
-     - 308.58 mV
-     - tt, mean less 3 sigma of 40 samples
+     - tt
+     - met on both netlists
+   * - hsnm_mc, wm_mc
+     - mean less 3 sigma at least 0 mV
+     - tt, 40 samples
+     - tt
+     - met on both netlists
+   * - pattern
+     - at most 0 bits
+     - all five
+     -
+     - not built, pending
+   * - area (stretch)
+     - at most 10 um2
+     -
+     -
+     - missed, see Layout
    * - iread_ss (stretch)
      - at least 2 uA
-     - 5.23 uA
      - ss
-   * - leak_hold0_ff (stretch)
+     - ss
+     - met on both netlists
+   * - leak_hold0_ff, leak_hold1_ff (stretch)
      - at most 200 pA
-     - 114.93 pA
      - ff
-   * - leak_hold1_ff (stretch)
-     - at most 200 pA
-     - 59.68 pA
      - ff
+     - met on both netlists
 
-No row binds leakage at fs, where the cell holding 0 leaks 359.15 pA.
+Test netlists
+-------------
 
-The test netlists give these write margins at tt. Without MN4 the cell still writes 0 through PM4 once WLB has fallen far enough, so ``wm_mv`` stays positive and the MN4 test fails. With the same netlist the wm row is missed at sf only, where ``wm_mv`` is 129.71 mV, and the other corners give 210.96 mV to 297.68 mV.
+The tests run the benches on netlists of ``p10t`` in ``tests/cases/`` that differ from the rendered netlist in one place. Each must give the result in the last column, and a test holds it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 36 36
 
    * - Netlist
-     - ``wm0_mv``
-     - ``wm1_mv``
-     - ``wm_mv``
-   * - ``tests/cases/p10t_without_mn4.spice``
+     - Change
+     - Expected
+   * - ``p10t_without_mn4.spice``
+     - MN4 removed
+     - a negative ``wm_mv`` without a failed run. This is the listed miss ``scavolt:miss:write_without_mn4``, see below.
+   * - ``p10t_without_write_gate.spice``
+     - MN4 and PM4 removed
+     - ``wm0_mv`` of VDD minus 1.8 V, the cell never written to 0
+   * - ``p10t_q_gap_079.spice``
+     - 610 kOhm from Q to VSS, so that Q holding 1 sits 0.79 VDD above QB at tt
+     - the write run and the standby run both fail their start checks
+   * - ``p10t_q_gap_081.spice``
+     - 650 kOhm from Q to VSS, a gap of 0.81 VDD at tt
+     - both runs pass their start checks and print their figures
+   * - ``p10t_read_stack_042.spice``
+     - MN6 and MN1 at 0.42 um
+     - the read current at ss that made the read stack 0.64 um wide
+
+Write margins of run T1 on the netlists without parts of the write gate:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Netlist and figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - without MN4, ``wm0_mv``
      - 211.95
+     - 222.89
+     - 210.96
+     - 129.71
+     - 297.68
+   * - without MN4, ``wm1_mv``
      - 499.65
-     - 211.95
-   * - ``tests/cases/p10t_without_write_gate.spice``
+     - 520.66
+     - 492.65
+     - 371.63
+     - 629.77
+   * - without MN4 and PM4, ``wm0_mv``
      - -900.00
+     - -900.00
+     - -900.00
+     - -900.00
+     - -900.00
+   * - without MN4 and PM4, ``wm1_mv``
      - 218.65
      - -900.00
+     - 235.64
+     - -900.00
+     - 468.69
 
-The cell without MN4 and PM4 still prints a positive margin for writing 1, because once WLPU and WLPD have cut off the inverter that drives Q, leakage alone pulls Q up.
+Without MN4 the cell is still written to 0 through PM4 once WLB has fallen to about 0.21 V, because the assist has already cut PM1 off from VDD. So ``wm_mv`` stays positive, the test that asks for a negative margin fails, and it stays in as the listed miss ``scavolt:miss:write_without_mn4``. On that netlist the wm row is missed at sf only. Without MN4 and PM4 the cell is never written to 0. Writing 1 still flips at tt, ff and fs, because once WLPU and WLPD have cut off the inverter that drives Q, leakage alone pulls Q up, and it does not flip at ss and sf.
+
+In run T2 the netlist with 610 kOhm fails both start checks with a gap of 710.56 mV (0.7895 VDD), printed as ``wm0_start_mv`` and ``leak1_start_mv``. The netlist with 650 kOhm passes both, and its copy holding 1 draws 1.122 uA through the resistor, which is 0.81 VDD over 650 kOhm. A deck of the tests' own (``tests/cases/hold_gap.sp``) measures the gap of each netlist in the hold condition at tt.
+
+In run T3 the 0.42 um read stack gives 2.09 uA at ss, less than half of what the sized stack gives there in run S1.
+
+Second opinions
+---------------
+
+``tests/test_benches.py`` checks the benches against independent measurements at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Method
+   * - Hold margin
+     - A brute-force search over upright squares, on a grid of lower left corners with every edge sampled against both curves, is run on the two curve files of a ``signoff sim`` run. Each lobe must agree with the bench within 2 mV, at nominal tt and at mismatch sample 5, whose lobes differ by about 70 mV.
+   * - Write margin
+     - A transient write of the tests' own (``tests/cases/write_transient.sp``) ramps the row lines slowly to a WL level 20 mV below and 20 mV above each flip point of a ``signoff sim`` run and holds them for 1 us. Below the flip the cell must keep its value, and above it the cell must be written, in both directions.
+   * - Wrong start
+     - ``tests/cases/write_wrong_start.sp`` is the write bench with the start state inverted, run through ``signoff sim`` with ``tests/cases/p10t_sky130_cases.toml``. Its run must fail with no margin printed.
+
+The project's own decks, the transient write and the gap deck, run through ``scavolt.spice.run``, which writes each into a folder of its own under ``build/runs/`` with the kit's model library and one ngspice thread. It refuses the decks in ``benches/``.
 
 Layout
 ------
@@ -366,95 +675,33 @@ The cell has three diffusion strips. The pull-ups sit in the n-well in the order
      - li1
      - labelled, no pin
 
-Every port carries a label and a pin shape on its metal in the top cell. The cell measures 2.59 um by 4.40 um, so its area is 11.396 um2. That misses the 10 um2 stretch row of the specification, which gates nothing. Reaching it would take another floorplan.
-
-The substrate and well ties sit just inside the cell's edges and are not shared with a mirrored neighbour yet. A mirrored 2 by 2 tile of the cell was checked with the kit's DRC deck during the layout work, and passed.
+Every port carries a label and a pin shape on its metal in the top cell. The cell measures 2.59 um by 4.40 um, so its area is 11.396 um2. That misses the 10 um2 stretch row of the specification, which gates nothing. Reaching it would take another floorplan. The substrate and well ties sit just inside the cell's edges and are not shared with a mirrored neighbour yet. No run in the repository checks the cell in a tile of its neighbours yet, and the 8x8 array will.
 
 Sign-off
 --------
 
-``signoff run signoff/p10t_sky130.toml`` runs the kit's KLayout DRC deck and Magic's full rules, LVS with Magic and netgen, extraction with resistance and capacitance, every row of the specification on the extracted cell and the planted faults. It gave this result on the sizes above, in 51 s on 8 cores::
+Run E1 runs the kit's KLayout DRC deck and Magic's full rules, LVS with Magic and netgen, extraction with resistance and capacitance, every row of the specification on the extracted cell and the planted faults. It ends with::
 
    SIGNOFF OPEN p10t_sky130 (not signed off): 4 passed; open: spec, faults; not applicable: lef, rebuilt, goals
 
-DRC, LVS and extraction pass on ``p10t`` (6.29 fF of wiring capacitance). The array ``p10t_8x8`` has no layout yet, so it is only noted, and its pattern row stays pending. The table compares the worst figure of each row on the schematic (``make schematic``) and on the extracted cell.
+The lock, DRC, LVS and extraction pass on ``p10t``. ``spec`` is open because the array ``p10t_8x8`` has no layout and no pattern bench yet, and ``faults`` because ``write_assist_sizes`` is not caught. Both stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 20 20 18
+   :widths: 14 40 46
 
-   * - Row
-     - Bound
-     - Schematic
-     - Extracted
-     - Where
-   * - hsnm
-     - at least 120 mV
-     - 264.32 mV
-     - 264.58 mV
-     - fs
-   * - rsnm
-     - at least 60 mV
-     - 264.32 mV
-     - 264.58 mV
-     - fs
-   * - wm
-     - at least 200 mV
-     - 315.71 mV
-     - 315.71 mV
-     - fs
-   * - leak_hold0
-     - at most 200 pA
-     - 15.25 pA
-     - 15.25 pA
-     - tt
-   * - leak_hold1
-     - at most 200 pA
-     - 9.88 pA
-     - 9.88 pA
-     - tt
-   * - iread
-     - at least 2 uA
-     - 8.13 uA
-     - 7.95 uA
-     - tt
-   * - hsnm_mc
-     - at least 0 mV
-     - 276.35 mV
-     - 278.01 mV
-     - tt, 40 samples
-   * - wm_mc
-     - at least 0 mV
-     - 308.58 mV
-     - 286.08 mV
-     - tt, 40 samples
-   * - pattern
-     - at most 0 bits
-     - not built
-     - not built
-     - pending
-   * - area (stretch)
-     - at most 10 um2
-     -
-     - 11.396 um2
-     -
-   * - iread_ss (stretch)
-     - at least 2 uA
-     - 5.23 uA
-     - 5.14 uA
-     - ss
-   * - leak_hold0_ff (stretch)
-     - at most 200 pA
-     - 114.93 pA
-     - 114.93 pA
-     - ff
-   * - leak_hold1_ff (stretch)
-     - at most 200 pA
-     - 59.68 pA
-     - 59.68 pA
-     - ff
-
-The write margin is a DC figure, so the extracted resistance does not move it, and the extracted cell gives the same 315.71 mV at fs. The Monte Carlo statistics differ between the two netlists because ``signoff`` draws the mismatch of each device of the netlist that it simulates, and the extracted netlist numbers its devices differently.
+   * - Check
+     - What signoff says
+     - Reason
+   * - lef
+     - not applicable: no block is handed over with a LEF, and ``p10t_8x8`` is not laid out
+     - The configuration lists no LEF yet. ``make`` is to write the LEF from the layout before ``signoff run`` when the views are built.
+   * - rebuilt
+     - not applicable: no ``[[rebuilt]]`` view is listed
+     - No view is committed yet. The symbol, LEF and Verilog come with the views.
+   * - goals
+     - not applicable: no ``[[goal]]`` has a bound
+     - The specification sets rows only, and the project adds no goal.
 
 Faults
 ------
@@ -466,11 +713,11 @@ Faults
    * - Fault
      - Planted as
      - Must fail
-     - Result
+     - Result in run E1
    * - ``spacing_cut``
      - the Q cross-couple track moved 0.04 um towards the QB track, leaving 0.13 um of li1 spacing where li.3 asks for 0.17 um
      - ``drc``
-     - caught
+     - caught by li.3
    * - ``q_qb_short_lvs``
      - a met1 bar with two mcons joining Q and QB
      - ``lvs``
@@ -480,4 +727,4 @@ Faults
      - ``spec:wm``
      - not caught
 
-The write-assist fault moves the worst write margin from 315.71 mV to 318.68 mV at fs (``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0`` on a copy with the patch applied), because PM3 and MN2 are nearly off at the flip. Its entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither the bench nor the cell is changed to catch it.
+With the write-assist fault the worst write margin is 318.68 mV at fs in run F1 as in run E1, about 3 mV above the write margin of the cell without the fault at fs in runs S1 and E1, because PM3 and MN2 are nearly off at the flip. The fault lowers the write margin at tt to 390.62 mV in run F1, and raises it at fs. Its entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither the bench nor the cell is changed to catch it.
