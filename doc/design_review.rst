@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) and each case of the second review of the plan (C1 and C2, its cases 1 and 2). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
+This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) each case of the second review of the plan (C1 and C2, its cases 1 and 2), and the findings of the second round on the sizer that a built part answers (S2). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - high
      - The ``tool:`` row ``scavolt:lvs:sg13g2_klayout`` keeps the item open, and the kit's KLayout LVS deck is to stand in on ``p10t`` and ``p10t_8x8`` when SG13G2 is drawn.
      - Not built yet: P10T on SG13G2, with the two own rule checks.
+   * - S2
+     - One Pelgrom coefficient can't predict the mismatch of the SKY130 nfet, whose threshold sigma the kit scales with width and length, and the smaller-lobe statistic needs a Monte Carlo of its own.
+     - high
+     - ``scavolt fit`` measures a table of threshold and current-factor sigma over width and length for each device type from 40 draws at each geometry. The Monte Carlo on the equations comes with the evaluators.
+     - ``test_mismatch_sigma_off_grid_against_fresh_draws``, which compares the table at an off-grid geometry with 40 fresh draws. The Monte Carlo part is not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.

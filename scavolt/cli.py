@@ -10,7 +10,6 @@ from .errors import InputError
 from .kits import kit as find_kit
 
 LATER = {
-    "fit": "scavolt:fit",
     "size": "scavolt:size:p10t",
     "margins": "scavolt:margins",
     "views": "scavolt:views:lef",
@@ -61,6 +60,17 @@ def command_signoff(args):
     return status
 
 
+def command_fit(args):
+    from . import fit
+
+    for pdk in pdks(args.pdk):
+        find_kit(pdk)
+    corners = [word.strip() for word in args.corners.split(",") if word.strip()]
+    for pdk in pdks(args.pdk):
+        fit.run(pdk, corners, out=args.out)
+    return 0
+
+
 def command_later(args):
     row = LATER[args.command]
     raise InputError(f"scavolt {args.command} is not built yet; signoff/pending lists it as {row}")
@@ -76,6 +86,11 @@ def parser():
         sub.add_argument("cell")
         sub.add_argument("--pdk", required=True, help="sky130A, ihp-sg13g2, a list with commas, or both")
         sub.set_defaults(action=action)
+    sub = commands.add_parser("fit", help="sweep the kit's devices and fit the compact current equations")
+    sub.add_argument("--pdk", required=True, help="sky130A, ihp-sg13g2, a list with commas, or both")
+    sub.add_argument("--corners", default=",".join(("tt", "ss", "ff", "sf", "fs")), help="corners with commas")
+    sub.add_argument("--out", help="folder for the files, which go in OUT/PDK (default tests/cases/fit)")
+    sub.set_defaults(action=command_fit)
     for name in LATER:
         sub = commands.add_parser(name, help="not built yet")
         sub.add_argument("words", nargs="*")

@@ -20,6 +20,9 @@ class Kit:
     scale: float
     nominal_vdd: float
     contacted_diffusion_um: float
+    fingers: str
+    min_width_um: float
+    min_length_um: float
     spice_init: tuple = ()
     osdi_folder: str = ""
 
@@ -43,6 +46,15 @@ class Kit:
         value = square_micrometres * self.scale * self.scale
         return f"{value:.6g}" if self.scale == 1 else f"{value * 1e12:.6g}p"
 
+    def instance(self, name, drain, gate, source, body, kind, width, length):
+        """A device line with the kit's model, units, one finger and contacted diffusion."""
+        diffusion = width * self.contacted_diffusion_um
+        perimeter = 2 * (width + self.contacted_diffusion_um)
+        model = self.nfet if kind == "nfet" else self.pfet
+        return (f"{name} {drain} {gate} {source} {body} {model} W={self.length(width)} L={self.length(length)} "
+                f"{self.fingers} ad={self.area(diffusion)} as={self.area(diffusion)} pd={self.length(perimeter)} "
+                f"ps={self.length(perimeter)}")
+
 
 KITS = {
     "sky130A": Kit(
@@ -51,6 +63,7 @@ KITS = {
         library="libs.tech/combined/sky130.lib.spice",
         sections={"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"},
         mismatch="tt_mm", scale=1.0, nominal_vdd=1.8, contacted_diffusion_um=0.29,
+        fingers="nf=1", min_width_um=0.42, min_length_um=0.15,
         spice_init=("set ngbehavior=hsa",)),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2", signoff="ihp-sg13g2", folder="ihp-sg13g2",
@@ -58,6 +71,7 @@ KITS = {
         library="libs.tech/ngspice/models/cornerMOSlv.lib",
         sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"},
         mismatch="mos_tt_mismatch", scale=1e-6, nominal_vdd=1.2, contacted_diffusion_um=0.31,
+        fingers="ng=1", min_width_um=0.15, min_length_um=0.13,
         osdi_folder="libs.tech/ngspice/osdi"),
 }
 

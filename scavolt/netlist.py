@@ -71,12 +71,7 @@ def render(name, pdk, text, root=cells.ROOT):
     lines = [f"* {name} on {pdk}, written by scavolt.netlist from cells/{name}.sch and cells/sizes/{pdk}/{name}.toml",
              f".subckt {name} {' '.join(table['ports'])}"]
     for device, drain, gate, source, body, kind in devices:
-        width, length = sizes[device]
-        diffusion = width * kit.contacted_diffusion_um
-        perimeter = 2 * (width + kit.contacted_diffusion_um)
-        model = kit.nfet if kind == "nfet" else kit.pfet
-        lines.append(f"X{device} {drain} {gate} {source} {body} {model} W={kit.length(width)} L={kit.length(length)} nf=1 "
-                     f"ad={kit.area(diffusion)} as={kit.area(diffusion)} pd={kit.length(perimeter)} ps={kit.length(perimeter)}")
+        lines.append(kit.instance(f"X{device}", drain, gate, source, body, kind, *sizes[device]))
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 

@@ -66,32 +66,41 @@ def run(deck, pdk="sky130A", corner="tt", vdd=0.9, temp=27, cell="p10t", netlist
     """Run one of the project's own decks on a cell's netlist in its own folder under build/runs/.
 
     The benches in benches/ are refused, because signoff sim and signoff run serve them.
-    A seed draws one mismatch sample at tt."""
-    kit = find_kit(pdk)
+    A seed draws one mismatch sample at tt. With cell None no netlist is included."""
     deck = Path(deck)
     if not deck.is_file():
         raise InputError(f"{deck}: deck not found")
     if deck.resolve().parent == (Path(root) / "benches").resolve():
         raise InputError(f"{deck}: a bench deck runs through signoff sim or signoff run, not scavolt.spice")
-    body = deck_body(deck.read_text(), deck)
+    return run_text(deck.read_text(), name or deck.stem, deck, pdk, corner, vdd, temp, cell, netlist, seed, params,
+                    expect, timeout, root)
+
+
+def run_text(text, label, where, pdk="sky130A", corner="tt", vdd=0.9, temp=27, cell=None, netlist=None, seed=None,
+             params=None, expect=(), timeout=600, root=cells.ROOT):
+    """Run a deck given as text, named label and written from where, as run() does."""
+    kit = find_kit(pdk)
+    body = deck_body(text, where)
     if corner not in kit.sections:
         raise InputError(f"corner {corner!r}: {pdk} has the corners {', '.join(kit.sections)}")
     if seed is not None and corner != "tt":
         raise InputError(f"corner {corner}: mismatch samples are drawn at tt only")
-    netlist = Path(netlist or Path(root) / "build" / pdk / "netlist" / f"{cell}.spice")
-    if not netlist.is_file():
-        raise InputError(f"{netlist}: no netlist; build it with scavolt netlist {cell} --pdk {pdk}")
+    include = []
+    if cell is not None:
+        netlist = Path(netlist or Path(root) / "build" / pdk / "netlist" / f"{cell}.spice")
+        if not netlist.is_file():
+            raise InputError(f"{netlist}: no netlist; build it with scavolt netlist {cell} --pdk {pdk}")
+        include = [f'.include "{netlist.resolve()}"']
     section = kit.mismatch if seed is not None else kit.sections[corner]
 
     # Write the deck in a folder of its own
     runs = Path(root) / "build" / "runs"
     runs.mkdir(parents=True, exist_ok=True)
-    label = name or deck.stem
     folder = Path(tempfile.mkdtemp(prefix=f"{label}-{pdk}-{corner}{'' if seed is None else f'-seed{seed}'}-", dir=runs))
     overrides = {"vdd": vdd, **(params or {})}
-    lines = [f"* {label} at {pdk} {section}, {vdd:g} V, {temp:g} C, written by scavolt.spice from {deck}",
+    lines = [f"* {label} at {pdk} {section}, {vdd:g} V, {temp:g} C, written by scavolt.spice from {where}",
              f'.lib "{kit.root / kit.library}" {section}',
-             f'.include "{netlist.resolve()}"',
+             *include,
              f".option seed={seed if seed is not None else 1}",
              f".temp {temp}",
              *(f".param {key}={value}" for key, value in overrides.items()),
@@ -101,18 +110,18 @@ def run(deck, pdk="sky130A", corner="tt", vdd=0.9, temp=27, cell="p10t", netlist
              ".end", ""]
     written = folder / "run.sp"
     written.write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text(startup(kit, deck))
+    (folder / ".spiceinit").write_text(startup(kit, where))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
 
     # Run ngspice and read its figures
     log = folder / "run.log"
     text = _call(["ngspice", "-b", str(written)], folder, environment, timeout, log)
     if found := errors(text):
-        raise RunError(f"{deck}: ngspice failed at {corner}: {'; '.join(found[:2])}; see {log}")
+        raise RunError(f"{where}: ngspice failed at {corner}: {'; '.join(found[:2])}; see {log}")
     result = figures(text)
     missing = [figure for figure in expect if not math.isfinite(result.get(figure.lower(), math.nan))]
     if missing:
-        raise RunError(f"{deck}: the run at {corner} printed no figure {', '.join(missing)}; see {log}")
+        raise RunError(f"{where}: the run at {corner} printed no figure {', '.join(missing)}; see {log}")
     return Run(result, folder)
 
 

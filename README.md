@@ -15,7 +15,7 @@ Each builds the virtual environment `.venv` from PyPI with the first `python3` o
 
 ## Tools
 
-scavolt needs these tools on `PATH`: ngspice, xschem, Magic, Netgen, KLayout and `signoff`, and the kits under `$PDK_ROOT`. It imports numpy and klayout, and its tests use pytest. scipy, optuna, spicelib and jinja2 come with the commands that use them (`fit`, `size` and `views`), which are not built yet.
+scavolt needs these tools on `PATH`: ngspice, xschem, Magic, Netgen, KLayout and `signoff`, and the kits under `$PDK_ROOT`. It imports numpy, scipy and klayout, and its tests use pytest. optuna and jinja2 come with the commands that use them (`size` and `views`), which are not built yet. spicelib is not used: `scavolt fit` reads the text tables that ngspice's `wrdata` writes, which needs no reader of raw files.
 
 `signoff` is the project's sign-off, and the project needs it. It runs the kit's DRC deck (and Magic's full rules on SKY130), LVS with Magic and netgen, extraction with Magic, every specification row on the extracted netlists at the five corners, the 40-sample Monte Carlo rows at tt, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met or not built yet. No release is cut while that list holds a row. The bench decks in `benches/` run only through `signoff sim` and `signoff run`, in the tests too. The project's own runner, `scavolt.spice`, serves only its own decks, such as the transient second opinion of the tests.
 
@@ -32,9 +32,73 @@ Only sky130A is built. SG13G2 is not built yet: it has no sizes, no layout gener
 | `scavolt netlist CELL --pdk P` | netlists `cells/CELL.sch` with xschem and writes `build/P/netlist/CELL.spice` |
 | `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area |
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
-| `scavolt fit`, `size`, `margins`, `views` | not built yet, and each exits with the pending row that lists it |
+| `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
+| `scavolt size`, `margins`, `views` | not built yet, and each exits with the pending row that lists it |
 
 A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
+
+## Device fits
+
+`scavolt fit` is the base of the sizer. It sweeps the kit's core devices at each corner in one ngspice process for each device type and corner, with one thread and a run folder of its own under `build/runs/`, on a pool of worker processes as large as the cores that the command may use. It fits the compact current equations to the sweeps with scipy and writes one file for each corner, `tests/cases/fit/PDK/CORNER.json`. The files are committed, because the sizer reads them. A file is written only when every sweep and fit of the run has succeeded, so a failed run leaves the earlier files as they were.
+
+| kit | devices | widths in um | lengths in um |
+|---|---|---|---|
+| sky130A | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42, 0.55, 0.64, 0.84, 1.0, 1.26, 1.68, 2.0 | 0.15, 0.18, 0.25, 0.45 |
+| ihp-sg13g2 | `sg13_lv_nmos`, `sg13_lv_pmos` | 0.15, 0.22, 0.3, 0.45, 0.6, 1.0, 1.5, 2.0 | 0.13, 0.2, 0.39 |
+
+On sky130A every grid point sits at the lower edge of one of the kit's model bins. The bins' parameters do not join up at their edges, so a table that spans an edge interpolates across a step. Each device is swept for Id against Vgs at Vds of 0.05, 0.45 and 0.9 V, for Id against Vds at Vgs of 0, 0.3, 0.45, 0.6, 0.75 and 0.9 V (the first being the off current), and for Id against Vgs at Vds of 0.05 and 0.9 V with the source 0.15, 0.3 and 0.45 V above the body. A pfet is swept with the same magnitudes and negative voltages.
+
+The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid, and `scavolt.compact` interpolates them in log width and log length. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
+
+### Regions and bounds
+
+Each point of a sweep belongs to one region, by its gate voltage against the point's own threshold at 100 nA times W/L, read off the gate sweeps at its drain and body voltages. A fit file records the worst relative residual of each region and the bound that it is held to.
+
+| region | points | bound | reason |
+|---|---|---|---|
+| off | Vgs = 0 | 50 % | Leakage binds far from its limit, at 15 pA against 200 pA at tt on the P10T cell (run S1 of the P10T on SKY130 page). The agreement table shows it as information only. |
+| weak | more than 0.1 V below threshold | 30 % | A hold butterfly at 0.9 V is drawn by devices in weak and moderate inversion. An error of 30 % in one current moves a trip point by n Ut ln 1.3, about 10 mV, which is 3 % of a 300 mV margin, or 6 % when both devices of an inverter err apart. |
+| moderate | within 0.1 V of threshold | 20 % | As for weak inversion, 20 % moves a trip point by about 7 mV. |
+| strong | more than 0.1 V above threshold | 15 % | The write flip is set by the write gate against the pull-up in strong inversion, where the flip level moves by about half the current's error times the overdrive. 15 % at 0.4 V of overdrive is 30 mV, under 10 % of the write margin. |
+
+So with every residual inside its bound the equations' figures lie within about 10 % of ngspice, inside the 15 % agreement that the sizer must meet. Where a fit passes a bound the tests list it as a miss in `signoff/pending`.
+
+### Results
+
+The committed files were written by `scavolt fit --pdk sky130A` and `scavolt fit --pdk ihp-sg13g2` on 25 December 2026. Each took 104 s on the machine's 8 cores, against the target of 10 minutes. Worst residual of each region over the five corners, with its corner:
+
+| kit | device | off | weak | moderate | strong |
+|---|---|---|---|---|---|
+| sky130A | nfet | 13.2 % (sf) | 14.5 % (sf) | 14.1 % (sf) | 11.2 % (ff) |
+| sky130A | pfet | 36.7 % (fs) | 25.4 % (ff) | 30.8 % (ss) | 39.1 % (tt) |
+| ihp-sg13g2 | nfet | 59.8 % (ss) | 16.7 % (tt) | 16.1 % (fs) | 13.5 % (tt) |
+| ihp-sg13g2 | pfet | 52.1 % (ss) | 33.1 % (ss) | 7.8 % (fs) | 7.5 % (ss) |
+
+The sky130A pfet passes the moderate or strong bound at every corner, worst at the minimum length and at the widths of 1.26 um and more, and the ihp-sg13g2 devices pass the off bound (and the pfet the weak bound) at ss. Each is a listed miss. Three forms of the equations were tried on the sky130A pfet at tt. One set of parameters over all widths and lengths gave 107 %, 78 %, 44 % and 37 % (off, weak, moderate, strong). Parameters for each geometry with a slope factor that follows the body and gate voltages gave 56 %, 50 %, 28 % and 49 %. The present form, with the edge device, the body term of DIBL and the knee, gives the figures of the table.
+
+The skew is the on-current at |Vgs| = |Vds| = 0.9 V of a 1 um by minimum-length device against tt. A test holds its sense, so that a swapped corner label fails.
+
+| kit | device | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| sky130A | nfet | 0.649 | 1.469 | 1.597 | 0.545 |
+| sky130A | pfet | 0.559 | 1.633 | 0.467 | 1.678 |
+| ihp-sg13g2 | nfet | 0.741 | 1.327 | 0.862 | 1.156 |
+| ihp-sg13g2 | pfet | 0.718 | 1.379 | 1.175 | 0.851 |
+
+Threshold sigma at the smallest and the largest geometry of the grid, and at 2 um by the minimum length:
+
+| kit | device | smallest | 2 um by minimum length | largest |
+|---|---|---|---|---|
+| sky130A | nfet | 63.9 mV at 0.42/0.15 | 12.7 mV | 5.0 mV at 2/0.45 |
+| sky130A | pfet | 24.6 mV at 0.42/0.15 | 11.3 mV | 6.7 mV at 2/0.45 |
+| ihp-sg13g2 | nfet | 27.3 mV at 0.15/0.13 | 9.0 mV | 4.6 mV at 2/0.39 |
+| ihp-sg13g2 | pfet | 16.0 mV at 0.15/0.13 | 5.2 mV | 2.6 mV at 2/0.39 |
+
+The sky130A nfet's sigma falls fivefold from the smallest to 2 um by 0.15 um, which no single Pelgrom coefficient gives (design review S2). The design review gives about 52 mV at the smallest size, from another reading of the threshold.
+
+### Checks
+
+The tests read every committed file back and recompute its fitted currents, residuals and skew from its points. They simulate an off-grid device (0.8 um by 0.22 um on sky130A, 0.8 um by 0.3 um on ihp-sg13g2) with a deck of their own and hold each of its points to the bound of its region, and they compare the mismatch table at an off-grid geometry with 40 fresh draws at seed 23, within a factor of 1.5 for the threshold and 1.67 for the current factor. CI does not rerun every fit. It reruns tt of each kit and requires every fitted current, parameter and mismatch sigma to lie within 0.5 % of the committed file, so that a committed fit can't drift from the code.
 
 ## Results
 
