@@ -156,7 +156,6 @@ def thresholds(table):
     w, l, vgs, vds, vsb, current = table.T
     found = np.full(len(table), np.nan)
     curves = {}
-    gate_swept = np.zeros(len(table), dtype=bool)
     for key in sorted(set(zip(w, l, vds, vsb))):
         rows = (w == key[0]) & (l == key[1]) & (vds == key[2]) & (vsb == key[3])
         if rows.sum() < 10:
@@ -172,7 +171,8 @@ def thresholds(table):
             curves[key] = -math.inf
         else:
             curves[key] = float(np.interp(math.log(target), np.maximum.accumulate(logs), gates))
-        gate_swept |= rows
+
+    # Interpolate over the drain voltage between the gate sweeps, or take the nearer one past an infinite end
     for index in range(len(table)):
         candidates = [(drain, value) for (cw, cl, drain, body), value in curves.items()
                       if cw == w[index] and cl == l[index] and body == vsb[index]]
@@ -188,13 +188,15 @@ def thresholds(table):
                 share = (vds[index] - below[0]) / (above[0] - below[0])
                 found[index] = below[1] + share * (above[1] - below[1])
             else:
-                found[index] = max(below[1], above[1]) if math.isinf(max(below[1], above[1])) else min(below[1], above[1])
+                found[index] = below[1] if vds[index] - below[0] <= above[0] - vds[index] else above[1]
     return found
 
 
 def regions(table, threshold):
     """Region name of each point: off at zero gate voltage, then weak, moderate and strong by overdrive."""
     vgs = table[:, 2]
+    if np.isnan(threshold[vgs != 0]).any():
+        raise FitError("a swept point has no gate sweep at its drain and body voltages to read its threshold from")
     overdrive = vgs - threshold
     names = np.where(overdrive < -MODERATE, "weak", np.where(overdrive > MODERATE, "strong", "moderate"))
     return np.where(vgs == 0, "off", names)

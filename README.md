@@ -65,7 +65,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The committed files were written by `scavolt fit --pdk sky130A` and `scavolt fit --pdk ihp-sg13g2` on 25 December 2026. Each took 104 s on the machine's 8 cores, against the target of 10 minutes. Worst residual of each region over the five corners, with its corner:
+The committed files were written by `scavolt fit --pdk sky130A` and `scavolt fit --pdk ihp-sg13g2` on 25 December 2026, in 102 s and 83 s on the machine's 8 cores, against the target of 10 minutes. Worst residual of each region over the five corners, with its corner:
 
 | kit | device | off | weak | moderate | strong |
 |---|---|---|---|---|---|
