@@ -2,6 +2,7 @@
 
 PDK ?= sky130A
 CONFIG = signoff/p10t_sky130.toml
+CONFIG_SG13G2 = signoff/p10t_sg13g2.toml
 VENV = .venv
 
 # Python that builds the environment, found before the environment goes first on PATH
@@ -13,7 +14,7 @@ export PYTHONPATH := $(CURDIR)
 PYTHON = $(CURDIR)/$(VENV)/bin/python
 SCAVOLT = $(PYTHON) -m scavolt
 
-.PHONY: all run test venv netlists layout pytest schematic signoff pending
+.PHONY: all run test venv netlists layout pytest schematic agreement signoff pending
 
 all: layout
 
@@ -31,13 +32,14 @@ venv: $(VENV)/installed
 # Render the schematic netlists
 netlists: venv
 	$(SCAVOLT) netlist p10t --pdk $(PDK)
+	$(SCAVOLT) netlist p10t --pdk ihp-sg13g2
 
 # Draw the layouts
 layout: netlists
 	$(SCAVOLT) layout p10t --pdk $(PDK)
 
 # Build and sign off the P10T cell
-run: layout
+run: layout schematic
 	$(SCAVOLT) signoff p10t --pdk $(PDK)
 
 # Run the project's own tests
@@ -46,14 +48,24 @@ pytest: netlists
 
 # Judge every row of the specification on the schematic
 schematic: netlists
-	signoff sim $(CONFIG) hold read write standby --schematic
+	signoff sim $(CONFIG) hold read write standby --schematic --out build/schematic/sky130A
+	mkdir -p build/figures/sky130A
+	cp build/schematic/sky130A/spec/values.csv build/schematic/sky130A/spec/table.md build/figures/sky130A/
+	signoff sim $(CONFIG_SG13G2) hold read write standby --schematic --out build/schematic/ihp-sg13g2
+	mkdir -p build/figures/ihp-sg13g2
+	cp build/schematic/ihp-sg13g2/spec/values.csv build/schematic/ihp-sg13g2/spec/table.md build/figures/ihp-sg13g2/
 
-# Sign off the extracted cell
-signoff: layout
+# Compare the equations with the schematic run
+agreement: schematic
+	$(SCAVOLT) agree p10t --pdk both
+
+# Sign off both kits, SKY130 last so that its verdict ends the output
+signoff: layout schematic
+	signoff run $(CONFIG_SG13G2)
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: layout pytest schematic signoff
+test: layout pytest schematic agreement signoff

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) each case of the second review of the plan (C1 and C2, its cases 1 and 2), and the findings of the second round on the sizer that a built part answers (S2). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
+This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) each case of the second review of the plan (C1 and C2, its cases 1 and 2), and the findings of the second round on the sizer that a built part answers (S2 and S4). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R2
      - Without corner lists, the sizer's ``worst()`` would take leakage at the fs corner and reject cells that meet the specification.
      - high
-     - The sizer is to carry each row's corners and stretch flag from the locked row.
-     - Not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.
+     - ``worst()`` takes a row's worst over the row's own corners in the locked specification, the least for a row bounded below and the greatest for one bounded above. The agreement check uses it today, and the sizer is to use it with each row's stretch flag.
+     - ``test_worst_follows_the_locked_rows`` and the ``worst()`` tests of ``tests/test_agree.py``, and the ``max_aggregation`` fault. The sizer part is not built yet: ``scavolt size p10t`` with its Optuna search.
    * - R3
      - ``signoff run`` checks the LEF and the committed views, so views written only by ``scavolt views`` fail ``lef`` and ``rebuilt``.
      - medium
@@ -85,5 +85,10 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - S2
      - One Pelgrom coefficient can't predict the mismatch of the SKY130 nfet, whose threshold sigma the kit scales with width and length, and the smaller-lobe statistic needs a Monte Carlo of its own.
      - high
-     - ``scavolt fit`` measures a table of threshold and current-factor sigma over width and length for each device type from 40 draws at each geometry. The Monte Carlo on the equations comes with the evaluators.
-     - ``test_mismatch_sigma_off_grid_against_fresh_draws``, which compares the table at an off-grid geometry with 40 fresh draws. The Monte Carlo part is not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.
+     - ``scavolt fit`` measures a table of threshold and current-factor sigma over width and length for each device type from 40 draws at each geometry, and the evaluators run a Monte Carlo of their own on it with the worse lobe and direction of each draw.
+     - ``test_mismatch_sigma_off_grid_against_fresh_draws``, which compares the table at an off-grid geometry with 40 fresh draws. The Monte Carlo on the equations is judged by ``make agreement`` against the 40 samples of ngspice.
+   * - S4
+     - Agreement misses could not be listed, because the project may add only ``tool:`` rows.
+     - medium
+     - ``scavolt agree`` names each miss as an item of the locked project row ``scavolt:agreement`` and fails on a miss that ``signoff/pending`` does not list.
+     - ``test_unlisted_miss_fails``, and ``make agreement`` in CI.

@@ -71,6 +71,21 @@ def command_fit(args):
     return 0
 
 
+def command_agree(args):
+    from . import agree
+
+    if args.cell != "p10t":
+        raise InputError(f"cell {args.cell!r}: the equations cover p10t only")
+    kits = pdks(args.pdk)
+    for pdk in kits:
+        find_kit(pdk)
+    if args.run and len(kits) != 1:
+        raise InputError("--run names the run of one kit")
+    if args.samples < 0:
+        raise InputError("--samples must be 0 or more")
+    return agree.main(kits, args.run, args.samples, args.doc)
+
+
 def command_later(args):
     row = LATER[args.command]
     raise InputError(f"scavolt {args.command} is not built yet; signoff/pending lists it as {row}")
@@ -91,6 +106,13 @@ def parser():
     sub.add_argument("--corners", default=",".join(("tt", "ss", "ff", "sf", "fs")), help="corners with commas")
     sub.add_argument("--out", help="folder for the files, which go in OUT/PDK (default tests/cases/fit)")
     sub.set_defaults(action=command_fit)
+    sub = commands.add_parser("agree", help="compare the equations' figures with the last schematic run")
+    sub.add_argument("cell")
+    sub.add_argument("--pdk", required=True, help="sky130A, ihp-sg13g2, a list with commas, or both")
+    sub.add_argument("--run", help="spec folder of a signoff sim run (default: the one make schematic leaves)")
+    sub.add_argument("--samples", type=int, default=1000, help="draws of the equations' Monte Carlo, 0 for none")
+    sub.add_argument("--doc", help="write the table as reStructuredText to this file")
+    sub.set_defaults(action=command_agree)
     for name in LATER:
         sub = commands.add_parser(name, help="not built yet")
         sub.add_argument("words", nargs="*")

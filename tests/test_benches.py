@@ -188,10 +188,17 @@ def test_both_curves_come_from_one_copy():
 
 
 def test_write_sweep_reaches_the_nominal_supply():
-    say("write.sp: the sweep end is a parameter, 1.8 V on sky130A")
+    import tomllib
+
+    say("write.sp: the sweep ends at vnominal from each kit's [spice] include, 1.8 V on sky130A and 1.2 V on ihp-sg13g2")
     text = (BENCHES / "write.sp").read_text()
-    assert re.search(r"(?m)^\.param vnominal=1\.8$", text)
+    # The deck's own .param would follow the include and win, so the deck holds none
+    assert not re.search(r"(?im)^\.param\b.*\bvnominal\b", text)
     assert "dc vwl 0 $nominal 1m" in text
+    for config, include, volts in (("p10t_sky130", "nominal_sky130", "1.8"), ("p10t_sg13g2", "nominal_sg13g2", "1.2")):
+        settings = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+        assert settings["spice"]["include"] == [f"benches/{include}.sp"]
+        assert re.search(rf"(?m)^\.param vnominal={re.escape(volts)}$", (BENCHES / f"{include}.sp").read_text())
 
 
 def test_write_row_lines_stop_at_their_write_levels():

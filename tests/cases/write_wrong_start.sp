@@ -1,7 +1,6 @@
 P10T write sweep from the wrong state, a deliberate test deck
 
-* Nominal device supply, the end of every wordline sweep
-.param vnominal=1.8
+* The nominal device supply vnominal, the end of every wordline sweep, comes from the kit's [spice] include
 
 * Bit being written, and whether WLPU and WLPD sit at their write levels before WL moves
 .param data=0 assist=0

@@ -1,0 +1,248 @@
+"""Agreement of the equations with ngspice"""
+
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from . import cells, evaluate
+from .errors import InputError
+from .kits import kit as find_kit
+
+LIMIT = 0.15
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# Rows that agreement judges, and rows shown as information, with the figure of the equations
+JUDGED = {"hsnm": "hsnm_mv", "rsnm": "rsnm_mv", "wm": "wm_mv"}
+INFORMATION = {"leak_hold0": "leak0_pa", "leak_hold1": "leak1_pa", "iread": "iread_ua", "iread_ss": "iread_ua",
+               "leak_hold0_ff": "leak0_pa", "leak_hold1_ff": "leak1_pa"}
+SAMPLED = {"hsnm_mc": "hsnm_mv", "wm_mc": "wm_mv"}
+SHORT = {"sky130A": "sky130", "ihp-sg13g2": "sg13g2"}
+
+
+class AgreementError(InputError):
+    """A run's figures that can't be read."""
+
+
+def worst(values, bound):
+    """(corner, value) of a row's worst value over its corners: the least for a row bounded below, the greatest for
+    a row bounded above."""
+    if not values:
+        raise AgreementError("no value to take the worst of")
+    if bound == "min":
+        return min(values.items(), key=lambda item: item[1])
+    if bound == "max":
+        return max(values.items(), key=lambda item: item[1])
+    raise AgreementError(f"bound {bound!r}: a row is bounded by min or max")
+
+
+def limits(pdk, root=cells.ROOT):
+    """{row name: (bound kind, corners, about)} of the locked specification."""
+    path = Path(root) / "signoff" / f"p10t_{SHORT[pdk]}.limits.toml"
+    if not path.is_file():
+        raise AgreementError(f"{path}: no locked limits")
+    found = {}
+    for row in tomllib.loads(path.read_text()).get("spec", []):
+        bound = "min" if "min" in row else "max"
+        found[row["name"]] = (bound, tuple(row.get("corners", CORNERS)), row.get("about", ""))
+    return found
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise AgreementError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise AgreementError(f"{where}: not a finite number: {text!r}")
+    return value
+
+
+def read_values(path):
+    """{row: {corner: value}} and {row: (mean, sigma)} from the spec/values.csv of a signoff sim run."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"{path}: no values of a schematic run; run make schematic first")
+    corners, sampled = {}, {}
+    with path.open() as table:
+        reader = csv.reader(table)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise AgreementError(f"{path}:1: expected the columns row, where, value, unit, netlist")
+        for number, fields in enumerate(reader, 2):
+            if len(fields) != 5:
+                raise AgreementError(f"{path}:{number}: expected 5 fields, found {len(fields)}")
+            row, where, value = fields[0], fields[1], _number(fields[2], f"{path}:{number}")
+            if where in CORNERS:
+                corners.setdefault(row, {})[where] = value
+            elif where.startswith("tt, 3sigma of "):
+                sampled.setdefault(row, []).append(value)
+            else:
+                raise AgreementError(f"{path}:{number}: unknown place {where!r}")
+    statistics = {}
+    for row, pair in sampled.items():
+        if len(pair) != 2:
+            raise AgreementError(f"{path}: row {row} gives {len(pair)} values of its 3-sigma band, not 2")
+        low, high = sorted(pair)
+        statistics[row] = ((low + high) / 2, (high - low) / 6)
+    return corners, statistics
+
+
+def read_worst(path, rows):
+    """{row: (corner, value)} of the worst value that signoff reports in spec/table.md, by the rows' words."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"{path}: no table of a schematic run; run make schematic first")
+    by_words = {about: name for name, (_, _, about) in rows.items()}
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        cells_ = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if number <= 2:
+            continue
+        if len(cells_) != 8:
+            raise AgreementError(f"{path}:{number}: expected 8 columns, found {len(cells_)}")
+        if cells_[0] in by_words:
+            found[by_words[cells_[0]]] = (cells_[4], _number(cells_[2], f"{path}:{number}"))
+    return found
+
+
+def default_run(pdk, root=cells.ROOT):
+    """Folder where make schematic leaves the values and table of its run.
+
+    They are copied out of signoff's run folder, because a copy of the project for a fault keeps only
+    the report of such a folder."""
+    return Path(root) / "build" / "figures" / pdk
+
+
+def error(predicted, simulated):
+    return abs(predicted - simulated) / abs(simulated) if simulated else math.inf
+
+
+def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
+    """Lines of the table and the misses, each a (pending item, text)."""
+    find_kit(pdk)
+    rows = limits(pdk, root)
+    run = Path(run or default_run(pdk, root))
+    simulated, sampled = read_values(run / "values.csv")
+    reported = read_worst(run / "table.md", rows)
+    predicted = {corner: evaluate.figures(pdk, corner, root=root) for corner in CORNERS}
+    stem = f"p10t_{SHORT[pdk]}"
+    table, misses = [], []
+
+    # Each corner of the judged rows, then the information rows
+    for name, figure in {**JUDGED, **INFORMATION}.items():
+        for corner, value in sorted(simulated.get(name, {}).items(), key=lambda item: CORNERS.index(item[0])):
+            guess = predicted[corner][figure]
+            miss = name in JUDGED and error(guess, value) > LIMIT
+            table.append((name, corner, guess, value, error(guess, value), "miss" if miss else
+                          ("information" if name in INFORMATION else "within 15 %")))
+            if miss:
+                misses.append((f"scavolt:agreement:{stem}_{corner}_{name}",
+                               f"{name} at {corner}: {guess:.2f} predicted, {value:.2f} simulated"))
+
+    # Worst case of each judged row, by worst() on the equations and by signoff on the run
+    for name, figure in JUDGED.items():
+        bound, corners, _ = rows[name]
+        where, guess = worst({corner: predicted[corner][figure] for corner in corners}, bound)
+        if name not in reported:
+            raise AgreementError(f"{run / 'table.md'}: signoff reports no worst value of row {name}")
+        place, value = reported[name]
+        miss = error(guess, value) > LIMIT
+        table.append((f"{name} worst", f"{where} / {place}", guess, value, error(guess, value),
+                      "miss" if miss else "within 15 %"))
+        if miss:
+            misses.append((f"scavolt:agreement:{stem}_worst_{name}",
+                           f"worst {name}: {guess:.2f} predicted at {where}, {value:.2f} simulated at {place}"))
+
+    # Mismatch statistics at tt
+    statistics = []
+    if draws:
+        draw = evaluate.monte_carlo(pdk, draws=draws, seed=seed, root=root)
+        for name, figure in SAMPLED.items():
+            if name not in sampled:
+                raise AgreementError(f"{run / 'values.csv'}: no 40-sample statistic of row {name}")
+            guess = evaluate.statistics(draw[figure])
+            mean, sigma = sampled[name]
+            simulated_stats = {"mean": mean, "sigma": sigma, "3sigma": mean - 3 * sigma}
+            statistics.append((name, guess, simulated_stats))
+            miss = error(guess["3sigma"], simulated_stats["3sigma"]) > LIMIT
+            if miss:
+                misses.append((f"scavolt:agreement:{stem}_mc_{name}",
+                               f"{name} mean less 3 sigma: {guess['3sigma']:.2f} predicted, "
+                               f"{simulated_stats['3sigma']:.2f} simulated"))
+    return table, statistics, misses
+
+
+def listed(root=cells.ROOT):
+    """Items of scavolt:agreement that signoff/pending lists."""
+    path = Path(root) / "signoff" / "pending"
+    return {line.split()[0] for line in path.read_text().splitlines() if line.startswith("scavolt:agreement:")}
+
+
+def render(pdk, table, statistics, draws):
+    """The table as text lines for the terminal."""
+    lines = [f"agreement of p10t on {pdk}, equations against the schematic run", "",
+             f"{'row':<18} {'corner':<10} {'predicted':>10} {'simulated':>10} {'error':>8}  verdict"]
+    for name, corner, guess, value, gap, verdict in table:
+        lines.append(f"{name:<18} {corner:<10} {guess:>10.2f} {value:>10.2f} {100 * gap:>7.1f}%  {verdict}")
+    if statistics:
+        lines += ["", f"{draws} draws of the equations against 40 samples of ngspice at tt",
+                  f"{'row':<10} {'':<10} {'mean':>9} {'sigma':>9} {'mean-3s':>9}"]
+        for name, guess, simulated in statistics:
+            for side, values in (("predicted", guess), ("simulated", simulated)):
+                lines.append(f"{name:<10} {side:<10} {values['mean']:>9.2f} {values['sigma']:>9.2f} {values['3sigma']:>9.2f}")
+    return lines
+
+
+def rst(results, command):
+    """doc/agreement.rst from the results of each kit."""
+    lines = ["Agreement of the equations", "==========================", "",
+             f"This page is generated by ``{command}`` from the schematic run of ``make schematic`` "
+             "(``signoff sim`` at the five corners and 40 samples at tt). It compares the figures of the "
+             "compact equations with ngspice for the P10T cell at its committed sizes. A row is judged within "
+             f"{100 * LIMIT:.0f} % of ngspice, and leakage and read current are shown as information.", ""]
+    for pdk, (table, statistics, misses, draws) in results.items():
+        title = f"P10T on {pdk}"
+        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Row", "     - Corner", "     - Predicted", "     - Simulated", "     - Error", "     - Verdict"]
+        for name, corner, guess, value, gap, verdict in table:
+            lines += [f"   * - {name}", f"     - {corner}", f"     - {guess:.2f}", f"     - {value:.2f}",
+                      f"     - {100 * gap:.1f} %", f"     - {verdict}"]
+        lines.append("")
+        if statistics:
+            lines += [f"{draws} draws of the equations against the 40 samples of ngspice at tt.", "",
+                      ".. list-table::", "   :header-rows: 1", "",
+                      "   * - Row", "     - Source", "     - Mean", "     - Sigma", "     - Mean less 3 sigma"]
+            for name, guess, simulated in statistics:
+                for side, values in (("equations", guess), ("ngspice", simulated)):
+                    lines += [f"   * - {name}", f"     - {side}", f"     - {values['mean']:.2f}",
+                              f"     - {values['sigma']:.2f}", f"     - {values['3sigma']:.2f}"]
+            lines.append("")
+        lines += ["Misses: " + (", ".join(f"``{item}``" for item, _ in misses) if misses else "none") + ".", ""]
+    return "\n".join(lines)
+
+
+def main(pdks, run=None, draws=1000, document=None, root=cells.ROOT):
+    results, unlisted = {}, []
+    known = listed(root)
+    for pdk in pdks:
+        table, statistics, misses = agreement(pdk, run, draws, root=root)
+        print("\n".join(render(pdk, table, statistics, draws)))
+        for item, text in misses:
+            state = "listed" if item in known else "NOT LISTED"
+            print(f"miss {item}: {text} ({state} in signoff/pending)")
+            if item not in known:
+                unlisted.append(item)
+        results[pdk] = (table, statistics, misses, draws)
+    if document:
+        command = f"scavolt agree p10t --pdk {','.join(pdks)} --samples {draws} --doc {document}"
+        target = Path(document)
+        spare = target.with_suffix(".rst.new")
+        spare.write_text(rst(results, command))
+        spare.replace(target)
+    if unlisted:
+        print(f"scavolt agree: {len(unlisted)} miss not listed in signoff/pending: {', '.join(unlisted)}", file=sys.stderr)
+        return 1
+    print("scavolt agree: every miss is listed" if any(r[2] for r in results.values()) else "scavolt agree: no miss")
+    return 0

@@ -23,7 +23,7 @@ LVS on both kits is Magic and netgen through `signoff`. The specification asks f
 
 ## Kits
 
-Only sky130A is built. SG13G2 is not built yet: it has no sizes, no layout generator and no sign-off configuration. Today `--pdk ihp-sg13g2` is accepted as a kit name, and each command stops with a message and exit status 2. `scavolt netlist p10t --pdk ihp-sg13g2` stops because `cells/sizes/ihp-sg13g2/p10t.toml` is missing, `scavolt layout` because only sky130A has a layout generator, and `scavolt signoff` because `signoff/p10t_sg13g2.toml` does not exist. The rows `p10t_sg13g2:*` of `signoff/pending` list what is missing.
+sky130A is built through sign-off. SG13G2 is built on the schematic: it has sizes (`cells/sizes/ihp-sg13g2/p10t.toml`), a sign-off configuration (`signoff/p10t_sg13g2.toml`) and its device fits, and `make schematic` judges every row of the specification on its schematic netlist. It has no layout generator yet, so `scavolt layout p10t --pdk ihp-sg13g2` stops with a message and exit status 2, and the page P10T on SG13G2 (`doc/p10t_sg13g2.rst`) gives its schematic figures. The write sweep ends at each kit's nominal device supply, which each configuration takes from its `[spice]` include (`benches/nominal_sky130.sp` and `benches/nominal_sg13g2.sp`).
 
 ## Commands
 
@@ -33,6 +33,7 @@ Only sky130A is built. SG13G2 is not built yet: it has no sizes, no layout gener
 | `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area |
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
 | `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
+| `scavolt agree p10t --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
 | `scavolt size`, `margins`, `views` | not built yet, and each exits with the pending row that lists it |
 
 A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
@@ -65,44 +66,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The committed files were written by `scavolt fit --pdk sky130A` and `scavolt fit --pdk ihp-sg13g2` on 25 December 2026, in 102 s and 83 s on the machine's 8 cores, against the target of 10 minutes. Worst residual of each region over the five corners, with its corner:
-
-| kit | device | off | weak | moderate | strong |
-|---|---|---|---|---|---|
-| sky130A | nfet | 13.2 % (sf) | 14.5 % (sf) | 14.1 % (sf) | 11.2 % (ff) |
-| sky130A | pfet | 36.7 % (fs) | 25.4 % (ff) | 30.8 % (ss) | 39.1 % (tt) |
-| ihp-sg13g2 | nfet | 59.8 % (ss) | 16.7 % (tt) | 16.1 % (fs) | 13.5 % (tt) |
-| ihp-sg13g2 | pfet | 52.1 % (ss) | 33.1 % (ss) | 7.8 % (fs) | 7.5 % (ss) |
-
-The sky130A pfet passes the moderate or strong bound at every corner, worst at the minimum length and at the widths of 1.26 um and more, and the ihp-sg13g2 devices pass the off bound (and the pfet the weak bound) at ss. Each is a listed miss. Three forms of the equations were tried on the sky130A pfet at tt. One set of parameters over all widths and lengths gave 107 %, 78 %, 44 % and 37 % (off, weak, moderate, strong). Parameters for each geometry with a slope factor that follows the body and gate voltages gave 56 %, 50 %, 28 % and 49 %. The present form, with the edge device, the body term of DIBL and the knee, gives the figures of the table.
-
-The skew is the on-current at |Vgs| = |Vds| = 0.9 V of a 1 um by minimum-length device against tt. A test holds its sense, so that a swapped corner label fails.
-
-| kit | device | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| sky130A | nfet | 0.649 | 1.469 | 1.597 | 0.545 |
-| sky130A | pfet | 0.559 | 1.633 | 0.467 | 1.678 |
-| ihp-sg13g2 | nfet | 0.741 | 1.327 | 0.862 | 1.156 |
-| ihp-sg13g2 | pfet | 0.718 | 1.379 | 1.175 | 0.851 |
-
-Threshold sigma at the smallest and the largest geometry of the grid, and at 2 um by the minimum length:
-
-| kit | device | smallest | 2 um by minimum length | largest |
-|---|---|---|---|---|
-| sky130A | nfet | 63.9 mV at 0.42/0.15 | 12.7 mV | 5.0 mV at 2/0.45 |
-| sky130A | pfet | 24.6 mV at 0.42/0.15 | 11.3 mV | 6.7 mV at 2/0.45 |
-| ihp-sg13g2 | nfet | 27.3 mV at 0.15/0.13 | 9.0 mV | 4.6 mV at 2/0.39 |
-| ihp-sg13g2 | pfet | 16.0 mV at 0.15/0.13 | 5.2 mV | 2.6 mV at 2/0.39 |
-
-The sky130A nfet's sigma falls fivefold from the smallest to 2 um by 0.15 um, which no single Pelgrom coefficient gives (design review S2). The design review gives about 52 mV at the smallest size, from another reading of the threshold.
-
-### Checks
-
-The tests read every committed file back and recompute its fitted currents, residuals and skew from its points. They simulate an off-grid device (0.8 um by 0.22 um on sky130A, 0.8 um by 0.3 um on ihp-sg13g2) with a deck of their own and hold each of its points to the bound of its region, and they compare the mismatch table at an off-grid geometry with 40 fresh draws at seed 23, within a factor of 1.5 for the threshold and 1.67 for the current factor. CI does not rerun every fit. It reruns tt of each kit and requires every fitted current, parameter and mismatch sigma to lie within 0.5 % of the committed file, so that a committed fit can't drift from the code.
-
-## Results
-
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The cell misses the 10 um2 stretch row of area. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. The page P10T on SKY130 (`doc/p10t_sky130.rst`) gives every figure at every corner and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The cell misses the 10 um2 stretch row of area. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet and the `max_aggregation` fault is not caught there. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## CI time
 
