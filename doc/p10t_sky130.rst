@@ -229,7 +229,7 @@ Every figure below comes from one of these runs, made on 25 December 2026 on the
      - Command
      - Netlist
    * - S1
-     - ``make schematic``, which is ``signoff sim signoff/p10t_sky130.toml hold read write standby --schematic``: every bench at the corners of its rows, and 40 mismatch samples at tt (seeds 1 to 40)
+     - the SKY130 step of ``make schematic``, which is ``signoff sim signoff/p10t_sky130.toml hold read write standby --schematic``: every bench at the corners of its rows, and 40 mismatch samples at tt (seeds 1 to 40)
      - schematic
    * - S2
      - ``signoff sim signoff/p10t_sky130.toml standby --schematic --corner ss,sf,fs --samples 0``, for the leakage at the corners that no row asks for
@@ -726,5 +726,9 @@ Faults
      - PM3 widened fourfold to 1.68 um; MN2 is already at the minimum width of 0.42 um
      - ``spec:wm``
      - not caught
+   * - ``max_aggregation``
+     - ``worst()`` of the agreement check taking the greatest value of a row bounded below
+     - its command, ``scavolt agree p10t --pdk sky130A --samples 0``
+     - caught, in a run of ``signoff run signoff/p10t_sky130.toml --only faults`` after run E1
 
 With the write-assist fault the worst write margin is 318.68 mV at fs in run F1 as in run E1, about 3 mV above the write margin of the cell without the fault at fs in runs S1 and E1, because PM3 and MN2 are nearly off at the flip. The fault lowers the write margin at tt to 390.62 mV in run F1, and raises it at fs. Its entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither the bench nor the cell is changed to catch it.
