@@ -70,4 +70,4 @@ The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky13
 
 ## CI time
 
-`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the benches in the tests moved to `signoff sim`. With the machine's 8 cores it took 3 min 14 s, of which pytest took 75 s. Under `taskset -c 0,1` it took 6 min 43 s, of which pytest took 96 s. Each run built its virtual environment from PyPI.
+`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the agreement check, the SG13G2 schematic runs and the SG13G2 sign-off were added. With the machine's 8 cores it took 8 min 53 s, of which pytest took 4 min 13 s. Under `taskset -c 0,1` it took 14 min 23 s, of which pytest took 4 min 45 s. Each run built its virtual environment from PyPI.
