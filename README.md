@@ -8,8 +8,8 @@ Two commands do the whole set-up and the work.
 
 | command | what it does |
 |---|---|
-| `make run` | renders the P10T netlist, draws its layout on sky130A and runs `scavolt signoff p10t --pdk sky130A`, so that its output ends with the verdict of `signoff run` |
-| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematic with `signoff sim`, and runs `signoff run` whole |
+| `make run` | renders the P10T netlists of both kits, draws the layout on sky130A, judges the schematics with `signoff sim` (whose figures the `max_aggregation` fault reads) and runs `scavolt signoff p10t --pdk sky130A`, so that its output ends with the verdict of `signoff run` |
+| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematics of both kits with `signoff sim`, compares the equations with those runs (`scavolt agree`), and runs `signoff run` whole on both kits, SKY130 last |
 
 Each builds the virtual environment `.venv` from PyPI with the first `python3` on `PATH` (3.11 or newer) when it is missing or older than `pyproject.toml`, and runs everything in it, the post scripts of `signoff` too. CI runs `.ci/run`, which installs the Debian packages, prints `signoff/pending` and then calls `make test`.
 
