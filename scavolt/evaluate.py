@@ -2,7 +2,6 @@
 
 import dataclasses
 import importlib.util
-import math
 from pathlib import Path
 
 import numpy as np
@@ -152,21 +151,30 @@ def write_lines(wl, data):
             "bl": np.full_like(wl, data * VDD)}
 
 
+def currents_into_q(cell, lines, points):
+    """Q grid, QB of the QB inverter and net current into Q at each point, for each draw."""
+    grid = np.linspace(0.0, VDD, points)
+    q = np.broadcast_to(grid, (cell.draws, points))
+    qb = inverter_qb(cell, q)
+    return grid, qb, into_q(cell, q, qb, lines)
+
+
+def stable_state(current, highest):
+    """Grid index below the highest or lowest stable root of the current into Q, -1 or the length where none."""
+    falling = (current[:, :-1] > 0) & (current[:, 1:] <= 0)
+    index = np.arange(current.shape[1] - 1)
+    if highest:
+        return np.where(falling, index, -1).max(axis=1)
+    return np.where(falling, index, current.shape[1]).min(axis=1)
+
+
 def written(cell, wl, data, points=WRITE_POINTS):
     """Whether the state that holds the old value has crossed to the new one at each draw's WL."""
-    grid = np.linspace(0.0, VDD, points)
-    qb = inverter_qb(cell, np.broadcast_to(grid, (cell.draws, points)))
     lines = {key: value[:, None] for key, value in write_lines(wl, data).items()}
-    current = into_q(cell, np.broadcast_to(grid, (cell.draws, points)), qb, lines)
+    grid, qb, current = currents_into_q(cell, lines, points)
 
     # The old state is the highest root when writing 0 and the lowest when writing 1
-    falling = (current[:, :-1] > 0) & (current[:, 1:] <= 0)
-    index = np.arange(points - 1)
-    if data == 0:
-        place = np.where(falling, index, -1).max(axis=1)
-    else:
-        place = np.where(falling, index, points).min(axis=1)
-    place = np.clip(place, 0, points - 2)
+    place = np.clip(stable_state(current, highest=data == 0), 0, points - 2)
     rows = np.arange(cell.draws)
     share = current[rows, place] / (current[rows, place] - current[rows, place + 1])
     q = grid[place] + share * (grid[1] - grid[0])
@@ -200,12 +208,8 @@ def read_stack(cell, qb, rbl, rwl):
 
 def held_state(cell, bit, points=CURVE_POINTS):
     """Bracket in V of the hold state that stores bit, for each draw."""
-    grid = np.linspace(0.0, VDD, points)
-    qb = inverter_qb(cell, np.broadcast_to(grid, (cell.draws, points)))
-    current = into_q(cell, np.broadcast_to(grid, (cell.draws, points)), qb, {k: np.asarray(v) for k, v in HOLD.items()})
-    falling = (current[:, :-1] > 0) & (current[:, 1:] <= 0)
-    index = np.arange(points - 1)
-    place = np.where(falling, index, -1).max(axis=1) if bit else np.where(falling, index, points).min(axis=1)
+    grid, _, current = currents_into_q(cell, HOLD, points)
+    place = stable_state(current, highest=bool(bit))
     if np.any((place < 0) | (place > points - 2)):
         raise InputError(f"the cell holds no {bit} in the hold condition")
     return grid[place], grid[place + 1]
@@ -264,6 +268,8 @@ def read_current(cell):
 def figures(pdk, corner, sizes=None, root=cells.ROOT):
     """Every figure of the benches at one corner, in the benches' units."""
     cell = load_cell(pdk, corner, sizes, root=root)
+
+    # The read port loads QB only through the gate of MN1, so the read butterfly is the hold one
     zero, one = margins(cell)[0]
     wm0 = write_margin(cell, 0)[0]
     wm1 = write_margin(cell, 1)[0]

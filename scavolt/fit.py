@@ -5,7 +5,6 @@ import dataclasses
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -511,12 +510,3 @@ def load(path):
             for key in ("sigma_vt_mv", "sigma_beta"):
                 _table(table.get(key), shape, f"{where}.mismatch.{key}")
     return content
-
-
-def main(pdk, corners):
-    try:
-        run(pdk, corners)
-    except InputError as error:
-        print(f"scavolt: {error}", file=sys.stderr)
-        return 2
-    return 0
