@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) each case of the second review of the plan (C1 and C2, its cases 1 and 2), and the findings of the second round on the sizer that a built part answers (S2 and S4). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
+This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) each case of the second review of the plan (C1 and C2, its cases 1 and 2), and the findings of the second round on the sizer (S1 to S5). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R2
      - Without corner lists, the sizer's ``worst()`` would take leakage at the fs corner and reject cells that meet the specification.
      - high
-     - ``worst()`` takes a row's worst over the row's own corners in the locked specification, the least for a row bounded below and the greatest for one bounded above. The agreement check uses it today, and the sizer is to use it with each row's stretch flag.
-     - ``test_worst_follows_the_locked_rows`` and the ``worst()`` tests of ``tests/test_agree.py``, and the ``max_aggregation`` fault. The sizer part is not built yet: ``scavolt size p10t`` with its Optuna search.
+     - ``worst()`` takes a row's worst over the row's own corners in the locked specification, the least for a row bounded below and the greatest for one bounded above. The agreement check and the sizer both use it, and the sizer's targets carry each row's corners and stretch flag, so leakage binds at tt alone and a stretch row never rejects a trial.
+     - ``test_worst_follows_the_locked_rows`` and the ``worst()`` tests of ``tests/test_agree.py``, the worst-corner and stretch tests of ``tests/test_size.py``, and the ``max_aggregation`` fault, caught on both kits.
    * - R3
      - ``signoff run`` checks the LEF and the committed views, so views written only by ``scavolt views`` fail ``lef`` and ``rebuilt``.
      - medium
@@ -35,8 +35,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R5
      - The sizer never sees mismatch, so a sized cell can fail mean less three sigma over 40 samples.
      - high
-     - The 40-sample rows ``hsnm_mc`` and ``wm_mc`` are judged on the schematic by ``make schematic`` and on the extracted cell by ``signoff run``. The sizer's mismatch table is not built yet.
-     - ``make schematic`` and ``make signoff`` in CI (runs S1 and E1 of the P10T on SKY130 page). The sizer part is not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.
+     - The 40-sample rows ``hsnm_mc`` and ``wm_mc`` are judged on the schematic by ``make schematic`` and on the extracted cell by ``signoff run``. The sizer runs a Monte Carlo on the equations for every trial that meets its corner targets, and its chosen candidate runs the 40 samples of ``signoff sim`` before it is written.
+     - ``make schematic`` and ``make signoff`` in CI (runs S1 and E1 of the P10T on SKY130 page), ``test_mean_less_three_sigma_just_past_its_sigma_guard``, and the sizer's run Z1 on that page.
    * - R6
      - A write sweep without a set start state can begin in the written state or count a crossing in the wrong direction.
      - high
@@ -65,8 +65,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R11
      - A sized candidate sits exactly on its limit, so the equations' error and the Monte Carlo draw can move it below.
      - high
-     - The guard band and the retargeting are to come with the sizer.
-     - Not built yet: ``scavolt size p10t`` with the agreement table and the ``max_aggregation`` fault.
+     - Each target is the locked limit moved in its strict direction by the equations' measured error at that row and corner, or by 15 % where none is measured. Where no candidate passes in ngspice, the targets move by the errors just seen and the search runs again, at most three times.
+     - ``test_guard_moves_each_target_in_its_strict_direction`` and the just-past-the-edge tests of ``tests/test_size.py``, and ``test_every_target_is_at_least_as_strict_as_its_locked_limit``.
    * - R12
      - A Monte Carlo butterfly built from two copies of the cell mixes the mismatch of two cells.
      - high
@@ -92,3 +92,18 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - medium
      - ``scavolt agree`` names each miss as an item of the locked project row ``scavolt:agreement`` and fails on a miss that ``signoff/pending`` does not list.
      - ``test_unlisted_miss_fails``, and ``make agreement`` in CI.
+   * - S1
+     - A size that the equations' Monte Carlo passes can fail the 40-sample row, because the ngspice check accepted any mean less three sigma of at least 0.
+     - high
+     - The chosen candidate runs the 40 samples through ``signoff sim``, the draws that sign-off uses, and its mean less three sigma must reach 0.75 sigma as well as meet the row.
+     - The sizer's run Z1 on the P10T on SKY130 page, where the chosen size shows 12.14 sigma on HSNM and 8.84 sigma on the write margin.
+   * - S3
+     - A pattern period set at ss is too short at fs, where the read stack is slower.
+     - medium
+     - The period is to come from the slowest corner measured with parasitics after every change of size. The sized read stack gives 3.31 uA at ss and 1.93 uA at fs on the schematic (run S1 of the P10T on SKY130 page).
+     - Not built yet: the 8x8 array and its pattern test.
+   * - S5
+     - Checking three candidates at five corners and 40 samples each would take the sizer past 10 minutes.
+     - medium
+     - Candidates are checked at the corners first, and only the best one that passes runs the 40 samples. The guard band moves every target in its strict direction, so an upper bound falls.
+     - The README's sizing time, and ``test_guard_moves_each_target_in_its_strict_direction``.

@@ -299,4 +299,4 @@ Rows
      - ff
      - met on the schematic
 
-A row met on the schematic is not signed off. Until the layout is drawn and extracted, ``signoff run signoff/p10t_sg13g2.toml`` holds every row open under ``p10t_sg13g2:spec`` in ``signoff/pending``. CI runs that command after ``make schematic``. It ends with SIGNOFF OPEN, with the rows open under that item and the ``max_aggregation`` fault open under ``p10t_sg13g2:faults:max_aggregation``. On this kit the corners of HSNM and write margin lie within 15 % of each other, so the agreement check can't tell the best corner from the worst.
+A row met on the schematic is not signed off. Until the layout is drawn and extracted, ``signoff run signoff/p10t_sg13g2.toml`` holds every row open under ``p10t_sg13g2:spec`` in ``signoff/pending``. CI runs that command after ``make schematic``. It ends with SIGNOFF OPEN, with the rows open under that item. The ``max_aggregation`` fault is caught by the write margin alone. With ``worst()`` taking the greatest value, the predicted worst write margin is 453.30 mV at ss against the 393.62 mV that signoff reports at fs, 15.2 % apart, while the corners of HSNM lie within 10.9 % of each other (``signoff run signoff/p10t_sg13g2.toml --only faults``).

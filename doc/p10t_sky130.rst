@@ -74,7 +74,7 @@ The P10T cell is a ten-transistor low-leakage SRAM bitcell after Section 3 of th
      - VSS
      - read driver
 
-The bodies of the nfets are tied to VSS and those of the pfets to VDD. The sizes, each with its reason, are in ``cells/sizes/sky130A/p10t.toml``. Every device is 0.42 um by 0.15 um except the read stack, MN6 and MN1, which is 0.64 um wide for read current at ss.
+The bodies of the nfets are tied to VSS and those of the pfets to VDD. The sizes, each with its reason, are in ``cells/sizes/sky130A/p10t.toml``, which ``scavolt size`` wrote in run Z1. Every device is 0.42 um by 0.15 um except the read stack, where MN6 is 0.47 um and MN1 0.52 um wide. The read strip has room for them within the height that the other strips set, so they cost no area. Sizing, below, compares these sizes with the ones that they replaced.
 
 Ports
 -----
@@ -235,7 +235,7 @@ Every figure below comes from one of these runs, made on 25 December 2026 on the
      - ``signoff sim signoff/p10t_sky130.toml standby --schematic --corner ss,sf,fs --samples 0``, for the leakage at the corners that no row asks for
      - schematic
    * - E1
-     - ``signoff run signoff/p10t_sky130.toml``, the same benches and samples, and the checks and faults of sign-off (70 s on 8 cores)
+     - ``signoff run signoff/p10t_sky130.toml``, the same benches and samples, and the checks and faults of sign-off (about 90 s on 8 cores)
      - extracted with resistance and capacitance
    * - T1
      - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0 -D netlist=tests/cases/CASE.spice`` for each test netlist below
@@ -249,6 +249,12 @@ Every figure below comes from one of these runs, made on 25 December 2026 on the
    * - F1
      - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0`` on a copy of the project with ``tests/faults/write_assist_sizes.patch`` applied
      - schematic
+   * - Z1
+     - ``scavolt size p10t --pdk sky130A --vdd 0.9`` with ``spec/bitcell.toml`` (seed 7, 96 trials, 100 draws of the equations), 381 s on 8 cores, which ran ``signoff sim`` on three candidates at the five corners and on the chosen one with 40 samples at tt
+     - candidates rendered by the sizer
+   * - P1, P2
+     - the SKY130 step of ``make schematic``, and ``signoff run signoff/p10t_sky130.toml --only spec``, on a clone of commit 05f4412 with the sizes that run Z1 replaced
+     - schematic, and extracted
 
 Results on the schematic
 ------------------------
@@ -295,11 +301,11 @@ Figures of runs S1 and S2. S2 gives the leakage and power at ss, sf and fs, and 
      - 264.32
      - at least 60
    * - ``iread_ua``
-     - 8.13
-     - 5.23
-     - 12.59
-     - 15.71
-     - 3.28
+     - 6.04
+     - 3.31
+     - 9.31
+     - 13.29
+     - 1.93
      - at least 2 at tt, at ss as a stretch
    * - ``wm_mv``
      - 411.64
@@ -337,32 +343,32 @@ Figures of runs S1 and S2. S2 gives the leakage and power at ss, sf and fs, and 
      - start lost (-899.63)
      - information
    * - ``leak0_pa``
-     - 15.25
-     - 5.36
-     - 114.93
-     - 5.71
+     - 15.22
+     - 5.35
+     - 114.78
+     - 5.63
      - 359.15
      - at most 200 at tt, at ff as a stretch
    * - ``leak1_pa``
-     - 9.88
-     - 4.94
-     - 59.68
-     - 5.03
+     - 9.87
+     - 4.93
+     - 59.64
+     - 5.01
      - 181.84
      - at most 200 at tt, at ff as a stretch
    * - ``power0_pw``
-     - 13.73
-     - 4.83
-     - 103.44
-     - 5.14
-     - 323.24
+     - 13.70
+     - 4.82
+     - 103.30
+     - 5.07
+     - 323.23
      -
    * - ``power1_pw``
-     - 8.90
-     - 4.44
-     - 53.71
-     - 4.52
-     - 163.66
+     - 8.88
+     - 4.43
+     - 53.67
+     - 4.51
+     - 163.65
      -
 
 Where an assisted start is lost, the table gives the gap between Q and QB at WL = 0 in mV that the bench printed instead, which must be at least 720 mV. No row bounds leakage at fs, where the cell holding 0 leaks most.
@@ -407,7 +413,7 @@ Forty mismatch samples at tt in run S1 give these statistics.
 Results after extraction
 ------------------------
 
-Figures of run E1, on the netlist that ``signoff`` extracts from the layout with Magic, with 6.295 fF and 53 resistors of wiring.
+Figures of run E1, on the netlist that ``signoff`` extracts from the layout with Magic, with 6.25 fF and 46 resistors of wiring.
 
 .. list-table::
    :header-rows: 1
@@ -421,25 +427,25 @@ Figures of run E1, on the netlist that ``signoff`` extracts from the layout with
      - fs
      - Row
    * - ``hsnm_mv``
-     - 371.05
+     - 371.03
      - 359.85
-     - 367.97
-     - 344.44
+     - 367.94
+     - 344.40
      - 264.58
      - at least 120
    * - ``rsnm_mv``
-     - 371.05
+     - 371.03
      - 359.85
-     - 367.97
-     - 344.43
+     - 367.94
+     - 344.39
      - 264.58
      - at least 60
    * - ``iread_ua``
-     - 7.95
-     - 5.14
-     - 12.21
-     - 15.20
-     - 3.24
+     - 5.90
+     - 3.25
+     - 9.01
+     - 12.79
+     - 1.91
      - at least 2 at tt, at ss as a stretch
    * - ``wm_mv``
      - 411.64
@@ -449,16 +455,16 @@ Figures of run E1, on the netlist that ``signoff`` extracts from the layout with
      - 315.71
      - at least 200
    * - ``leak0_pa``
-     - 15.25
+     - 15.22
      -
-     - 114.93
+     - 114.78
      -
      -
      - at most 200 at tt, at ff as a stretch
    * - ``leak1_pa``
-     - 9.88
+     - 9.87
      -
-     - 59.68
+     - 59.64
      -
      -
      - at most 200 at tt, at ff as a stretch
@@ -474,11 +480,11 @@ Figures of run E1, on the netlist that ``signoff`` extracts from the layout with
      - Least
      - Greatest
    * - ``hsnm_mv``
-     - 346.94
-     - 22.98
-     - 278.01
+     - 346.93
+     - 22.97
+     - 278.02
      - 280.24
-     - 386.59
+     - 386.55
    * - ``wm_mv``
      - 416.01
      - 43.31
@@ -486,7 +492,105 @@ Figures of run E1, on the netlist that ``signoff`` extracts from the layout with
      - 288.66
      - 503.63
 
-Extraction adds the resistance and capacitance of the wiring. Capacitance does not enter these DC benches, but resistance does. The read current falls by about 2 % at tt, because the wiring's resistance sits in series with the read stack, and the hold margin moves by up to 2.1 mV at sf. The write margin is the same to the printed digits at every corner. The mismatch statistics differ between the two netlists because ``signoff`` draws the mismatch of each device of the netlist that it simulates, and the extracted netlist numbers its devices otherwise.
+Extraction adds the resistance and capacitance of the wiring. Capacitance does not enter these DC benches, but resistance does. The read current falls by about 2 % at every corner, because the wiring's resistance sits in series with the read stack, and the hold margin moves by up to 2.1 mV at sf. The write margin is the same to the printed digits at every corner. The mismatch statistics differ between the two netlists because ``signoff`` draws the mismatch of each device of the netlist that it simulates, and the extracted netlist numbers its devices otherwise.
+
+Sizing
+------
+
+Run Z1 sized the cell against ``spec/bitcell.toml``, whose targets are the locked limits moved by the equations' measured error (0.7 % on HSNM at fs, 0.5 % on the write margin at fs, 18.8 % on leakage holding 1 at tt). At the kit's minimum width everywhere every binding target already holds. The start therefore widened only the read stack, MN1 to 0.52 um and MN6 to 0.47 um, where the read strip has room within the height of the cell and the least margin of the predicted rows rose from 6.3 % to 42.6 %. Past that point the leakage holding 0 at ff sets the least margin, and a wider MN6 only adds to that leakage. All 96 trials of the search met every binding target on the equations, and none had a smaller area than the start. The three best candidates (11.111, 11.331 and 11.435 um2) met every corner row in ngspice, and the first, with 40 samples, gave a mean less three sigma of 12.14 sigma on HSNM and 8.84 sigma on the write margin, against 0.75 sigma asked.
+
+The table compares the worst figure of each row at these sizes with the sizes that they replaced, which had the read stack at 0.64 um and every other device at 0.42 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Row
+     - Replaced, schematic (P1)
+     - Replaced, extracted (P2)
+     - Sized, schematic (S1)
+     - Sized, extracted (E1)
+     - Bound
+   * - area
+     - 11.396
+     - 11.396
+     - 11.111
+     - 11.111
+     - at most 10 um2, stretch
+   * - hsnm, at fs
+     - 264.32
+     - 264.58
+     - 264.32
+     - 264.58
+     - at least 120 mV
+   * - rsnm, at fs
+     - 264.32
+     - 264.58
+     - 264.32
+     - 264.58
+     - at least 60 mV
+   * - wm, at fs
+     - 315.71
+     - 315.71
+     - 315.71
+     - 315.71
+     - at least 200 mV
+   * - leak_hold0, at tt
+     - 15.25
+     - 15.25
+     - 15.22
+     - 15.22
+     - at most 200 pA
+   * - leak_hold1, at tt
+     - 9.88
+     - 9.88
+     - 9.87
+     - 9.87
+     - at most 200 pA
+   * - iread, at tt
+     - 8.13
+     - 7.95
+     - 6.04
+     - 5.90
+     - at least 2 uA
+   * - hsnm_mc
+     - 276.35
+     - 278.01
+     - 276.35
+     - 278.02
+     - at least 0 mV
+   * - wm_mc
+     - 308.58
+     - 286.08
+     - 308.58
+     - 286.08
+     - at least 0 mV
+   * - iread_ss
+     - 5.23
+     - 5.14
+     - 3.31
+     - 3.25
+     - at least 2 uA, stretch
+   * - leak_hold0_ff
+     - 114.93
+     - 114.93
+     - 114.78
+     - 114.78
+     - at most 200 pA, stretch
+   * - leak_hold1_ff
+     - 59.68
+     - 59.68
+     - 59.64
+     - 59.64
+     - at most 200 pA, stretch
+   * - read current at fs
+     - 3.28
+     - 3.24
+     - 1.93
+     - 1.91
+     - no row
+
+The area falls by 2.5 %. The margins do not move, because the read port loads the cell only through the gate of MN1. The price is read current: 26 % less at tt and 41 % less at fs, where it falls to 1.93 uA. No row bounds the read current at fs, but it is the slowest read of the five corners, so it will set the period of the array's pattern test (design review S3).
 
 Rows
 ----
@@ -577,7 +681,7 @@ The tests run the benches on netlists of ``p10t`` in ``tests/cases/`` that diffe
      - both runs pass their start checks and print their figures
    * - ``p10t_read_stack_042.spice``
      - MN6 and MN1 at 0.42 um
-     - the read current at ss that made the read stack 0.64 um wide
+     - the read current at ss of the minimum read stack
 
 Write margins of run T1 on the netlists without parts of the write gate:
 
@@ -620,7 +724,7 @@ Without MN4 the cell is still written to 0 through PM4 once WLB has fallen to ab
 
 In run T2 the netlist with 610 kOhm fails both start checks with a gap of 710.56 mV (0.7895 VDD), printed as ``wm0_start_mv`` and ``leak1_start_mv``. The netlist with 650 kOhm passes both, and its copy holding 1 draws 1.122 uA through the resistor, which is 0.81 VDD over 650 kOhm. A deck of the tests' own (``tests/cases/hold_gap.sp``) measures the gap of each netlist in the hold condition at tt.
 
-In run T3 the 0.42 um read stack gives 2.09 uA at ss, less than half of what the sized stack gives there in run S1.
+In run T3 the 0.42 um read stack gives 2.09 uA at ss, against 3.31 uA for the sized stack in run S1.
 
 Second opinions
 ---------------
@@ -675,7 +779,7 @@ The cell has three diffusion strips. The pull-ups sit in the n-well in the order
      - li1
      - labelled, no pin
 
-Every port carries a label and a pin shape on its metal in the top cell. The cell measures 2.59 um by 4.40 um, so its area is 11.396 um2. That misses the 10 um2 stretch row of the specification, which gates nothing. Reaching it would take another floorplan. The substrate and well ties sit just inside the cell's edges and are not shared with a mirrored neighbour yet. No run in the repository checks the cell in a tile of its neighbours yet, and the 8x8 array will.
+Every port carries a label and a pin shape on its metal in the top cell. The cell measures 2.59 um by 4.29 um, so its area is 11.111 um2. That misses the 10 um2 stretch row of the specification, which gates nothing. Reaching it would take another floorplan. The substrate and well ties sit just inside the cell's edges and are not shared with a mirrored neighbour yet. No run in the repository checks the cell in a tile of its neighbours yet, and the 8x8 array will.
 
 Sign-off
 --------
@@ -729,6 +833,6 @@ Faults
    * - ``max_aggregation``
      - ``worst()`` of the agreement check taking the greatest value of a row bounded below
      - its command, ``scavolt agree p10t --pdk sky130A --samples 0``
-     - caught, in a run of ``signoff run signoff/p10t_sky130.toml --only faults`` after run E1
+     - caught
 
 With the write-assist fault the worst write margin is 318.68 mV at fs in run F1 as in run E1, about 3 mV above the write margin of the cell without the fault at fs in runs S1 and E1, because PM3 and MN2 are nearly off at the flip. The fault lowers the write margin at tt to 390.62 mV in run F1, and raises it at fs. Its entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither the bench nor the cell is changed to catch it.

@@ -10,7 +10,6 @@ from .errors import InputError
 from .kits import kit as find_kit
 
 LATER = {
-    "size": "scavolt:size:p10t",
     "margins": "scavolt:margins",
     "views": "scavolt:views:lef",
 }
@@ -86,6 +85,14 @@ def command_agree(args):
     return agree.main(kits, args.run, args.samples, args.doc)
 
 
+def command_size(args):
+    from . import size
+
+    if args.cores is not None and args.cores < 1:
+        raise InputError("--cores must be 1 or more")
+    return size.run(args.cell, args.pdk, args.vdd, args.spec, args.sizes, args.out, args.cores)
+
+
 def command_later(args):
     row = LATER[args.command]
     raise InputError(f"scavolt {args.command} is not built yet; signoff/pending lists it as {row}")
@@ -113,6 +120,15 @@ def parser():
     sub.add_argument("--samples", type=int, default=1000, help="draws of the equations' Monte Carlo, 0 for none")
     sub.add_argument("--doc", help="write the table as reStructuredText to this file")
     sub.set_defaults(action=command_agree)
+    sub = commands.add_parser("size", help="size the cell on the equations, with an Optuna search checked in ngspice")
+    sub.add_argument("cell")
+    sub.add_argument("--pdk", required=True, help="sky130A or ihp-sg13g2")
+    sub.add_argument("--vdd", type=float, required=True, help="supply in V, as in spec/bitcell.toml")
+    sub.add_argument("--spec", help="targets and search space (default spec/bitcell.toml)")
+    sub.add_argument("--sizes", help="file for the sizes (default cells/sizes/PDK/CELL.toml)")
+    sub.add_argument("--out", help="folder for the candidates' runs (default build/size/PDK/CELL)")
+    sub.add_argument("--cores", type=int, help="workers and signoff sim cores (default: the cores that this process may use)")
+    sub.set_defaults(action=command_size)
     for name in LATER:
         sub = commands.add_parser(name, help="not built yet")
         sub.add_argument("words", nargs="*")

@@ -71,30 +71,41 @@ def core(p, w, l, vgs, vds, vsb):
     return (specific * (forward - reverse) + edge) * modulation / degrade + leak
 
 
-def at(table, w, l):
-    """Parameters at geometries w and l in um, interpolated over the table in log width and log length."""
-    widths, lengths = np.log(table["widths"]), np.log(table["lengths"])
+def neighbours(table, w, l):
+    """(weight, parameters) of the four grid geometries around each w and l in um, by log width and inverse length.
+
+    Inverse length is the kit models' own binning variable, and it follows the threshold's roll-off between
+    two lengths better than log length does."""
+    widths, lengths = np.log(table["widths"]), np.asarray(table["lengths"], dtype=float)
     x = np.clip(np.log(np.asarray(w, dtype=float)), widths[0], widths[-1])
-    y = np.clip(np.log(np.asarray(l, dtype=float)), lengths[0], lengths[-1])
+    y = np.clip(np.asarray(l, dtype=float), lengths[0], lengths[-1])
     column = np.clip(np.searchsorted(widths, x) - 1, 0, len(widths) - 2)
     row = np.clip(np.searchsorted(lengths, y) - 1, 0, len(lengths) - 2)
     across = (x - widths[column]) / (widths[column + 1] - widths[column])
-    down = (y - lengths[row]) / (lengths[row + 1] - lengths[row])
-    found = {}
-    for name in NAMES:
-        grid = np.asarray(table[name], dtype=float)
-        if name in LOGARITHMIC:
-            grid = np.log(grid)
-        value = ((1 - down) * ((1 - across) * grid[row, column] + across * grid[row, column + 1])
-                 + down * ((1 - across) * grid[row + 1, column] + across * grid[row + 1, column + 1]))
-        found[name] = np.exp(value) if name in LOGARITHMIC else value
+    down = (1 / y - 1 / lengths[row]) / (1 / lengths[row + 1] - 1 / lengths[row])
+    grids = {name: np.asarray(table[name], dtype=float) for name in NAMES}
+    found = []
+    for place_row, row_weight in ((row, 1 - down), (row + 1, down)):
+        for place_column, column_weight in ((column, 1 - across), (column + 1, across)):
+            found.append((row_weight * column_weight,
+                          {name: grid[place_row, place_column] for name, grid in grids.items()}))
     return found
 
 
 def current(table, w, l, vgs, vds, vsb):
-    """Drain-current magnitude in A at any geometry from a fitted table."""
+    """Drain-current magnitude in A at any geometry from a fitted table.
+
+    The currents of the neighbouring grid geometries, each scaled to w and l, are interpolated rather than
+    their parameters, because two neighbouring fits can trade one parameter against another, and a blend of
+    their parameters then gives a current that is not monotonic in width (seen on the ss nfet between 0.42
+    and 0.55 um)."""
     w, l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (w, l, vgs, vds, vsb)))
-    return core(at(table, w, l), w, l, vgs, vds, vsb)
+    return blend([(weight, core(p, w, l, vgs, vds, vsb)) for weight, p in neighbours(table, w, l)])
+
+
+def blend(parts):
+    """Weighted geometric mean of current magnitudes, which follows a threshold that moves between geometries."""
+    return np.exp(sum(weight * np.log(np.maximum(value, 1e-300)) for weight, value in parts))
 
 
 def pack(p):

@@ -37,7 +37,7 @@ SNM = _snm()
 
 @dataclasses.dataclass
 class Cell:
-    """Parameters of each device at one corner, with one row per mismatch draw."""
+    """Weighted parameters of the grid geometries around each device at one corner, one row per mismatch draw."""
 
     kinds: dict
     sizes: dict
@@ -47,12 +47,16 @@ class Cell:
 
     def channel(self, name, gate, a, b, body):
         """Channel current from node a to node b, signed."""
-        p, (w, l) = self.parameters[name], self.sizes[name]
-        high, low = np.maximum(a, b), np.minimum(a, b)
+        (w, l), high, low = self.sizes[name], np.maximum(a, b), np.minimum(a, b)
         if self.kinds[name] == "nfet":
-            magnitude = compact.core(p, w, l, gate - low, high - low, low - body)
+            voltages = (gate - low, high - low, low - body)
         else:
-            magnitude = compact.core(p, w, l, high - gate, high - low, body - high)
+            voltages = (high - gate, high - low, body - high)
+        parts = self.parameters[name]
+        if len(parts) == 1:
+            magnitude = compact.core(parts[0][1], w, l, *voltages)
+        else:
+            magnitude = compact.blend([(weight, compact.core(p, w, l, *voltages)) for weight, p in parts])
         return np.where(a >= b, magnitude, -magnitude)
 
 
@@ -67,15 +71,15 @@ def load_cell(pdk, corner, sizes=None, draws=0, seed=1, root=cells.ROOT):
         generator = np.random.default_rng(seed)
     for name, kind in DEVICES.items():
         w, l = sizes[name]
-        nominal = {key: np.asarray(value, dtype=float) for key, value in
-                   compact.at(content["devices"][kind]["parameters"], w, l).items()}
+        parts = [(float(weight), p) for weight, p in compact.neighbours(content["devices"][kind]["parameters"], w, l)
+                 if weight > 1e-12]
         if draws:
             sigma_vt, sigma_beta = fit.mismatch_sigma(tables["devices"][kind]["mismatch"], w, l)
             shift = generator.normal(0.0, sigma_vt * 1e-3, draws)[:, None]
             factor = np.exp(generator.normal(0.0, sigma_beta, draws))[:, None]
-            nominal = dict(nominal, vt0=nominal["vt0"] + shift, vt_edge=nominal["vt_edge"] + shift,
-                           kp=nominal["kp"] * factor, kp_edge=nominal["kp_edge"] * factor)
-        parameters[name] = nominal
+            parts = [(weight, dict(p, vt0=p["vt0"] + shift, vt_edge=p["vt_edge"] + shift, kp=p["kp"] * factor,
+                                   kp_edge=p["kp_edge"] * factor)) for weight, p in parts]
+        parameters[name] = parts
     return Cell(dict(DEVICES), dict(sizes), parameters, max(draws, 1))
 
 

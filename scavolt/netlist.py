@@ -59,16 +59,21 @@ def parse(text, where):
     return ports, devices
 
 
-def render(name, pdk, text, root=cells.ROOT):
-    """The cell's subcircuit with the kit's devices, units and sizes."""
+def render(name, pdk, text, root=cells.ROOT, sizes=None, source="the sizes given to it"):
+    """The cell's subcircuit with the kit's devices, units and sizes (the committed ones unless given)."""
     kit = find_kit(pdk)
     table = cells.description(name, root)
     where = f"cells/{name}.sch"
     ports, devices = parse(text, where)
     if sorted(ports) != sorted(table["ports"]):
         raise InputError(f"{where}: pins {' '.join(ports)} differ from the ports of cells/{name}.toml: {' '.join(table['ports'])}")
-    sizes = cells.sizes(name, pdk, [device[0] for device in devices], root)
-    lines = [f"* {name} on {pdk}, written by scavolt.netlist from cells/{name}.sch and cells/sizes/{pdk}/{name}.toml",
+    if sizes is None:
+        sizes = cells.sizes(name, pdk, [device[0] for device in devices], root)
+        source = f"cells/sizes/{pdk}/{name}.toml"
+    else:
+        if missing := sorted(set(device[0] for device in devices) - set(sizes)):
+            raise InputError(f"{where}: no size given for device {missing[0]}")
+    lines = [f"* {name} on {pdk}, written by scavolt.netlist from cells/{name}.sch and {source}",
              f".subckt {name} {' '.join(table['ports'])}"]
     for device, drain, gate, source, body, kind in devices:
         lines.append(kit.instance(f"X{device}", drain, gate, source, body, kind, *sizes[device]))

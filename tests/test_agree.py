@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from conftest import ROOT, say
+from conftest import ROOT, say, signoff_sim
 from scavolt import agree, cells, cli, compact, evaluate, fit
 
 CASES = ROOT / "tests" / "cases" / "agree"
@@ -176,9 +176,9 @@ def test_smaller_lobe_and_direction_per_draw():
 
 def test_draws_repeat_with_their_seed():
     say("load_cell: a seed gives the same draws, another seed others")
-    first = evaluate.load_cell("sky130A", "tt", draws=2, seed=7).parameters["MN4"]["vt0"]
-    again = evaluate.load_cell("sky130A", "tt", draws=2, seed=7).parameters["MN4"]["vt0"]
-    other = evaluate.load_cell("sky130A", "tt", draws=2, seed=8).parameters["MN4"]["vt0"]
+    first = evaluate.load_cell("sky130A", "tt", draws=2, seed=7).parameters["MN4"][0][1]["vt0"]
+    again = evaluate.load_cell("sky130A", "tt", draws=2, seed=7).parameters["MN4"][0][1]["vt0"]
+    other = evaluate.load_cell("sky130A", "tt", draws=2, seed=8).parameters["MN4"][0][1]["vt0"]
     assert np.array_equal(first, again) and not np.array_equal(first, other)
 
 
@@ -187,3 +187,27 @@ def test_statistics_by_hand():
     found = evaluate.statistics([1.0, 2.0, 3.0, 4.0])
     sigma = math.sqrt(5 / 3)
     assert found == pytest.approx({"mean": 2.5, "sigma": sigma, "3sigma": 2.5 - 3 * sigma})
+
+
+# Between grid widths
+
+def test_nfet_current_rises_with_width_between_grid_widths():
+    say("compact.current: the ss nfet at Vds = 20 mV from 0.42 to 0.55 um, where blended parameters dipped by a quarter")
+    table = fit.load(ROOT / "tests" / "cases" / "fit" / "sky130A" / "ss.json")["devices"]["nfet"]["parameters"]
+    widths = np.arange(0.42, 0.5501, 0.01)
+    currents = compact.current(table, widths, 0.15, 0.9, 0.02, 0.0)
+    say("  " + ", ".join(f"{w:.2f}: {i * 1e6:.3f}" for w, i in zip(widths, currents)) + " uA")
+    assert np.all(np.diff(currents) > 0)
+
+
+def test_read_current_between_grid_widths_against_ngspice():
+    say("iread at ss with MN6 at 0.52 um and MN1 at 0.47 um, both between grid widths, against signoff sim")
+    case = ROOT / "tests" / "cases" / "p10t_read_stack_052_047.spice"
+    sizes = {name: (0.42, 0.15) for name in evaluate.DEVICES} | {"MN6": (0.52, 0.15), "MN1": (0.47, 0.15)}
+    assert "XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W=0.52" in case.read_text()
+    assert "XMN1 NRD QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.47" in case.read_text()
+    run = signoff_sim("read_stack_052_047_ss", ["read"], corner="ss", netlist=case)
+    simulated = run.figures("read", "ss")["iread_ua"]
+    predicted = evaluate.figures("sky130A", "ss", sizes)["iread_ua"]
+    say(f"  {predicted:.3f} uA from the equations, {simulated:.3f} uA from ngspice")
+    assert predicted == pytest.approx(simulated, rel=0.1)

@@ -245,13 +245,11 @@ def test_read_stack_netlist_narrows_only_the_read_stack(cell_netlist):
     say("tests/cases/p10t_read_stack_042.spice: the rendered netlist with MN6 and MN1 at 0.42 um")
     full = device_lines(cell_netlist)
     lines = device_lines(CASES / "p10t_read_stack_042.spice")
-    narrow = {"W=0.64": "W=0.42", "ad=0.1856 as=0.1856 pd=1.86 ps=1.86": "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"}
+    narrow = "W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 
     def narrowed(line):
-        if line.split(" ")[0] in ("XMN6", "XMN1"):
-            for wide, small in narrow.items():
-                line = line.replace(wide, small)
-        return line
+        words = line.split(" ")
+        return " ".join(words[:6]) + " " + narrow if words[0] in ("XMN6", "XMN1") else line
 
     assert lines == [narrowed(line) for line in full]
     assert lines != full
@@ -485,14 +483,14 @@ def test_start_just_above_the_threshold_measures(cell_netlist):
     assert standby["leak1_pa"] == pytest.approx(0.81 * VDD / 650e3 * 1e12, rel=0.05)
 
 
-# Read current of the minimum read stack, the reason for MN6 and MN1 at 0.64 um
+# Read current of the minimum read stack against the sized one
 
 def test_minimum_read_stack_at_ss(cell_netlist):
-    say("read: MN6 and MN1 at 0.42 um against the sized 0.64 um stack at ss")
+    say("read: MN6 and MN1 at 0.42 um against the sized stack at ss")
     narrow = signoff_sim("read_stack_042_ss", ["read"], corner="ss", netlist=CASES / "p10t_read_stack_042.spice")
-    sized = signoff_sim("read_stack_064_ss", ["read"], corner="ss")
+    sized = signoff_sim("read_stack_sized_ss", ["read"], corner="ss")
     assert narrow.status == 0 and sized.status == 0, narrow.output + sized.output
     small, wide = narrow.figures("read", "ss")["iread_ua"], sized.figures("read", "ss")["iread_ua"]
-    say(f"  iread_ua at ss: {small:.3f} at 0.42 um, {wide:.3f} at 0.64 um")
+    say(f"  iread_ua at ss: {small:.3f} at 0.42 um, {wide:.3f} with the sized stack")
     assert 1.9 < small < 2.3
     assert wide > 2 * 1.2

@@ -28,8 +28,8 @@ def test_unknown_cell_is_refused(capsys):
 
 def test_commands_not_built_yet_say_so(capsys):
     print("checking that a command of a later issue exits with its pending row")
-    assert cli.main(["size", "p10t", "--pdk", "sky130A"]) == 2
-    assert "scavolt:size:p10t" in capsys.readouterr().err
+    assert cli.main(["margins", "p10t", "--pdk", "sky130A"]) == 2
+    assert "scavolt:margins" in capsys.readouterr().err
 
 
 def test_missing_sizes_file_fails(project):
@@ -62,7 +62,7 @@ def test_missing_device_and_reason_fail(project):
         cells.sizes("p10t", "sky130A", ["MX9"], project)
     path = project / "cells" / "sizes" / "sky130A" / "p10t.toml"
     text = path.read_text()
-    start = text.index('why = "header')
+    start = text.index('why = ', text.index("[PM3]"))
     path.write_text(text[:start] + text[text.index("\n", start):])
     with pytest.raises(InputError, match=r"\[PM3\] needs 'why'"):
         cells.sizes("p10t", "sky130A", ["PM3"], project)
@@ -73,7 +73,9 @@ def test_render_gives_kit_devices_and_port_order():
     text = netlist.render("p10t", "sky130A", netlist.xschem_netlist("p10t"))
     lines = text.splitlines()
     assert lines[1] == ".subckt p10t BL RBL WL WLB WLPU WLPD RWL VDD VSS"
-    assert "XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15" in text
+    devices = ["PM3", "PM1", "MN3", "MN2", "PM2", "MN5", "MN4", "PM4", "MN6", "MN1"]
+    width, length = cells.sizes("p10t", "sky130A", devices)["MN6"]
+    assert f"XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W={width:g} L={length:g}" in text
     assert sum(line.startswith("X") for line in lines) == 10
 
 

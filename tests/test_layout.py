@@ -3,7 +3,8 @@
 import klayout.db as db
 import pytest
 
-from scavolt import layout
+from scavolt import cells, layout
+from scavolt.layout import p10t
 from scavolt.errors import InputError
 from scavolt.layout.rules import SKY130A_LAYERS
 
@@ -92,7 +93,7 @@ def test_rows_and_columns_span_the_cell(drawn):
 
 def test_gates_follow_the_sizes(drawn):
     print("checking that each drawn gate has its device's width and length")
-    assert gates(drawn[2]) == sorted([(0.42, 0.15)] * 8 + [(0.64, 0.15)] * 2)
+    assert gates(drawn[2]) == sorted(cells.sizes("p10t", "sky130A", list(p10t.DEVICES)).values())
 
 
 def test_size_change_redraws(project, drawn):
@@ -103,7 +104,8 @@ def test_size_change_redraws(project, drawn):
     path, wider = layout.draw("p10t", "sky130A", project)
     print(f"redrew with MN6 at 0.84 um: {wider:.3f} um2")
     assert path.read_bytes() != before
-    assert gates(read(path)) == sorted([(0.42, 0.15)] * 8 + [(0.64, 0.15), (0.84, 0.15)])
+    sizes = cells.sizes("p10t", "sky130A", list(p10t.DEVICES)) | {"MN6": (0.84, 0.15)}
+    assert gates(read(path)) == sorted(sizes.values())
     assert wider > area
 
 

@@ -15,7 +15,7 @@ Each builds the virtual environment `.venv` from PyPI with the first `python3` o
 
 ## Tools
 
-scavolt needs these tools on `PATH`: ngspice, xschem, Magic, Netgen, KLayout and `signoff`, and the kits under `$PDK_ROOT`. It imports numpy, scipy and klayout, and its tests use pytest. optuna and jinja2 come with the commands that use them (`size` and `views`), which are not built yet. spicelib is not used: `scavolt fit` reads the text tables that ngspice's `wrdata` writes, which needs no reader of raw files.
+scavolt needs these tools on `PATH`: ngspice, xschem, Magic, Netgen, KLayout and `signoff`, and the kits under `$PDK_ROOT`. It imports numpy, scipy, klayout and optuna (the search of `scavolt size`), and its tests use pytest. jinja2 comes with `scavolt views`, which is not built yet. spicelib is not used: `scavolt fit` reads the text tables that ngspice's `wrdata` writes, which needs no reader of raw files.
 
 `signoff` is the project's sign-off, and the project needs it. It runs the kit's DRC deck (and Magic's full rules on SKY130), LVS with Magic and netgen, extraction with Magic, every specification row on the extracted netlists at the five corners, the 40-sample Monte Carlo rows at tt, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met or not built yet. No release is cut while that list holds a row. The bench decks in `benches/` run only through `signoff sim` and `signoff run`, in the tests too. The project's own runner, `scavolt.spice`, serves only its own decks, such as the transient second opinion of the tests.
 
@@ -34,7 +34,8 @@ sky130A is built through sign-off. SG13G2 is built on the schematic: it has size
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
 | `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
 | `scavolt agree p10t --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
-| `scavolt size`, `margins`, `views` | not built yet, and each exits with the pending row that lists it |
+| `scavolt size CELL --pdk P --vdd V [--spec FILE] [--sizes FILE] [--out DIR] [--cores N]` | sizes the cell on the equations with an Optuna search, checks the best candidates with `signoff sim`, and writes `cells/sizes/P/CELL.toml` (see Sizing) |
+| `scavolt margins`, `views` | not built yet, and each exits with the pending row that lists it |
 
 A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
 
@@ -49,7 +50,7 @@ A kit name that is not installed is refused before any run. A missing or garbled
 
 On sky130A every grid point sits at the lower edge of one of the kit's model bins. The bins' parameters do not join up at their edges, so a table that spans an edge interpolates across a step. Each device is swept for Id against Vgs at Vds of 0.05, 0.45 and 0.9 V, for Id against Vds at Vgs of 0, 0.3, 0.45, 0.6, 0.75 and 0.9 V (the first being the off current), and for Id against Vgs at Vds of 0.05 and 0.9 V with the source 0.15, 0.3 and 0.45 V above the body. A pfet is swept with the same magnitudes and negative voltages.
 
-The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid, and `scavolt.compact` interpolates them in log width and log length. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
+The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid. Between grid geometries `scavolt.compact` evaluates the current of each of the four neighbouring geometries, scaled to the device's width and length, and takes their weighted geometric mean, with weights by log width and by inverse length. Blending the parameters instead gave currents that fell with width between 0.42 and 0.55 um on the ss nfet, because neighbouring fits trade one parameter against another. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
 
 ### Regions and bounds
 
@@ -66,7 +67,21 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The cell misses the 10 um2 stretch row of area. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet and the `max_aggregation` fault is not caught there. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+
+## Sizing
+
+`scavolt size p10t --pdk sky130A --vdd 0.9` sizes the P10T cell against `spec/bitcell.toml`. That file holds one target for each row of the locked specification, with the row's corners and stretch flag, the equations' measured error for each row and corner, and the search space of each kit. Each target is the locked limit moved by that error in its strict direction, so a lower bound rises and an upper bound falls, and a row or corner without a measured error is guarded by 15 %. The two Monte Carlo rows must reach a mean less three sigma of at least 0.75 sigma. A target looser than its locked limit is refused, and a test holds every target to the lock.
+
+The sizer works in three steps.
+
+1. The equations give a start. Every device begins at its least width, and the device whose next step of 0.05 um buys the most of the missing margin for its area is widened until every binding target holds. After that a device is still widened where that costs no area and raises the least margin, because the layout often leaves room in a strip that another device sets.
+2. Optuna's TPE sampler, with the file's seed, searches the widths (and the lengths that the file lets vary) on the kit's 5 nm grid, in batches whose trials run on a pool of worker processes. The start is the first trial. The first objective is the area that the layout generator computes for the sizes, and the second is the least margin over the predicted rows, so stretch rows weigh only where areas are equal and never reject a trial. A trial must meet every binding target at its worst corner, found by `worst()` over the row's own corners, and its equations' Monte Carlo must meet the sigma target.
+3. The best three candidates are rendered into `build/size/PDK/CELL/roundR/candidateK/` and simulated with `signoff sim ... --schematic --samples 0` at the five corners. The best one that signoff reports as meeting every binding row then runs the 40 samples at tt, where its mean less three sigma must also reach 0.75 sigma. That candidate is written to the sizes file, whole, with a reason for each device from the equations one step either side of its size. Where none passes, the targets move by the errors just seen and the search runs again, at most three times. The sizer then prints the best candidate and its misses, writes nothing and exits with status 1.
+
+The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 the area needs that kit's layout generator, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
+
+The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, which took 6 min 21 s on the machine's 8 cores (run Z1 of the page P10T on SKY130), with 96 trials in one round. An earlier run of the same command in the same sitting, before the guard bands were measured again at the new sizes, took 6 min 31 s and wrote the same sizes. That page compares the result with the sizes that it replaced.
 
 ## CI time
 
