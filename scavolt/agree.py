@@ -89,21 +89,28 @@ def read_values(path):
     return corners, statistics
 
 
-def read_worst(path, rows):
-    """{row: (corner, value)} of the worst value that signoff reports in spec/table.md, by the rows' words."""
+def table_rows(path, missing, error=None):
+    """(line number, eight fields) of each row of a signoff spec/table.md, below its two header lines."""
+    error = error or AgreementError
     path = Path(path)
     if not path.is_file():
-        raise AgreementError(f"{path}: no table of a schematic run; run make schematic first")
-    by_words = {about: name for name, (_, _, about) in rows.items()}
-    found = {}
+        raise error(f"{path}: {missing}")
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        cells_ = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if number <= 2:
             continue
-        if len(cells_) != 8:
-            raise AgreementError(f"{path}:{number}: expected 8 columns, found {len(cells_)}")
-        if cells_[0] in by_words:
-            found[by_words[cells_[0]]] = (cells_[4], _number(cells_[2], f"{path}:{number}"))
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if len(fields) != 8:
+            raise error(f"{path}:{number}: expected 8 columns, found {len(fields)}")
+        yield number, fields
+
+
+def read_worst(path, rows):
+    """{row: (corner, value)} of the worst value that signoff reports in spec/table.md, by the rows' words."""
+    by_words = {about: name for name, (_, _, about) in rows.items()}
+    found = {}
+    for number, fields in table_rows(path, "no table of a schematic run; run make schematic first"):
+        if fields[0] in by_words:
+            found[by_words[fields[0]]] = (fields[4], _number(fields[2], f"{path}:{number}"))
     return found
 
 

@@ -546,19 +546,8 @@ def benches(config):
 
 def read_status(path, targets):
     """{row: status} of a signoff sim run's spec/table.md, found by each locked row's words."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"{path}: signoff sim left no table")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = [field.strip() for field in line.strip().strip("|").split("|")]
-        if number <= 2:
-            continue
-        if len(fields) != 8:
-            raise SizeError(f"{path}:{number}: expected 8 columns, found {len(fields)}")
-        if fields[0] in targets:
-            found[targets[fields[0]]] = fields[7]
-    return found
+    return {targets[fields[0]]: fields[7] for _, fields in agree.table_rows(path, "signoff sim left no table", SizeError)
+            if fields[0] in targets}
 
 
 def simulate(check_folder, config, netlist_path, bench_names, samples, corner, cores, root, say):
