@@ -19,7 +19,7 @@ CORNERS = agree.CORNERS
 UNMEASURED = 0.15
 PREDICTED = ("hsnm_mv", "rsnm_mv", "wm_mv", "leak0_pa", "leak1_pa", "iread_ua")
 SAMPLED = ("hsnm_mv", "wm_mv")
-SEARCH = {"seed": int, "trials": int, "batch": int, "draws": int, "draw_seed": int, "candidates": int,
+SEARCH = {"seed": int, "trials": int, "batch": int, "startup": int, "draws": int, "draw_seed": int, "candidates": int,
           "retries": int, "start_step": float, "start_steps": int}
 TARGET_KEYS = ("row", "figure", "min", "max", "corners", "stretch", "samples", "statistic", "sigmas")
 MOST_RETRIES = 3
@@ -145,7 +145,7 @@ def load(cell, pdk, path=None, root=cells.ROOT):
     for key, kind in SEARCH.items():
         if key not in search:
             _fail(path, f"search.{key}", "missing")
-        low = {"trials": 1, "batch": 1, "draws": 2, "candidates": 1, "retries": 0, "start_steps": 0}.get(key)
+        low = {"trials": 1, "batch": 1, "startup": 1, "draws": 2, "candidates": 1, "retries": 0, "start_steps": 0}.get(key)
         high = MOST_RETRIES if key == "retries" else None
         _number(path, f"search.{key}", search[key], low, high, whole=kind is int)
     if not search["start_step"] > 0:
@@ -476,7 +476,8 @@ def search(evaluator, guards, sigmas, queued, round_number):
     spec, counts = evaluator.spec, evaluator.spec.search
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
-    sampler = optuna.samplers.TPESampler(seed=counts["seed"], multivariate=True, constant_liar=True)
+    sampler = optuna.samplers.TPESampler(seed=counts["seed"], n_startup_trials=counts["startup"], multivariate=True,
+                                         constant_liar=True)
     study = optuna.create_study(directions=["minimize", "minimize"], sampler=sampler)
     for sizes in queued:
         study.enqueue_trial(parameters(spec, sizes))

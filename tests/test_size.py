@@ -347,7 +347,8 @@ def short_search():
 
 
 def test_same_seed_gives_the_same_sizes(tmp_path, short_search):
-    say("search: tests/cases/size/short.toml twice with seed 7, then with seed 8")
+    say("search: tests/cases/size/short.toml (four random start-up trials, then four from the TPE model) twice "
+        "with seed 7, then with seed 8")
     again = run_search(CASES / "short.toml")
     assert [trial.sizes for trial in short_search] == [trial.sizes for trial in again]
     assert [trial.area for trial in short_search] == [trial.area for trial in again]

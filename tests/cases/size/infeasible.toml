@@ -8,6 +8,7 @@ temp = 27
 seed = 7
 trials = 8
 batch = 8
+startup = 10
 draws = 20
 draw_seed = 1
 candidates = 3

@@ -7,7 +7,8 @@ temp = 27
 [search]
 seed = 7
 trials = 8
-batch = 8
+batch = 4
+startup = 4
 draws = 20
 draw_seed = 1
 candidates = 1

@@ -76,7 +76,7 @@ The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky13
 The sizer works in three steps.
 
 1. The equations give a start. Every device begins at its least width, and the device whose next step of 0.05 um buys the most of the missing margin for its area is widened until every binding target holds. After that a device is still widened where that costs no area and raises the least margin, because the layout often leaves room in a strip that another device sets.
-2. Optuna's TPE sampler, with the file's seed, searches the widths (and the lengths that the file lets vary) on the kit's 5 nm grid, in batches whose trials run on a pool of worker processes. The start is the first trial. The first objective is the area that the layout generator computes for the sizes, and the second is the least margin over the predicted rows, so stretch rows weigh only where areas are equal and never reject a trial. A trial must meet every binding target at its worst corner, found by `worst()` over the row's own corners, and its equations' Monte Carlo must meet the sigma target.
+2. Optuna's TPE sampler, with the file's seed and after the file's count of random start-up trials, searches the widths (and the lengths that the file lets vary) on the kit's 5 nm grid, in batches whose trials run on a pool of worker processes. The start is the first trial. The first objective is the area that the layout generator computes for the sizes, and the second is the least margin over the predicted rows, so stretch rows weigh only where areas are equal and never reject a trial. A trial must meet every binding target at its worst corner, found by `worst()` over the row's own corners, and its equations' Monte Carlo must meet the sigma target.
 3. The best three candidates are rendered into `build/size/PDK/CELL/roundR/candidateK/` and simulated with `signoff sim ... --schematic --samples 0` at the five corners. The best one that signoff reports as meeting every binding row then runs the 40 samples at tt, where its mean less three sigma must also reach 0.75 sigma. That candidate is written to the sizes file, whole, with a reason for each device from the equations one step either side of its size. Where none passes, the targets move by the errors just seen and the search runs again, at most three times. The sizer then prints the best candidate and its misses, writes nothing and exits with status 1.
 
 The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 the area needs that kit's layout generator, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
