@@ -720,7 +720,7 @@ def _reread(path, spec):
 # Tables
 
 def agreement_lines(spec, check):
-    """Predicted against simulated figures of a verified candidate."""
+    """Predicted against simulated figures of a candidate checked in ngspice."""
     lines = [f"{'row':<16} {'corner':<7} {'predicted':>10} {'simulated':>10} {'error':>7}"]
     for target in spec.targets:
         if target.kind != "corner":
@@ -745,7 +745,7 @@ def agreement_lines(spec, check):
 # The sizer
 
 def run(cell, pdk, vdd, spec_path=None, sizes_path=None, out=None, cores=None, root=cells.ROOT, say=None):
-    """Size a cell; 0 when a verified size was written, 1 when none was found."""
+    """Size a cell; 0 when a size that passed its ngspice checks was written, 1 when none was found."""
     from . import layout
 
     say = say or (lambda text: print(text, flush=True))
@@ -853,7 +853,7 @@ def run(cell, pdk, vdd, spec_path=None, sizes_path=None, out=None, cores=None, r
             say(f"round {round_number}: no candidate passed; the targets move by the errors just seen")
             queued = [trial.sizes for trial in candidates]
 
-    # Nothing verified: the best candidate and its misses
+    # Report the best candidate and its misses
     say(f"scavolt size: no size of {cell} on {pdk} met every row; nothing was written")
     if best_seen is not None:
         say(f"best candidate, trial {best_seen.number}: " +
