@@ -682,6 +682,9 @@ The tests run the benches on netlists of ``p10t`` in ``tests/cases/`` that diffe
    * - ``p10t_read_stack_042.spice``
      - MN6 and MN1 at 0.42 um
      - the read current at ss of the minimum read stack
+   * - ``p10t_read_stack_052_047.spice``
+     - MN6 at 0.52 um and MN1 at 0.47 um, both between the fit's grid widths, written by ``scavolt.netlist.render``
+     - a read current at ss within 10 % of the equations' figure (3.195 uA in ngspice against 3.121 uA)
 
 Write margins of run T1 on the netlists without parts of the write gate:
 

@@ -85,4 +85,4 @@ The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --p
 
 ## CI time
 
-`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the agreement check, the SG13G2 schematic runs and the SG13G2 sign-off were added. With the machine's 8 cores it took 8 min 53 s, of which pytest took 4 min 13 s. Under `taskset -c 0,1` it took 14 min 23 s, of which pytest took 4 min 45 s. Each run built its virtual environment from PyPI.
+`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI.
