@@ -66,7 +66,7 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - A sized candidate sits exactly on its limit, so the equations' error and the Monte Carlo draw can move it below.
      - high
      - Each target is the locked limit moved in its strict direction by the equations' measured error at that row and corner, or by 15 % where none is measured. Where no candidate passes in ngspice, the targets move by the errors just seen and the search runs again, at most three times.
-     - ``test_guard_moves_each_target_in_its_strict_direction`` and the just-past-the-edge tests of ``tests/test_size.py``, and ``test_every_target_is_at_least_as_strict_as_its_locked_limit``.
+     - ``test_guard_moves_each_target_in_its_strict_direction`` and the just-past-the-edge tests of ``tests/test_size.py``, ``test_every_target_is_at_least_as_strict_as_its_locked_limit``, and ``test_missed_candidate_moves_the_targets_and_searches_again``, which runs the sizer with saved signoff tables in place of ngspice.
    * - R12
      - A Monte Carlo butterfly built from two copies of the cell mixes the mismatch of two cells.
      - high

@@ -608,13 +608,13 @@ def seen_errors(check, spec):
 
 
 def retarget(guards, checks, spec):
-    """Move each guard that an error seen in ngspice passed by that error; whether any moved."""
-    moved = False
+    """Move each guard that an error seen in ngspice passed by that error; the (row, corner, error) of each move."""
+    moved = []
     for check in checks:
         for place, share in seen_errors(check, spec).items():
             if share > guards[place]:
                 guards[place] += share
-                moved = True
+                moved.append((*place, share))
     return moved
 
 
@@ -846,11 +846,14 @@ def run(cell, pdk, vdd, spec_path=None, sizes_path=None, out=None, cores=None, r
                 for target in short:
                     sigmas[target.row] += sigma_step(check, target)
             else:
-                if not retarget(guards, [check for check, _ in checks], spec):
+                moved = retarget(guards, [check for check, _ in checks], spec)
+                if not moved:
                     say(f"round {round_number}: no candidate passed, and every error seen lies within its guard band, "
                         "so another search would find the same candidates")
                     break
-            say(f"round {round_number}: no candidate passed; the targets move by the errors just seen")
+                say(f"round {round_number}: the guards move by the errors just seen: " +
+                    ", ".join(f"{row} at {corner} by {100 * share:.1f} %" for row, corner, share in moved))
+            say(f"round {round_number}: no candidate passed, so the search runs again")
             queued = [trial.sizes for trial in candidates]
 
     # Report the best candidate and its misses

@@ -2,8 +2,10 @@
 
 import concurrent.futures
 import hashlib
+import shutil
 import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -395,7 +397,7 @@ def test_retarget_moves_only_the_guards_that_an_error_passed():
     trial = size.Trial(1, {}, 11.0, {"tt": {"hsnm_mv": 100.2}, "fs": {"hsnm_mv": 103.0}}, None)
     check = size.Check(trial, FIXTURES, {}, {"hsnm": {"tt": 100.0, "fs": 100.0}})
     guards = {("hsnm", "tt"): 0.003, ("hsnm", "fs"): 0.007}
-    assert size.retarget(guards, [check], small_spec(HSNM))
+    assert size.retarget(guards, [check], small_spec(HSNM)) == [("hsnm", "fs", pytest.approx(0.03))]
     assert guards == {("hsnm", "tt"): 0.003, ("hsnm", "fs"): pytest.approx(0.037)}
     assert not size.retarget({("hsnm", "tt"): 0.003, ("hsnm", "fs"): 0.05}, [check], small_spec(HSNM))
 
@@ -408,3 +410,31 @@ def test_sigma_target_rises_by_the_excess_seen(predicted, simulated, step):
     check = size.Check(trial, FIXTURES, {}, {}, sampled={"hsnm_mc": {"mean": 100.0, "sigma": 10.0,
                                                                      "3sigma": simulated * 10.0}})
     assert size.sigma_step(check, target) == pytest.approx(step)
+
+
+def test_missed_candidate_moves_the_targets_and_searches_again(tmp_path, monkeypatch, capsys):
+    say("scavolt size with signoff sim replaced by saved tables: the first candidate misses wm at sf with 360 mV "
+        "against 373.8 predicted, so a second round runs with that guard moved, and its candidate passes")
+    calls = []
+
+    def tables(folder, config, netlist_path, bench_names, samples, corner, cores, root, say_):
+        source = "samples" if samples else ("missed" if not calls else "met")
+        calls.append((Path(folder).parent.parent.name, source))
+        found = CASES / "round_missed" if source == "missed" else FIXTURES / source
+        say(f"  {Path(folder).relative_to(tmp_path)}: the tables of {found.relative_to(ROOT)}")
+        (Path(folder) / "spec").mkdir(parents=True)
+        for name in ("table.md", "values.csv"):
+            shutil.copy(found / name, Path(folder) / "spec" / name)
+        return Path(folder) / "spec"
+
+    monkeypatch.setattr(size, "simulate", tables)
+    target = tmp_path / "p10t.toml"
+    status = size.run("p10t", "sky130A", 0.9, CASES / "short.toml", target, tmp_path / "runs", 2, say=print)
+    output = capsys.readouterr().out
+    assert status == 0
+    assert calls == [("round1", "missed"), ("round2", "met"), ("round2", "samples")]
+    assert "round 1, candidate 1: missed wm" in output
+    assert "round 1: the guards move by the errors just seen: wm at sf by 3.8 %" in output
+    assert "scavolt size p10t --pdk sky130A --vdd 0.9: round 2" in output
+    header = target.read_text().splitlines()[1]
+    assert header.startswith("# Written by scavolt size p10t --pdk sky130A --vdd 0.9 from tests/cases/size/short.toml")
