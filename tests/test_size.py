@@ -438,3 +438,15 @@ def test_missed_candidate_moves_the_targets_and_searches_again(tmp_path, monkeyp
     assert "scavolt size p10t --pdk sky130A --vdd 0.9: round 2" in output
     header = target.read_text().splitlines()[1]
     assert header.startswith("# Written by scavolt size p10t --pdk sky130A --vdd 0.9 from tests/cases/size/short.toml")
+
+
+@pytest.mark.parametrize("pdk", list(LOCKS))
+def test_guards_cover_the_errors_on_the_agreement_page(pdk):
+    say(f"spec/bitcell.toml: every guard of {pdk} at least the error that doc/agreement.rst prints")
+    text = (ROOT / "doc" / "agreement.rst").read_text().split(f"P10T on {pdk}\n")[1].split("\nP10T on ")[0]
+    rows = re.findall(r"\* - (\w+)\n\s+- (tt|ss|ff|sf|fs)\n\s+- ([-\d.]+)\n\s+- ([-\d.]+)\n", text)
+    assert len(rows) == 21
+    errors = tomllib.loads(SPEC.read_text())["error"][pdk]
+    for row, corner, predicted, simulated in rows:
+        seen = abs(float(predicted) - float(simulated)) / abs(float(simulated))
+        assert errors[row][corner] >= seen - 1e-9, f"{row} at {corner}: guard {errors[row][corner]} below {seen:.4f}"
