@@ -71,8 +71,9 @@ def load_cell(pdk, corner, sizes=None, draws=0, seed=1, root=cells.ROOT):
         generator = np.random.default_rng(seed)
     for name, kind in DEVICES.items():
         w, l = sizes[name]
-        parts = [(float(weight), p) for weight, p in compact.neighbours(content["devices"][kind]["parameters"], w, l)
-                 if weight > 1e-12]
+        # Plain floats, because numpy's 0-d arrays cost more in each of the many small evaluations
+        parts = [(float(weight), {key: float(value) for key, value in p.items()})
+                 for weight, p in compact.neighbours(content["devices"][kind]["parameters"], w, l) if weight > 1e-12]
         if draws:
             sigma_vt, sigma_beta = fit.mismatch_sigma(tables["devices"][kind]["mismatch"], w, l)
             shift = generator.normal(0.0, sigma_vt * 1e-3, draws)[:, None]
