@@ -3,7 +3,6 @@
 import csv
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from . import cells, evaluate
@@ -18,7 +17,6 @@ JUDGED = {"hsnm": "hsnm_mv", "rsnm": "rsnm_mv", "wm": "wm_mv"}
 INFORMATION = {"leak_hold0": "leak0_pa", "leak_hold1": "leak1_pa", "iread": "iread_ua", "iread_ss": "iread_ua",
                "leak_hold0_ff": "leak0_pa", "leak_hold1_ff": "leak1_pa"}
 SAMPLED = {"hsnm_mc": "hsnm_mv", "wm_mc": "wm_mv"}
-SHORT = {"sky130A": "sky130", "ihp-sg13g2": "sg13g2"}
 
 
 class AgreementError(InputError):
@@ -39,11 +37,9 @@ def worst(values, bound):
 
 def limits(pdk, root=cells.ROOT):
     """{row name: (bound kind, corners, about)} of the locked specification."""
-    path = Path(root) / "signoff" / f"p10t_{SHORT[pdk]}.limits.toml"
-    if not path.is_file():
-        raise AgreementError(f"{path}: no locked limits")
+    _, lock = cells.locked("p10t", pdk, root)
     found = {}
-    for row in tomllib.loads(path.read_text()).get("spec", []):
+    for row in lock.get("spec", []):
         bound = "min" if "min" in row else "max"
         found[row["name"]] = (bound, tuple(row.get("corners", CORNERS)), row.get("about", ""))
     return found
@@ -134,7 +130,7 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
     simulated, sampled = read_values(run / "values.csv")
     reported = read_worst(run / "table.md", rows)
     predicted = {corner: evaluate.figures(pdk, corner, root=root) for corner in CORNERS}
-    stem = f"p10t_{SHORT[pdk]}"
+    stem = f"p10t_{find_kit(pdk).short}"
     table, misses = [], []
 
     # Each corner of the judged rows, then the information rows

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from .errors import InputError
+from .kits import kit as find_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 MODES = ("hold", "read", "write")
@@ -18,6 +19,20 @@ def read_toml(path):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}") from None
+
+
+def configuration(cell, pdk, root=ROOT):
+    """signoff/CELL_KIT.toml for a cell and a --pdk name."""
+    path = Path(root) / "signoff" / f"{cell}_{find_kit(pdk).short}.toml"
+    if not path.is_file():
+        raise InputError(f"{path}: no sign-off configuration for cell {cell} on {pdk}")
+    return path
+
+
+def locked(cell, pdk, root=ROOT):
+    """Path and contents of the locked limits of a cell on a kit, signoff/CELL_KIT.limits.toml."""
+    path = Path(root) / "signoff" / f"{cell}_{find_kit(pdk).short}.limits.toml"
+    return path, read_toml(path)
 
 
 def description(name, root=ROOT):

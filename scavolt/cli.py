@@ -15,16 +15,6 @@ LATER = {
 }
 
 
-def configuration(cell, pdk, root=cells.ROOT):
-    """signoff/CELL_KIT.toml for a cell and a --pdk name."""
-    kit = find_kit(pdk)
-    short = kit.signoff.replace("ihp-", "")
-    path = Path(root) / "signoff" / f"{cell}_{short}.toml"
-    if not path.is_file():
-        raise InputError(f"{path.relative_to(root)}: no sign-off configuration for cell {cell} on {pdk}")
-    return path
-
-
 def pdks(words):
     if words == "both":
         return ["sky130A", "ihp-sg13g2"]
@@ -51,7 +41,7 @@ def command_layout(args):
 
 def command_signoff(args):
     # Check every configuration first, so that no run starts on a bad request
-    paths = [configuration(args.cell, pdk) for pdk in pdks(args.pdk)]
+    paths = [cells.configuration(args.cell, pdk) for pdk in pdks(args.pdk)]
     status = 0
     for path in paths:
         done = subprocess.run(["signoff", "run", str(path.relative_to(cells.ROOT))], cwd=cells.ROOT)

@@ -27,6 +27,11 @@ class Kit:
     osdi_folder: str = ""
 
     @property
+    def short(self):
+        """The kit's part of the sign-off files' names, such as p10t_sg13g2.toml."""
+        return self.signoff.replace("ihp-", "")
+
+    @property
     def root(self):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.folder
 

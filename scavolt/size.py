@@ -80,6 +80,11 @@ class Spec:
         return guards, sigmas
 
 
+def on_grid(spec, value):
+    """A length in um rounded to the kit's grid."""
+    return round(round(value / spec.grid) * spec.grid, 6)
+
+
 def goal(target, guard):
     """The limit moved by its guard band in the strict direction."""
     scale = abs(target.limit)
@@ -113,12 +118,6 @@ def _range(path, where, value, low, high, grid):
         if abs(item / grid - round(item / grid)) > 1e-6:
             _fail(path, where, f"{item:g} um is off the kit's {grid * 1000:g} nm grid")
     return float(least), float(greatest)
-
-
-def _lock(cell, pdk, root):
-    short = KITS[pdk].signoff.replace("ihp-", "")
-    path = Path(root) / "signoff" / f"{cell}_{short}.limits.toml"
-    return path, cells.read_toml(path)
 
 
 def load(cell, pdk, path=None, root=cells.ROOT):
@@ -245,7 +244,7 @@ def load(cell, pdk, path=None, root=cells.ROOT):
 
 def check_lock(path, targets, vdd, temp, cell, pdk, root):
     """Hold every target to a locked row, with its corners and flags, and at least as strict as its limit."""
-    where, lock = _lock(cell, pdk, root)
+    where, lock = cells.locked(cell, pdk, root)
     rows = {target.row: target for target in targets}
     for corner in lock.get("corner", []):
         if corner.get("vdd") != vdd or corner.get("temp") != temp:
@@ -447,7 +446,7 @@ def start(evaluator, guards, sigmas):
         for device, ((_, widest), _) in spec.space.items():
             w, l = sizes[device]
             if w < widest:
-                wider = round(round(min(w + spec.search["start_step"], widest) / spec.grid) * spec.grid, 6)
+                wider = on_grid(spec, min(w + spec.search["start_step"], widest))
                 options.append((device, dict(sizes, **{device: (wider, l)})))
         found = evaluator.run([option for _, option in options], guards, sigmas)
 
@@ -514,7 +513,7 @@ def suggest(spec, trial):
         chosen = []
         for side, (low, high) in zip("wl", ranges):
             value = trial.suggest_float(f"{device}.{side}", low, high, step=spec.grid) if high > low else low
-            chosen.append(round(round(value / spec.grid) * spec.grid, 6))
+            chosen.append(on_grid(spec, value))
         sizes[device] = tuple(chosen)
     return sizes
 
@@ -531,14 +530,6 @@ class Check:
     values: dict
     sampled: dict = None
     sampled_status: dict = None
-
-
-def configuration(cell, pdk, root):
-    short = KITS[pdk].signoff.replace("ihp-", "")
-    path = Path(root) / "signoff" / f"{cell}_{short}.toml"
-    if not path.is_file():
-        raise SizeError(f"{path}: no sign-off configuration for {cell} on {pdk}")
-    return path
 
 
 def benches(config):
@@ -578,7 +569,7 @@ def _relative(path, root):
 
 def lock_words(cell, pdk, root):
     """{about: row} of the locked rows, the words by which signoff names them in its table."""
-    _, lock = _lock(cell, pdk, root)
+    _, lock = cells.locked(cell, pdk, root)
     return {row.get("about", ""): row["name"] for row in lock.get("spec", [])}
 
 
@@ -643,7 +634,7 @@ def reasons(evaluator, trial, guards, sigmas):
             probes.append(dict(trial.sizes, **{device: (w_low, l)}))
             names.append((device, "narrower"))
         elif w < w_high:
-            wider = round(round(min(w + spec.search["start_step"], w_high) / spec.grid) * spec.grid, 6)
+            wider = on_grid(spec, min(w + spec.search["start_step"], w_high))
             probes.append(dict(trial.sizes, **{device: (wider, l)}))
             names.append((device, "wider"))
     results = dict(zip(names, evaluator.run(probes, guards, sigmas))) if probes else {}
@@ -759,7 +750,7 @@ def run(cell, pdk, vdd, spec_path=None, sizes_path=None, out=None, cores=None, r
     spec = load(cell, pdk, spec_path, root)
     if abs(vdd - spec.vdd) > 1e-9:
         raise SizeError(f"--vdd {vdd:g}: the targets of {spec.path} are at {spec.vdd:g} V")
-    config = configuration(cell, pdk, root)
+    config = cells.configuration(cell, pdk, root)
     bench_names = benches(config)
     sizes_path = Path(sizes_path or Path(root) / "cells" / "sizes" / pdk / f"{cell}.toml")
     out = Path(out or Path(root) / "build" / "size" / pdk / cell)
