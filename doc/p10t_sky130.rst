@@ -252,6 +252,9 @@ Every figure below comes from one of these runs, made on 25 December 2026 on the
    * - Z1
      - ``scavolt size p10t --pdk sky130A --vdd 0.9`` with ``spec/bitcell.toml`` (seed 7, 96 trials, 100 draws of the equations), 381 s on 8 cores, which ran ``signoff sim`` on three candidates at the five corners and on the chosen one with 40 samples at tt
      - candidates rendered by the sizer
+   * - Z2
+     - the same command as Z1 on a clean clone of commit 311ff36, 5 min 43 s on 8 cores, which wrote the sizes file of Z1 again unchanged
+     - candidates rendered by the sizer
    * - P1, P2
      - the SKY130 step of ``make schematic``, and ``signoff run signoff/p10t_sky130.toml --only spec``, on a clone of commit 05f4412 with the sizes that run Z1 replaced
      - schematic, and extracted

@@ -81,8 +81,8 @@ The sizer works in three steps.
 
 The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 the area needs that kit's layout generator, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
 
-The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, which took 6 min 21 s on the machine's 8 cores (run Z1 of the page P10T on SKY130), with 96 trials in one round. An earlier run of the same command in the same sitting, before the guard bands were measured again at the new sizes, took 6 min 31 s and wrote the same sizes. That page compares the result with the sizes that it replaced.
+The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, which took 6 min 21 s on the machine's 8 cores (run Z1 of the page P10T on SKY130), with 96 trials in one round. An earlier run of the same command in the same sitting, before the guard bands were measured again at the new sizes, took 6 min 31 s and wrote the same sizes. The same command on a clean clone of commit 311ff36, on the same 8 cores, wrote the same file again, byte for byte, in 5 min 43 s (run Z2 of the same page, 147 evaluations of the equations). That page compares the result with the sizes that it replaced.
 
 ## CI time
 
-`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI.
+`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. At commit 311ff36, with the sizer's sizes committed, it took 12 min 55 s on 8 cores, of which pytest took 7 min 41 s (301 passed, 9 expected failures). The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI.
