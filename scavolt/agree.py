@@ -35,9 +35,9 @@ def worst(values, bound):
     raise AgreementError(f"bound {bound!r}: a row is bounded by min or max")
 
 
-def limits(pdk, root=cells.ROOT):
-    """{row name: (bound kind, corners, about)} of the locked specification."""
-    _, lock = cells.locked("p10t", pdk, root)
+def limits(pdk, root=cells.ROOT, cell="p10t"):
+    """{row name: (bound kind, corners, about)} of the locked specification of a cell."""
+    _, lock = cells.locked(cell, pdk, root)
     found = {}
     for row in lock.get("spec", []):
         bound = "min" if "min" in row else "max"

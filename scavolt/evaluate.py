@@ -2,7 +2,6 @@
 
 import dataclasses
 import importlib.util
-from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -64,10 +63,10 @@ def load_cell(pdk, corner, sizes=None, draws=0, seed=1, root=cells.ROOT):
     """The P10T cell at a corner from the committed fit, with mismatch draws from the tt table."""
     find_kit(pdk)
     sizes = sizes or cells.sizes("p10t", pdk, list(DEVICES), root)
-    content = fit.load(Path(root) / "tests" / "cases" / "fit" / pdk / f"{corner}.json")
+    content = fit.load(fit.committed(pdk, corner, root))
     parameters = {}
     if draws:
-        tables = fit.load(Path(root) / "tests" / "cases" / "fit" / pdk / "tt.json")
+        tables = fit.load(fit.committed(pdk, "tt", root))
         generator = np.random.default_rng(seed)
     for name, kind in DEVICES.items():
         w, l = sizes[name]

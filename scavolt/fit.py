@@ -19,6 +19,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 KINDS = ("nfet", "pfet")
 REGIONS = ("off", "weak", "moderate", "strong")
 COLUMNS = ["w_um", "l_um", "vgs", "vds", "vbs", "id_sim", "id_fit"]
+FOLDER = Path("tests") / "cases" / "fit"
 
 # Geometries swept on each kit, in um. On sky130A each sits at the lower edge of one of the kit's
 # model bins, because the bins' parameters do not join up and a table that spans an edge is wrong.
@@ -396,7 +397,7 @@ def run(pdk, corners, out=None, root=cells.ROOT, executor=None):
     for corner in corners:
         if corner not in kit.sections:
             raise InputError(f"--corners: unknown corner {corner!r}; {pdk} has {', '.join(kit.sections)}")
-    out = Path(out or Path(root) / "tests" / "cases" / "fit") / pdk
+    out = Path(out or Path(root) / FOLDER) / pdk
 
     # Sweep and fit on a pool, tt too for the skew
     simulated = list(dict.fromkeys(["tt", *corners]))
@@ -462,6 +463,11 @@ def _table(value, shape, where):
     if table.shape != shape or not np.all(np.isfinite(table)):
         raise FitError(f"{where} must be {shape[0]} rows of {shape[1]} finite numbers")
     return table
+
+
+def committed(pdk, corner, root=cells.ROOT):
+    """The committed fit file of a kit at a corner, tests/cases/fit/PDK/CORNER.json."""
+    return Path(root) / FOLDER / pdk / f"{corner}.json"
 
 
 def load(path):

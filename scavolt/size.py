@@ -228,7 +228,7 @@ def load(cell, pdk, path=None, root=cells.ROOT):
     if not isinstance(entry, dict):
         _fail(path, f"space.{cell}.{pdk}", "missing; the search space of the cell on the kit")
     kit = find_kit(pdk)
-    fits = fit.load(Path(root) / "tests" / "cases" / "fit" / pdk / "tt.json")
+    fits = fit.load(fit.committed(pdk, "tt", root))
     devices = {}
     if sorted(entry) != sorted(evaluate.DEVICES):
         _fail(path, f"space.{cell}.{pdk}", f"expected the devices {', '.join(evaluate.DEVICES)}, found {', '.join(entry)}")
@@ -569,8 +569,7 @@ def _relative(path, root):
 
 def lock_words(cell, pdk, root):
     """{about: row} of the locked rows, the words by which signoff names them in its table."""
-    _, lock = cells.locked(cell, pdk, root)
-    return {row.get("about", ""): row["name"] for row in lock.get("spec", [])}
+    return {about: name for name, (_, _, about) in agree.limits(pdk, root, cell).items()}
 
 
 def binding_rows(spec):

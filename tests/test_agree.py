@@ -131,7 +131,7 @@ def test_committed_run_agrees(capsys):
 def test_read_current_against_a_hand_solution():
     say("read current at tt: the evaluator against the two-device stack solved by brentq from the fit")
     sizes = cells.sizes("p10t", "sky130A", list(evaluate.DEVICES))
-    table = fit.load(ROOT / "tests" / "cases" / "fit" / "sky130A" / "tt.json")["devices"]["nfet"]["parameters"]
+    table = fit.load(fit.committed("sky130A", "tt"))["devices"]["nfet"]["parameters"]
     vdd = 0.9
 
     def n(name, vgs, vds, vsb):
@@ -149,7 +149,7 @@ def test_read_current_against_a_hand_solution():
 def test_inverter_against_a_hand_solution():
     say("QB at Q = 0.45 V at tt: the evaluator against brentq on PM2 and MN5")
     sizes = cells.sizes("p10t", "sky130A", list(evaluate.DEVICES))
-    content = fit.load(ROOT / "tests" / "cases" / "fit" / "sky130A" / "tt.json")["devices"]
+    content = fit.load(fit.committed("sky130A", "tt"))["devices"]
     vdd, q = 0.9, 0.45
 
     def balance(qb):
@@ -193,7 +193,7 @@ def test_statistics_by_hand():
 
 def test_nfet_current_rises_with_width_between_grid_widths():
     say("compact.current: the ss nfet at Vds = 20 mV from 0.42 to 0.55 um, where blended parameters dipped by a quarter")
-    table = fit.load(ROOT / "tests" / "cases" / "fit" / "sky130A" / "ss.json")["devices"]["nfet"]["parameters"]
+    table = fit.load(fit.committed("sky130A", "ss"))["devices"]["nfet"]["parameters"]
     widths = np.arange(0.42, 0.5501, 0.01)
     currents = compact.current(table, widths, 0.15, 0.9, 0.02, 0.0)
     say("  " + ", ".join(f"{w:.2f}: {i * 1e6:.3f}" for w, i in zip(widths, currents)) + " uA")
