@@ -5,8 +5,8 @@ CONFIG = signoff/p10t_sky130.toml
 CONFIG_SG13G2 = signoff/p10t_sg13g2.toml
 VENV = .venv
 
-# Python that builds the environment, found before the environment goes first on PATH
-HOST_PYTHON := $(shell command -v python3)
+# Debian's Python builds the environment, as on a fresh machine; another may be named on the command line
+HOST_PYTHON ?= /usr/bin/python3
 
 # Run everything in the environment, the post scripts of signoff too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -20,7 +20,7 @@ all: layout
 
 # Build the virtual environment from PyPI
 $(VENV)/installed: pyproject.toml
-	@test -n "$(HOST_PYTHON)" || { echo "make: python3 is not on PATH"; exit 1; }
+	@test -x "$(HOST_PYTHON)" || { echo "make: $(HOST_PYTHON) is not there; install Debian's python3 and python3-venv"; exit 1; }
 	rm -rf $(VENV)
 	$(HOST_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip

@@ -51,6 +51,18 @@ MISMATCH_DRAIN = 0.05
 # The current factor is read at full gate drive along the local slope, so the draws are swept finely
 MISMATCH_STEP = 0.01
 
+# The main device's threshold stays within this band of the constant-current threshold that the sweep shows.
+# Without it the main and edge devices can swap roles, which gives two fits of nearly equal cost, and scipy
+# 1.17 and 1.18 landed on different ones (12.5 % apart on the sky130A pfet at ss).
+THRESHOLD_BAND = 0.25
+
+# Weight of the pull of every parameter towards its start, in units of its range. It fixes the parameters
+# that the sweeps leave free, and it adds well under 1 % to the cost of a fit.
+PRIOR_WEIGHT = 1e-3
+
+# Relative change of cost, step and gradient at which a fit stops
+TOLERANCE = 1e-10
+
 
 class FitError(InputError):
     """A sweep or fit that failed, or a fit file that can't be read."""
@@ -202,27 +214,53 @@ def regions(table, threshold):
     return np.where(vgs == 0, "off", names)
 
 
-def _residuals(values, data, strong):
+def _residuals(values, data, strong, centre, span):
     fitted = compact.core(compact.unpack(values), *data[:, :5].T)
     simulated = data[:, 5]
-    return np.where(strong, fitted / simulated - 1, np.log(np.maximum(fitted, 1e-30) / simulated))
+    error = np.where(strong, fitted / simulated - 1, np.log(np.maximum(fitted, 1e-30) / simulated))
+    return np.concatenate([error, math.sqrt(PRIOR_WEIGHT) * (values - centre) / span])
 
 
-def fit_geometry(data, starts):
+def bounds(anchor):
+    """Bounds of the fit variables, with the threshold held near the swept one."""
+    low, high = compact.limits()
+    place = compact.NAMES.index("vt0")
+    low[place] = max(low[place], anchor - THRESHOLD_BAND)
+    high[place] = min(high[place], anchor + THRESHOLD_BAND)
+    return low, high
+
+
+def fit_geometry(data, starts, anchor):
     """Parameters of one geometry, fitted on the logarithm below threshold and on the current above it.
 
-    Each start is tried and the one with the least sum of squares is kept."""
+    The first start is also the centre of the pull on every parameter. Each start is tried and the one
+    with the least cost is kept."""
     level = regions(data, thresholds(data))
     strong = np.isin(level, ("moderate", "strong"))
-    low, high = compact.limits()
+    low, high = bounds(anchor)
+    span = high - low
+    centre = np.clip(compact.pack(starts[0]), low, high)
     best = None
     for start in starts:
         first = np.clip(compact.pack(start), low + 1e-9, high - 1e-9)
-        solution = optimize.least_squares(_residuals, first, bounds=(low, high), args=(data, strong), max_nfev=3000,
-                                          xtol=1e-12, ftol=1e-12, gtol=1e-12)
+        solution = optimize.least_squares(_residuals, first, bounds=(low, high), args=(data, strong, centre, span),
+                                          x_scale=span, max_nfev=3000, xtol=TOLERANCE, ftol=TOLERANCE,
+                                          gtol=TOLERANCE)
         if best is None or solution.cost < best.cost:
             best = solution
     return compact.unpack(best.x)
+
+
+def swept_threshold(data):
+    """Threshold of one geometry without body bias, at the lowest drain voltage whose gate sweep reaches it.
+
+    Where no gate sweep reaches the threshold current, the threshold lies above the sweep, and its end is taken."""
+    found = thresholds(data)
+    for drain in GATE_SWEEP_DRAINS:
+        rows = (data[:, 3] == drain) & (data[:, 4] == 0) & np.isfinite(found)
+        if rows.any():
+            return float(np.median(found[rows]))
+    return VDD
 
 
 def fit(pdk, table):
@@ -240,12 +278,9 @@ def fit(pdk, table):
             data = table[rows]
 
             # Start from the threshold that the sweep shows
-            found = thresholds(data)
-            linear = (data[:, 3] == GATE_SWEEP_DRAINS[0]) & (data[:, 4] == 0) & np.isfinite(found)
             default = {name: value for name, (value, _, _) in compact.PARAMETERS.items()}
-            if linear.any():
-                default["vt0"] = float(np.median(found[linear]))
-            solution = fit_geometry(data, [default, start] if start else [default])
+            anchor = default["vt0"] = swept_threshold(data)
+            solution = fit_geometry(data, [default, start] if start else [default], anchor)
             for name in compact.NAMES:
                 parameters[name][row, column] = solution[name]
             start = solution

@@ -253,25 +253,68 @@ def test_mismatch_sigma_scales_with_area():
 
 # Refit in CI
 
-REFIT_TOLERANCE = 0.005
+# A refit on another Python, numpy or scipy lands within these of the committed file. A current 1 % off moves
+# a trip point by about n Ut ln 1.01, 0.35 mV, and it is a fifteenth of the tightest region bound. Python 3.11
+# (numpy 2.4.6, scipy 1.17.1) and 3.13 (numpy 2.5.5, scipy 1.18.1) gave fits 0.43 % apart at most.
+REFIT_CURRENT = 0.01
+REFIT_RESIDUAL = 0.01
+
+# The simulated currents are stored to four significant digits
+STORED = 1e-3
+
+
+def refit_misses(new_entry, old_entry):
+    """What keeps a refit device entry from matching the committed one, and its worst current difference."""
+    new_rows, old_rows = np.array(new_entry["points"]["rows"]), np.array(old_entry["points"]["rows"])
+    if new_rows.shape != old_rows.shape or not np.array_equal(new_rows[:, :5], old_rows[:, :5]):
+        return ["swept points"], math.inf
+    found = []
+    if not np.allclose(new_rows[:, 5], old_rows[:, 5], rtol=STORED, atol=0):
+        found.append("simulated currents")
+    difference = float(np.max(np.abs(new_rows[:, 6] / old_rows[:, 6] - 1)))
+    if difference > REFIT_CURRENT:
+        found.append("fitted currents")
+    found += [f"{region} residual" for region in fit.REGIONS
+              if abs(new_entry["residuals"][region] - old_entry["residuals"][region]) > REFIT_RESIDUAL]
+    for key in ("sigma_vt_mv", "sigma_beta"):
+        if "mismatch" in old_entry and not np.allclose(new_entry["mismatch"][key], old_entry["mismatch"][key],
+                                                       rtol=STORED, atol=1e-5):
+            found.append(key)
+    return found, difference
 
 
 @pytest.mark.parametrize("pdk", KITS)
 def test_refit_of_one_corner_matches_the_committed_file(pdk, tmp_path, capsys):
-    say(f"{pdk}: scavolt fit of tt again, against the committed file within {100 * REFIT_TOLERANCE:.1f} %")
+    say(f"{pdk}: scavolt fit of tt again, fitted currents within {100 * REFIT_CURRENT:.0f} % of the committed file")
     fit.run(pdk, ["tt"], out=tmp_path)
     printed = capsys.readouterr().out
     assert f"{pdk} tt nfet fitted" in printed and f"{pdk} tt pfet fitted" in printed
     fresh, old = fit.load(tmp_path / pdk / "tt.json"), committed(pdk, "tt")
     for kind in ("nfet", "pfet"):
-        new_entry, old_entry = fresh["devices"][kind], old["devices"][kind]
-        assert np.allclose(new_entry["points"]["rows"], old_entry["points"]["rows"], rtol=REFIT_TOLERANCE, atol=0)
-        for name in compact.NAMES:
-            low, high = compact.PARAMETERS[name][1:]
-            assert np.allclose(new_entry["parameters"][name], old_entry["parameters"][name], rtol=REFIT_TOLERANCE,
-                               atol=1e-6 * (high - low)), name
-        for key in ("sigma_vt_mv", "sigma_beta"):
-            assert np.allclose(new_entry["mismatch"][key], old_entry["mismatch"][key], rtol=REFIT_TOLERANCE, atol=1e-5)
+        found, difference = refit_misses(fresh["devices"][kind], old["devices"][kind])
+        say(f"  {kind}: worst fitted current {100 * difference:.3f} % apart" + (f", misses {found}" if found else ""))
+        assert found == []
+
+
+@pytest.mark.parametrize("factor, misses", [(1 + 0.99 * REFIT_CURRENT, []), (1 + 1.01 * REFIT_CURRENT, ["fitted currents"]),
+                                            (1 - 1.01 * REFIT_CURRENT, ["fitted currents"])])
+def test_refit_comparison_at_its_current_tolerance(factor, misses):
+    say(f"refit comparison: one fitted current scaled by {factor:.4f}")
+    entry = committed("ihp-sg13g2", "tt")["devices"]["nfet"]
+    moved = json.loads(json.dumps(entry))
+    moved["points"]["rows"][100][6] *= factor
+    found, difference = refit_misses(moved, entry)
+    assert found == misses
+    assert difference == pytest.approx(abs(factor - 1), rel=1e-6)
+
+
+def test_refit_comparison_names_a_moved_residual():
+    say(f"refit comparison: a strong-region residual {100 * REFIT_RESIDUAL:.0f} point and a bit apart")
+    entry = committed("sky130A", "tt")["devices"]["pfet"]
+    moved = json.loads(json.dumps(entry))
+    moved["residuals"]["strong"] += 1.01 * REFIT_RESIDUAL
+    assert refit_misses(moved, entry)[0] == ["strong residual"]
+    assert refit_misses(entry, moved)[0] == ["strong residual"]
 
 
 # Bad input
