@@ -12,6 +12,9 @@ from .kits import kit as find_kit
 LIMIT = 0.15
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
+# Standard errors within which a predicted sigma must lie of the simulated one
+SIGMA_ERRORS = 2
+
 # Rows that agreement judges, and rows shown as information, with the figure of the equations
 JUDGED = {"hsnm": "hsnm_mv", "rsnm": "rsnm_mv", "wm": "wm_mv"}
 INFORMATION = {"leak_hold0": "leak0_pa", "leak_hold1": "leak1_pa", "iread": "iread_ua", "iread_ss": "iread_ua",
@@ -122,6 +125,22 @@ def error(predicted, simulated):
     return abs(predicted - simulated) / abs(simulated) if simulated else math.inf
 
 
+def sigma_limit(samples, draws):
+    """Relative bound on the error of a predicted sigma, SIGMA_ERRORS of the two estimates' combined standard error.
+
+    The sigma of n normal values has a relative standard error of 1 / sqrt(2 (n - 1)), which is 11.3 % for the
+    40 samples of ngspice and 2.2 % for 1000 draws of the equations."""
+    if samples < 2 or draws < 2:
+        raise AgreementError(f"a sigma needs at least 2 values, not {samples} samples and {draws} draws")
+    return SIGMA_ERRORS * math.sqrt(1 / (2 * (samples - 1)) + 1 / (2 * (draws - 1)))
+
+
+def sample_counts(pdk, root=cells.ROOT, cell="p10t"):
+    """{row name: samples} of the locked Monte Carlo rows of a cell."""
+    _, lock = cells.locked(cell, pdk, root)
+    return {row["name"]: row["samples"] for row in lock.get("spec", []) if "samples" in row}
+
+
 def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
     """Lines of the table and the misses, each a (pending item, text)."""
     find_kit(pdk)
@@ -162,18 +181,23 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
     statistics = []
     if draws:
         draw = evaluate.monte_carlo(pdk, draws=draws, seed=seed, root=root)
+        counts = sample_counts(pdk, root)
         for name, figure in SAMPLED.items():
             if name not in sampled:
-                raise AgreementError(f"{run / 'values.csv'}: no 40-sample statistic of row {name}")
+                raise AgreementError(f"{run / 'values.csv'}: no {counts[name]}-sample statistic of row {name}")
             guess = evaluate.statistics(draw[figure])
             mean, sigma = sampled[name]
             simulated_stats = {"mean": mean, "sigma": sigma, "3sigma": mean - 3 * sigma}
-            statistics.append((name, guess, simulated_stats))
-            miss = error(guess["3sigma"], simulated_stats["3sigma"]) > LIMIT
-            if miss:
+            bound = sigma_limit(counts[name], draws)
+            statistics.append((name, guess, simulated_stats, bound))
+            if error(guess["3sigma"], simulated_stats["3sigma"]) > LIMIT:
                 misses.append((f"scavolt:agreement:{stem}_mc_{name}",
                                f"{name} mean less 3 sigma: {guess['3sigma']:.2f} predicted, "
                                f"{simulated_stats['3sigma']:.2f} simulated"))
+            if error(guess["sigma"], sigma) > bound:
+                misses.append((f"scavolt:agreement:{stem}_{name}_sigma",
+                               f"{name} sigma: {guess['sigma']:.2f} predicted, {sigma:.2f} simulated, "
+                               f"{100 * error(guess['sigma'], sigma):.1f} % apart against {100 * bound:.1f} %"))
     return table, statistics, misses
 
 
@@ -190,11 +214,17 @@ def render(pdk, table, statistics, draws):
     for name, corner, guess, value, gap, verdict in table:
         lines.append(f"{name:<18} {corner:<10} {guess:>10.2f} {value:>10.2f} {100 * gap:>7.1f}%  {verdict}")
     if statistics:
-        lines += ["", f"{draws} draws of the equations against 40 samples of ngspice at tt",
+        lines += ["", f"{draws} draws of the equations against the samples of ngspice at tt",
                   f"{'row':<10} {'':<10} {'mean':>9} {'sigma':>9} {'mean-3s':>9}"]
-        for name, guess, simulated in statistics:
+        for name, guess, simulated, _ in statistics:
             for side, values in (("predicted", guess), ("simulated", simulated)):
                 lines.append(f"{name:<10} {side:<10} {values['mean']:>9.2f} {values['sigma']:>9.2f} {values['3sigma']:>9.2f}")
+        lines.append("")
+        for name, guess, simulated, bound in statistics:
+            for key, limit in (("3sigma", LIMIT), ("sigma", bound)):
+                gap = error(guess[key], simulated[key])
+                verdict = "miss" if gap > limit else f"within {100 * limit:.1f} %"
+                lines.append(f"{name} {'mean-3s' if key == '3sigma' else 'sigma':<8} error {100 * gap:>5.1f}%  {verdict}")
     return lines
 
 
@@ -214,13 +244,18 @@ def rst(results, command):
                       f"     - {100 * gap:.1f} %", f"     - {verdict}"]
         lines.append("")
         if statistics:
-            lines += [f"{draws} draws of the equations against the 40 samples of ngspice at tt.", "",
+            lines += [f"{draws} draws of the equations against the 40 samples of ngspice at tt. Mean less three "
+                      f"sigma is judged within {100 * LIMIT:.0f} %, and sigma within two standard errors of the "
+                      f"two estimates together ({100 * statistics[0][3]:.1f} %).", "",
                       ".. list-table::", "   :header-rows: 1", "",
                       "   * - Row", "     - Source", "     - Mean", "     - Sigma", "     - Mean less 3 sigma"]
-            for name, guess, simulated in statistics:
+            for name, guess, simulated, _ in statistics:
                 for side, values in (("equations", guess), ("ngspice", simulated)):
                     lines += [f"   * - {name}", f"     - {side}", f"     - {values['mean']:.2f}",
                               f"     - {values['sigma']:.2f}", f"     - {values['3sigma']:.2f}"]
+                lines += [f"   * - {name}", "     - error", "     - ",
+                          f"     - {100 * error(guess['sigma'], simulated['sigma']):.1f} %",
+                          f"     - {100 * error(guess['3sigma'], simulated['3sigma']):.1f} %"]
             lines.append("")
         lines += ["Misses: " + (", ".join(f"``{item}``" for item, _ in misses) if misses else "none") + ".", ""]
     return "\n".join(lines)

@@ -211,3 +211,51 @@ def test_read_current_between_grid_widths_against_ngspice():
     predicted = evaluate.figures("sky130A", "ss", sizes)["iread_ua"]
     say(f"  {predicted:.3f} uA from the equations, {simulated:.3f} uA from ngspice")
     assert predicted == pytest.approx(simulated, rel=0.1)
+
+
+# Judging a Monte Carlo sigma
+
+def test_sigma_limit_by_hand():
+    say("sigma_limit: two standard errors of 40 samples and 1000 draws together")
+    assert agree.sigma_limit(40, 1000) == pytest.approx(2 * math.sqrt(1 / 78 + 1 / 1998))
+    assert agree.sigma_limit(40, 1000) == pytest.approx(0.2308, abs=1e-4)
+    with pytest.raises(agree.AgreementError, match="at least 2"):
+        agree.sigma_limit(1, 1000)
+
+
+def planted_draws(run, share):
+    """Draws whose mean less three sigma equals the run's and whose sigma is the run's times share."""
+    _, sampled = agree.read_values(run / "values.csv")
+    standard = np.random.default_rng(3).standard_normal(1000)
+    standard = (standard - standard.mean()) / standard.std(ddof=1)
+    draws = {}
+    for name, figure in agree.SAMPLED.items():
+        mean, sigma = sampled[name]
+        draws[figure] = mean - 3 * sigma + 3 * sigma * share + sigma * share * standard
+    return lambda *args, **kwargs: draws
+
+
+@pytest.mark.parametrize("reach, missed", [(0.99, False), (1.01, True), (-0.99, False), (-1.01, True)])
+def test_sigma_just_past_its_limit(monkeypatch, reach, missed):
+    bound = agree.sigma_limit(40, 1000)
+    share = 1 + reach * bound
+    say(f"agreement: predicted sigma {share:.4f} times the simulated one, against a bound of {100 * bound:.1f} %")
+    monkeypatch.setattr(agree.evaluate, "monte_carlo", planted_draws(CASES / "run", share))
+    _, statistics, misses = agree.agreement("sky130A", CASES / "run", draws=1000)
+    items = [item for item, _ in misses]
+    assert ("scavolt:agreement:p10t_sky130_hsnm_mc_sigma" in items) == missed
+    assert ("scavolt:agreement:p10t_sky130_wm_mc_sigma" in items) == missed
+    assert not any(item.endswith("_mc_hsnm_mc") or item.endswith("_mc_wm_mc") for item in items)
+    assert [entry[3] for entry in statistics] == [bound, bound]
+
+
+def test_halved_threshold_mismatch_fails_on_its_sigma(monkeypatch):
+    say("agreement: the equations' threshold mismatch halved, 200 draws against the committed run")
+    table = fit.mismatch_sigma
+    monkeypatch.setattr(fit, "mismatch_sigma", lambda *args: (table(*args)[0] / 2, table(*args)[1]))
+    _, statistics, misses = agree.agreement("sky130A", CASES / "run", draws=200)
+    for name, guess, simulated, bound in statistics:
+        say(f"  {name}: sigma {guess['sigma']:.2f} predicted, {simulated['sigma']:.2f} simulated, bound {100 * bound:.1f} %")
+    items = [item for item, _ in misses]
+    assert "scavolt:agreement:p10t_sky130_hsnm_mc_sigma" in items
+    assert "scavolt:agreement:p10t_sky130_wm_mc_sigma" in items
