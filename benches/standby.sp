@@ -1,8 +1,9 @@
 P10T standby leakage
 
 * Cell holding 0, with its own sources
-xzero bl0 rbl0 wl0 wlb0 wlpu0 wlpd0 rwl0 vdd0 0 p10t
+xzero bl0 rbl0 wl0 wlb0 wlpu0 wlpd0 rwl0 vdd0 vss0 p10t
 vsupply0 vdd0 0 {vdd}
+vground0 vss0 0 0
 vbl0 bl0 0 {vdd}
 vrbl0 rbl0 0 {vdd}
 vwlb0 wlb0 0 {vdd}
@@ -12,8 +13,9 @@ vwlpu0 wlpu0 0 0
 vrwl0 rwl0 0 0
 
 * Cell holding 1, with its own sources
-xone bl1 rbl1 wl1 wlb1 wlpu1 wlpd1 rwl1 vdd1 0 p10t
+xone bl1 rbl1 wl1 wlb1 wlpu1 wlpd1 rwl1 vdd1 vss1 p10t
 vsupply1 vdd1 0 {vdd}
+vground1 vss1 0 0
 vbl1 bl1 0 {vdd}
 vrbl1 rbl1 0 {vdd}
 vwlb1 wlb1 0 {vdd}
@@ -46,15 +48,21 @@ end
 * Sum the currents that the sources at VDD deliver to each copy
 let leak0 = -(i(vsupply0) + i(vbl0) + i(vrbl0) + i(vwlb0) + i(vwlpd0))
 let leak1 = -(i(vsupply1) + i(vbl1) + i(vrbl1) + i(vwlb1) + i(vwlpd1))
+
+* Sum the currents that return through the sources at 0 V, which must balance the sums above
+let return0 = i(vground0) + i(vwl0) + i(vwlpu0) + i(vrwl0)
+let return1 = i(vground1) + i(vwl1) + i(vwlpu1) + i(vrwl1)
 if gap0 >= 0.8 * supply
   let leak0_pa = leak0 * 1e12
   let power0_pw = leak0 * supply * 1e12
-  print leak0_pa power0_pw
+  let return0_pa = return0 * 1e12
+  print leak0_pa power0_pw return0_pa
 end
 if gap1 >= 0.8 * supply
   let leak1_pa = leak1 * 1e12
   let power1_pw = leak1 * supply * 1e12
-  print leak1_pa power1_pw
+  let return1_pa = return1 * 1e12
+  print leak1_pa power1_pw return1_pa
 end
 .endc
 

@@ -4,6 +4,7 @@ import concurrent.futures
 import importlib.util
 import math
 import re
+import subprocess
 from bisect import bisect_left
 
 import pytest
@@ -446,6 +447,68 @@ def test_write_without_the_write_gate_never_flips_to_0(cell_netlist):
     assert sim.status != 0 and "row wm, missed" in sim.output
     assert figures["wm0_mv"] == pytest.approx((VDD - 1.8) * 1e3, abs=1e-3)
     assert figures["wm_mv"] == figures["wm0_mv"]
+
+
+# Leakage balance
+
+# The leakage that the sources at VDD deliver to a copy must return through its sources at 0 V. The two
+# sums agreed within 2 parts per million at tt and ff (run of signoff sim standby --schematic), so 0.1 %
+# leaves room for the solver and still catches any source that carries a thousandth of the leakage.
+BALANCE = 1e-3
+
+
+def balance_misses(figures):
+    """Copies whose delivered leakage and returned current differ by more than BALANCE."""
+    found = []
+    for copy in ("0", "1"):
+        names = (f"leak{copy}_pa", f"return{copy}_pa")
+        missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+        if missing:
+            raise AssertionError(f"the standby run printed no {', '.join(missing)}")
+        delivered, returned = (figures[name] for name in names)
+        if abs(delivered - returned) > BALANCE * abs(returned):
+            found.append(f"holding {copy}: {delivered:.4g} pA delivered, {returned:.4g} pA returned")
+    return found
+
+
+@pytest.mark.parametrize("share, copy, missed", [(0.9991, "0", False), (1.0011, "0", True), (0.9989, "1", True),
+                                                 (1.0009, "1", False)])
+def test_balance_just_past_its_limit(share, copy, missed):
+    say(f"leakage balance: the copy holding {copy} delivering {share} times what returns")
+    figures = {"leak0_pa": 15.0, "return0_pa": 15.0, "leak1_pa": 10.0, "return1_pa": 10.0}
+    figures[f"leak{copy}_pa"] *= share
+    assert bool(balance_misses(figures)) == missed
+
+
+def test_balance_without_a_figure_fails():
+    say("leakage balance: a run that printed no returned current")
+    with pytest.raises(AssertionError, match="return1_pa"):
+        balance_misses({"leak0_pa": 15.0, "return0_pa": 15.0, "leak1_pa": 10.0})
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_leakage_balances_the_returned_current(cell_netlist, corner):
+    say(f"standby at {corner}: leakage delivered by the sources at VDD against the current returned at 0 V")
+    sim = signoff_sim(f"standby_balance_{corner}", ["standby"], corner=corner)
+    figures = sim.figures("standby", corner)
+    say(f"  holding 0: {figures.get('leak0_pa')} pA delivered, {figures.get('return0_pa')} pA returned; "
+        f"holding 1: {figures.get('leak1_pa')} pA delivered, {figures.get('return1_pa')} pA returned")
+    assert sim.status == 0
+    assert balance_misses(figures) == []
+
+
+def test_standby_without_bl_fails_the_balance(cell_netlist):
+    say("standby with the BL sources left out of the sums (deliberate test bug, the fault draw's survivor)")
+    target = ROOT / "build" / "cases" / "standby_without_bl.sp"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["patch", "-s", "-o", str(target), str(BENCHES / "standby.sp"),
+                           str(CASES / "standby_without_bl.patch")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    sim = signoff_sim("standby_without_bl", ["standby_without_bl"], config="tests/cases/p10t_sky130_cases.toml")
+    figures = sim.figures("standby_without_bl")
+    found = balance_misses(figures)
+    say(f"  {'; '.join(found) or 'balanced'}")
+    assert [line.split(":")[0] for line in found] == ["holding 0", "holding 1"]
 
 
 # Start threshold, one resistor on Q each side of 0.8 VDD
