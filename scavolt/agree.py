@@ -224,7 +224,7 @@ def render(pdk, table, statistics, draws):
             for key, limit in (("3sigma", LIMIT), ("sigma", bound)):
                 gap = error(guess[key], simulated[key])
                 verdict = "miss" if gap > limit else f"within {100 * limit:.1f} %"
-                lines.append(f"{name} {'mean-3s' if key == '3sigma' else 'sigma':<8} error {100 * gap:>5.1f}%  {verdict}")
+                lines.append(f"{name:<10} {'mean-3s' if key == '3sigma' else 'sigma':<10} error {100 * gap:>5.1f}%  {verdict}")
     return lines
 
 
