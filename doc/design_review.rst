@@ -15,8 +15,18 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R1
      - On the all-minimum P10T, MN2 at minimum and PM3 widened fourfold move the SKY130 write margin by a few millivolts only, so the ``write_assist_sizes`` fault with ``fails = "spec:wm"`` does not fail.
      - medium
-     - The fault is planted as a ``[[fault]]`` entry and run with ``signoff sim`` at the five corners on the schematic. Where the write margin still passes, the entry stays, failing, and ``signoff/pending`` lists it with both figures. Neither bench nor cell is changed to catch it.
-     - ``[[fault]] write_assist_sizes`` in the SKY130 sign-off configuration, and runs F1 and E1 of the P10T on SKY130 page.
+     - The fault is planted as a ``[[fault]]`` entry and run with ``signoff sim`` at the five corners on the schematic. Where the write margin still passes, the entry stays, failing, and ``signoff/pending`` lists it with its best figure. Neither bench nor cell is changed to catch it.
+
+       At the flip of a write of 0 at fs, which sets the worst write margin, WL is at 0.584 V. WLPU follows WL, so PM3 has a gate drive of 0.316 V and conducts in weak inversion in series with PM1. A fourfold width can raise its current fourfold at most, which is 1.4 e-folds of the strength of the pull-up of Q. At fs the kit's 1.68 um pfet bin carries only 0.44 of the current of four 0.42 um devices at that bias (the swept points of the fs fit), so the widened PM3 is 1.8 times as strong there. MN2 is already at the kit's minimum width on both kits, so the fault has no second half on these sizes.
+
+       Three attempts were made to show the fault in the write margin without changing the cell, the bench or the row, each on the committed sizes with PM3 widened fourfold and MN2 at the minimum:
+
+       1. Run R1-A, the five corners on SKY130. The fault lowers the write-0 margin by 21 mV at tt, 25 mV at ss, 19 mV at ff and 41 mV at sf, but raises it by 3 mV at fs, so the worst margin goes from 315.71 to 318.68 mV at fs against the bound of 200 mV.
+       2. Run R1-B, the 40 mismatch samples at tt on SKY130, where a tail sample might show what the corners do not. Mean less three sigma of the write margin falls from 308.58 to 281.74 mV against the bound of 0 mV, and the least sample is 333.65 mV.
+       3. Run R1-C, the five corners on SG13G2, whose PM3 is also at the minimum. The write-0 margin falls by 21 to 37 mV at every corner, but the worst margin is writing 1 at fs, which PM3 does not touch, and stays at 393.62 mV.
+
+       Beyond the fault, run R1-D widens PM3 16 and 64 times on SKY130, which brings the worst margin at fs to 299.67 and 264.64 mV. Going on at the last step's rate of 35 mV for each fourfold width, PM3 would have to be about 800 times as wide to reach 200 mV. The fault stays open with its best figure, 318.68 mV at fs.
+     - ``[[fault]] write_assist_sizes`` in the SKY130 sign-off configuration, runs R1-A, R1-B and R1-D of the P10T on SKY130 page and R1-C of the P10T on SG13G2 page, and the pending rows ``p10t_sky130:faults:write_assist_sizes`` and ``scavolt:fault:write_assist_sizes``.
    * - R2
      - Without corner lists, the sizer's ``worst()`` would take leakage at the fs corner and reject cells that meet the specification.
      - high

@@ -79,6 +79,8 @@ Every run was made with ``signoff sim`` on 25 December 2026 at 0.9 V and 27 C, o
      - ``signoff sim signoff/p10t_sg13g2.toml standby --schematic --corner tt,ff --samples 0 -D netlist=NETLIST`` on copies of the netlist of run A1 with one device lengthened to 0.2 um or 0.39 um, and ``hold write standby --schematic --samples 0`` at all five corners with PM1 at 0.3 um and 0.39 um and PM4 at 0.3 um and 0.39 um, where PM4 at 0.3 um is the netlist of run S1 and gives its figures
    * - W1
      - ``signoff sim signoff/p10t_sg13g2.toml write --schematic --samples 0 -D netlist=NETLIST`` on the netlist of run A1 less MN4 and PM4
+   * - R1-C
+     - ``signoff sim signoff/p10t_sg13g2.toml write --schematic --samples 0 -j 3 -D netlist=build/write_assist/p10t_ihp-sg13g2_pm3x4.spice``, and the same with ``p10t_ihp-sg13g2_pm3x1.spice``, on the netlists that ``tools/widened_pm3.py`` writes from the committed sizes with PM3 widened fourfold (or not) and MN2 at 0.15 um
 
 Run W1 prints ``wm0_mv`` = -300 mV at tt, which is 0.9 V less 1.2 V, so the nominal supply of the include reaches the deck.
 

@@ -214,7 +214,7 @@ The assisted figures repeat both sweeps with WLPU at VDD and WLPD at 0 from the 
 Standby leakage
 ~~~~~~~~~~~~~~~
 
-Two copies of the cell, each with its own sources, sit in the hold condition, one holding 0 and one holding 1 by ``.nodeset``. The bench checks that each copy holds its state with Q and QB at least 0.8 VDD apart, prints the gap as ``leak0_start_mv`` or ``leak1_start_mv`` where it does not, and fails the run. The leakage of a copy is the sum of the currents that its sources at VDD deliver (VDD, BL, RBL, WLB and WLPD), and its power is that current times VDD.
+Two copies of the cell, each with its own sources, sit in the hold condition, one holding 0 and one holding 1 by ``.nodeset``. The bench checks that each copy holds its state with Q and QB at least 0.8 VDD apart, prints the gap as ``leak0_start_mv`` or ``leak1_start_mv`` where it does not, and fails the run. The leakage of a copy is the sum of the currents that its sources at VDD deliver (VDD, BL, RBL, WLB and WLPD), and its power is that current times VDD. The bench also prints ``return0_pa`` and ``return1_pa``, the current that comes back through the copy's sources at 0 V (VSS, WL, WLPU and RWL), and a test holds the two sums within 0.1 % of each other at tt and ff. They agreed within 2 parts per million at tt and ff in a run of ``signoff sim signoff/p10t_sky130.toml standby --schematic --samples 0`` on 25 December 2026.
 
 Runs
 ----
@@ -249,6 +249,15 @@ Every figure below comes from one of these runs, made on 25 December 2026 on the
    * - F1
      - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0`` on a copy of the project with ``tests/faults/write_assist_sizes.patch`` applied
      - schematic
+   * - R1-A
+     - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0 -j 3 -D netlist=build/write_assist/p10t_sky130A_pm3x4.spice``, and the same with ``p10t_sky130A_pm3x1.spice``, on the netlists that ``tools/widened_pm3.py`` writes from the committed sizes with PM3 widened fourfold (or not) and MN2 at 0.42 um
+     - widened PM3
+   * - R1-B
+     - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 40 --corner tt -j 3 -D netlist=build/write_assist/p10t_sky130A_pm3x4.spice``
+     - widened PM3
+   * - R1-D
+     - the command of R1-A with ``p10t_sky130A_pm3x16.spice`` and ``p10t_sky130A_pm3x64.spice``
+     - widened PM3
    * - Z1
      - ``scavolt size p10t --pdk sky130A --vdd 0.9`` with ``spec/bitcell.toml`` (seed 7, 96 trials, 100 draws of the equations), 381 s on 8 cores, which ran ``signoff sim`` on three candidates at the five corners and on the chosen one with 40 samples at tt
      - candidates rendered by the sizer
