@@ -11,7 +11,7 @@ Two commands do the whole set-up and the work.
 | `make run` | renders the P10T netlists of both kits, draws the layout on sky130A, judges the schematics with `signoff sim` (whose figures the `max_aggregation` fault reads) and runs `scavolt signoff p10t --pdk sky130A`, so that its output ends with the verdict of `signoff run` |
 | `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematics of both kits with `signoff sim`, compares the equations with those runs (`scavolt agree`), and runs `signoff run` whole on both kits, SKY130 last |
 
-Each builds the virtual environment `.venv` from PyPI with the first `python3` on `PATH` (3.11 or newer) when it is missing or older than `pyproject.toml`, and runs everything in it, the post scripts of `signoff` too. CI runs `.ci/run`, which installs the Debian packages, prints `signoff/pending` and then calls `make test`.
+Each builds the virtual environment `.venv` from PyPI with Debian's Python, `/usr/bin/python3` (3.13 on a fresh machine), when it is missing or older than `pyproject.toml`, and runs everything in it, the post scripts of `signoff` too. Another Python of 3.11 or newer can be named with `make test HOST_PYTHON=PATH` once `.venv` is removed. CI runs `.ci/run`, which installs the Debian packages, `python3` and `python3-venv` among them, prints `signoff/pending` and then calls `make test`.
 
 ## Tools
 
@@ -50,7 +50,7 @@ A kit name that is not installed is refused before any run. A missing or garbled
 
 On sky130A every grid point sits at the lower edge of one of the kit's model bins. The bins' parameters do not join up at their edges, so a table that spans an edge interpolates across a step. Each device is swept for Id against Vgs at Vds of 0.05, 0.45 and 0.9 V, for Id against Vds at Vgs of 0, 0.3, 0.45, 0.6, 0.75 and 0.9 V (the first being the off current), and for Id against Vgs at Vds of 0.05 and 0.9 V with the source 0.15, 0.3 and 0.45 V above the body. A pfet is swept with the same magnitudes and negative voltages.
 
-The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid. Between grid geometries `scavolt.compact` evaluates the current of each of the four neighbouring geometries, scaled to the device's width and length, and takes their weighted geometric mean, with weights by log width and by inverse length. Blending the parameters instead gave currents that fell with width between 0.42 and 0.55 um on the ss nfet, because neighbouring fits trade one parameter against another. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
+The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid. The main device's threshold is held within 0.25 V of the constant-current threshold that the geometry's gate sweeps show, and every parameter is pulled weakly towards its start (a weight of 0.001 in units of its range). Without these the main and edge devices could swap roles, and the fit had two answers of nearly equal cost: Python 3.11 (numpy 2.4.6, scipy 1.17.1) and 3.13 (numpy 2.5.5, scipy 1.18.1) fitted the same sweeps up to 3.97 % apart at a point. With them the two fit every corner of both kits within 0.43 % of each other (the sky130A pfet at ff), and `test_refit_of_one_corner_matches_the_committed_file` holds a refit of tt within 1 % of the committed currents at every swept point, and each region's worst residual within one point. A current 1 % off moves a trip point by about 0.35 mV. The committed files were written with Debian's Python 3.13. Between grid geometries `scavolt.compact` evaluates the current of each of the four neighbouring geometries, scaled to the device's width and length, and takes their weighted geometric mean, with weights by log width and by inverse length. Blending the parameters instead gave currents that fell with width between 0.42 and 0.55 um on the ss nfet, because neighbouring fits trade one parameter against another. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
 
 ### Regions and bounds
 
@@ -67,7 +67,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.4 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Sizing
 
