@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)
 PYTHON = $(CURDIR)/$(VENV)/bin/python
 SCAVOLT = $(PYTHON) -m scavolt
 
-.PHONY: all run test venv netlists layout pytest schematic agreement signoff pending
+.PHONY: all run test venv benches netlists layout pytest schematic agreement signoff pending
 
 all: layout
 
@@ -29,8 +29,12 @@ $(VENV)/installed: pyproject.toml
 
 venv: $(VENV)/installed
 
+# Render the bench decks from their templates
+benches: venv
+	$(SCAVOLT) benches p10t
+
 # Render the schematic netlists
-netlists: venv
+netlists: benches
 	$(SCAVOLT) netlist p10t --pdk $(PDK)
 	$(SCAVOLT) netlist p10t --pdk ihp-sg13g2
 

@@ -163,7 +163,9 @@ A write drives a whole row, because WL, WLB, WLPU and WLPD run along the rows. T
 Benches
 -------
 
-The cell is measured by four ngspice decks in ``benches/``. Each deck instantiates ``p10t`` by name, takes its supply from ``{vdd}`` and prints its figures as ``name = number``. The decks carry no models, temperature or cells. ``signoff sim`` and ``signoff run`` supply them for every corner and mismatch sample, and these two commands are the only way the decks are run, in the tests too.
+The cell is measured by four ngspice decks. Each is a jinja2 template in ``benches/`` (``hold.sp.j2``, ``read.sp.j2``, ``write.sp.j2`` and ``standby.sp.j2``, with the port sources in ``cell.j2``), which reads the ports, stored nodes, read bitline, read node, wordline, assist lines and control table from ``cells/p10t.toml``. ``make benches`` (``scavolt benches p10t``) renders them into ``build/benches/p10t/``, and the sign-off configurations name the rendered decks. Each port is driven at its level in the bench's mode, so a new cell needs a description and no deck of its own. Each deck instantiates ``p10t`` by name, takes its supply from ``{vdd}`` and prints its figures as ``name = number``. The decks carry no models, temperature or cells. ``signoff sim`` and ``signoff run`` supply them for every corner and mismatch sample, and these two commands are the only way the decks are run, in the tests too.
+
+The rendered decks replace decks that were typed for this cell, which are kept in ``tests/cases/typed/``. On the schematic of both kits, at all five corners, the two sets gave the same butterflies, write margins and leakage to the last printed digit, and read currents within 3.3e-7 of each other (run B1). ``test_rendered_decks_give_the_typed_figures`` holds them within 0.1 mV and 0.1 % at tt on both kits.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +179,7 @@ The cell is measured by four ngspice decks in ``benches/``. Each deck instantiat
      - hold row of the control table
    * - ``read``
      - ``rsnm_mv``, ``rsnm0_mv``, ``rsnm1_mv``, ``iread_ua``
-     - read row, with RBL held at VDD by a source
+     - read row, with RBL held at VDD by a source, on two copies: one swept for the butterfly and one for the read current
    * - ``write``
      - ``wm_mv``, ``wm0_mv``, ``wm1_mv``, and ``wm_assist0_mv``, ``wm_assist1_mv``, ``wm_assist_mv`` as information
      - WL swept from 0, the other row lines moving with it to their write levels, RWL at 0, RBL at VDD, BL at the new data
@@ -200,7 +202,7 @@ One copy of the cell is swept twice in one ngspice run, so both transfer curves 
 
 The post script ``benches/snm.py`` finds the largest square in each lobe by the rotated-axis method. It turns both curves by 45 degrees, takes the gap between them along the diagonal at each point of either curve, and splits the lobes at the metastable point, where the gap changes sign. The side of the largest square is the widest gap in the lobe divided by the square root of two, and the figure is the smaller lobe. A closed lobe, where the cell holds one state only, prints the closest approach of the curves as a negative side. A missing or garbled curve file, or a curve that does not fall steadily, stops the script with a message and a non-zero exit, and the run fails.
 
-The read butterfly is the same measurement in the read condition. The read port hangs on QB only through the gate of MN1, so the read margin equals the hold margin on the schematic. ``iread_ua`` is the current into RBL with Q forced to 0.
+The read butterfly is the same measurement in the read condition. The read port hangs on QB only through the gate of MN1, so the read margin equals the hold margin on the schematic. ``iread_ua`` is the current into RBL of a second copy of the cell in the read condition, with its own sources and no forcing resistor, started by a ``.nodeset`` with Q at 0 and QB at VDD. Forcing Q through a resistor would short out a pull-down that carries the read current, as on a 6T cell. The bench prints ``iread_node_mv`` and fails the run where Q of that copy is at VDD/2 or above. The ``.nodeset`` stays off the swept copy, because on that copy it moved the SKY130 butterflies by up to 0.2 mV. In a Monte Carlo sample the read current therefore comes from another draw of the cell than the read butterfly, and no row pairs the two.
 
 Write margin
 ~~~~~~~~~~~~
@@ -248,6 +250,9 @@ Every figure below comes from one of these runs, made on 25 December 2026 on the
      - test netlist
    * - F1
      - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0`` on a copy of the project with ``tests/faults/write_assist_sizes.patch`` applied
+     - schematic
+   * - B1
+     - ``signoff sim signoff/p10t_KIT.toml hold read write standby --schematic --corner tt,ss,ff,sf,fs --samples 0 -j 2`` on both kits, once with the typed decks before they moved to ``tests/cases/typed/`` and once with the rendered decks
      - schematic
    * - R1-A
      - ``signoff sim signoff/p10t_sky130.toml write --schematic --samples 0 -j 3 -D netlist=build/write_assist/p10t_sky130A_pm3x4.spice``, and the same with ``p10t_sky130A_pm3x1.spice``, on the netlists that ``tools/widened_pm3.py`` writes from the committed sizes with PM3 widened fourfold (or not) and MN2 at 0.42 um

@@ -10,6 +10,10 @@ from .kits import kit as find_kit
 ROOT = Path(__file__).resolve().parent.parent
 MODES = ("hold", "read", "write")
 
+# Levels of a port in a mode: ground, supply, the bit being written, its inverse, and precharged to the
+# supply and then floating
+LEVELS = ("0", "vdd", "data", "notdata", "precharge")
+
 
 def read_toml(path):
     path = Path(path)
@@ -35,24 +39,72 @@ def locked(cell, pdk, root=ROOT):
     return path, read_toml(path)
 
 
+def line_of(text, section, key=None):
+    """Line number of a [section] header, or of a key within it, in a TOML text; 0 where it is not found."""
+    inside = section == ""
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped.startswith("["):
+            if inside and key is not None:
+                return 0
+            inside = stripped == f"[{section}]"
+            if inside and key is None:
+                return number
+        elif inside and re.match(rf"{re.escape(key or '')}\s*=", stripped):
+            return number
+    return 0
+
+
 def description(name, root=ROOT):
-    """cells/NAME.toml: ports, stored nodes and control table."""
+    """cells/NAME.toml: ports, stored nodes, read bitline and node, and control table."""
     path = Path(root) / "cells" / f"{name}.toml"
     if not re.fullmatch(r"\w+", name) or not path.is_file():
         known = sorted(p.stem for p in (Path(root) / "cells").glob("*.toml"))
         raise InputError(f"cell {name!r}: no cells/{name}.toml (known cells: {', '.join(known) or 'none'})")
     table = read_toml(path)
+    text = path.read_text()
     ports = table.get("ports")
     if not isinstance(ports, list) or not ports or not all(isinstance(p, str) and re.fullmatch(r"\w+", p) for p in ports):
         raise InputError(f"{path}: key 'ports' must be a list of net names")
     if len(set(ports)) != len(ports):
         raise InputError(f"{path}: key 'ports' names a port twice")
+    stored = table.get("stored")
+    if not isinstance(stored, list) or len(stored) != 2 or not all(isinstance(n, str) for n in stored):
+        raise InputError(f"{path}: key 'stored' must name the two stored nodes, the true one first")
+    for key, allowed in (("supply", ports), ("ground", ports), ("read_bitline", ports), ("read_node", stored)):
+        if table.get(key) not in allowed:
+            raise InputError(f"{path}:{line_of(text, '', key) or 1}: key '{key}' must be one of {', '.join(allowed)}")
+    rows = table.get("rows")
+    if not isinstance(rows, list) or set(rows) - set(ports):
+        raise InputError(f"{path}:{line_of(text, '', 'rows') or 1}: key 'rows' must list ports of the cell")
+    if table.get("wordline") not in rows:
+        raise InputError(f"{path}:{line_of(text, '', 'wordline') or 1}: key 'wordline' must be one of the rows {', '.join(rows)}")
+    assist = table.get("assist", [])
+    if not isinstance(assist, list) or set(assist) - set(rows) or table["wordline"] in assist:
+        raise InputError(f"{path}:{line_of(text, '', 'assist') or 1}: key 'assist' must list rows other than the wordline")
     control = table.get("control")
     if not isinstance(control, dict) or any(mode not in control for mode in MODES):
         raise InputError(f"{path}: table [control] needs the modes {', '.join(MODES)}")
+    driven = [port for port in ports if port not in (table["supply"], table["ground"])]
     for mode, levels in control.items():
-        if not isinstance(levels, dict) or set(levels) - set(ports):
-            raise InputError(f"{path}: [control.{mode}] may only name ports of the cell")
+        header = line_of(text, f"control.{mode}")
+        if not isinstance(levels, dict) or set(levels) - set(driven):
+            raise InputError(f"{path}:{header}: [control.{mode}] may only name the driven ports {', '.join(driven)}")
+        for port in driven:
+            if port not in levels:
+                raise InputError(f"{path}:{header}: [control.{mode}] gives no level of {port}")
+            if levels[port] not in LEVELS:
+                raise InputError(f"{path}:{line_of(text, f'control.{mode}', port)}: [control.{mode}] {port} = "
+                                 f"{levels[port]!r} is no level; use one of {', '.join(LEVELS)}")
+            if mode != "write" and levels[port] in ("data", "notdata"):
+                raise InputError(f"{path}:{line_of(text, f'control.{mode}', port)}: [control.{mode}] {port}: "
+                                 "only a write carries data")
+    wordline = table["wordline"]
+    if (control["hold"][wordline], control["write"][wordline]) != ("0", "vdd"):
+        raise InputError(f"{path}:{line_of(text, 'control.write', wordline)}: the wordline {wordline} must be 0 in "
+                         "hold and vdd in write")
+    if "data" not in control["write"].values():
+        raise InputError(f"{path}:{line_of(text, 'control.write')}: [control.write] drives no port with the data")
     return table
 
 

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import cells, netlist
+from . import benches, cells, netlist
 from .errors import InputError
 from .kits import kit as find_kit
 
@@ -26,6 +26,12 @@ def command_netlist(args):
         find_kit(pdk)
         path = netlist.build(args.cell, pdk)
         print(f"netlist {args.cell} on {pdk}: {path.relative_to(cells.ROOT)}")
+    return 0
+
+
+def command_benches(args):
+    for path in benches.build(args.cell):
+        print(f"bench {path.relative_to(cells.ROOT)}")
     return 0
 
 
@@ -98,6 +104,9 @@ def parser():
         sub.add_argument("cell")
         sub.add_argument("--pdk", required=True, help="sky130A, ihp-sg13g2, a list with commas, or both")
         sub.set_defaults(action=action)
+    sub = commands.add_parser("benches", help="render the bench decks of a cell from the templates in benches/")
+    sub.add_argument("cell")
+    sub.set_defaults(action=command_benches)
     sub = commands.add_parser("fit", help="sweep the kit's devices and fit the compact current equations")
     sub.add_argument("--pdk", required=True, help="sky130A, ihp-sg13g2, a list with commas, or both")
     sub.add_argument("--corners", default=",".join(("tt", "ss", "ff", "sf", "fs")), help="corners with commas")

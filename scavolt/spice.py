@@ -65,12 +65,14 @@ def run(deck, pdk="sky130A", corner="tt", vdd=0.9, temp=27, cell="p10t", netlist
         params=None, expect=(), name=None, timeout=600, root=cells.ROOT):
     """Run one of the project's own decks on a cell's netlist in its own folder under build/runs/.
 
-    The benches in benches/ are refused, because signoff sim and signoff run serve them.
+    The benches, their templates in benches/ and their decks in build/benches/, are refused, because signoff sim
+    and signoff run serve them.
     A seed draws one mismatch sample at tt. With cell None no netlist is included."""
     deck = Path(deck)
     if not deck.is_file():
         raise InputError(f"{deck}: deck not found")
-    if deck.resolve().parent == (Path(root) / "benches").resolve():
+    place = deck.resolve()
+    if place.parent == (Path(root) / "benches").resolve() or (Path(root) / "build" / "benches").resolve() in place.parents:
         raise InputError(f"{deck}: a bench deck runs through signoff sim or signoff run, not scavolt.spice")
     return run_text(deck.read_text(), name or deck.stem, deck, pdk, corner, vdd, temp, cell, netlist, seed, params,
                     expect, timeout, root)

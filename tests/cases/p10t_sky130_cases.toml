@@ -10,3 +10,23 @@ deck = "tests/cases/write_wrong_start.sp"
 [[bench]]
 name = "standby_without_bl"
 deck = "build/cases/standby_without_bl.sp"
+
+# The typed decks that the templates replaced, which must give the same figures
+
+[[bench]]
+name = "typed_hold"
+deck = "tests/cases/typed/hold.sp"
+post = "python3 benches/snm.py hsnm"
+
+[[bench]]
+name = "typed_read"
+deck = "tests/cases/typed/read.sp"
+post = "python3 benches/snm.py rsnm"
+
+[[bench]]
+name = "typed_write"
+deck = "tests/cases/typed/write.sp"
+
+[[bench]]
+name = "typed_standby"
+deck = "tests/cases/typed/standby.sp"

@@ -2,19 +2,19 @@ P10T write sweep from the wrong state, a deliberate test deck
 
 * The nominal device supply vnominal, the end of every wordline sweep, comes from the kit's [spice] include
 
-* Bit being written, and whether WLPU and WLPD sit at their write levels before WL moves
+* Bit being written, and whether the assist lines sit at their write levels before WL moves
 .param data=0 assist=0
 
 * Cell in the write condition, BL holding the new data
 xdut bl rbl wl wlb wlpu wlpd rwl vdd 0 p10t
 vsupply vdd 0 {vdd}
-vnominal nominal 0 {vnominal}
 vbl bl 0 {data*vdd}
 vrbl rbl 0 {vdd}
 vrwl rwl 0 0
+vnominal nominal 0 {vnominal}
 
-* Row lines, WLPU with WL, WLB and WLPD as VDD minus WL
-* Past VDD they stay at their write levels, so only WL overdrives the gate
+* Row lines that differ between hold and write move with WL from their hold to their write
+* levels. Past VDD they stay at their write levels, so only WL overdrives the gate
 vwl wl 0 0
 bwlb wlb 0 v = max(v(vdd) - v(wl), 0)
 bwlpu wlpu 0 v = assist*v(vdd) + (1 - assist)*min(v(wl), v(vdd))
@@ -65,7 +65,7 @@ foreach mode 0 1
         let gap_mv = gap[0] * 1000
         echo $stem$bit$start = $&gap_mv
         set held = 0
-        * Under the assist only leakage holds Q, so a lost value only leaves out that figure
+        * Under the assist only leakage holds the stored node, so a lost value only leaves out that figure
         if $mode = 0
           echo Error: write bench: the cell does not hold the old value before writing $bit
         end

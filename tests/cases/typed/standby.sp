@@ -1,4 +1,4 @@
-P10T standby leakage
+P10T standby leakage, the typed deck that benches/standby.sp.j2 replaced
 
 * Cell holding 0, with its own sources
 xzero bl0 rbl0 wl0 wlb0 wlpu0 wlpd0 rwl0 vdd0 vss0 p10t

@@ -1,4 +1,4 @@
-P10T write margin by wordline sweep
+P10T write margin by wordline sweep, the typed deck that benches/write.sp.j2 replaced
 
 * The nominal device supply vnominal, the end of every wordline sweep, comes from the kit's [spice] include
 

@@ -1,4 +1,4 @@
-P10T hold butterfly
+P10T hold butterfly, the typed deck that benches/hold.sp.j2 replaced
 
 * Cell in the hold condition
 xdut bl rbl wl wlb wlpu wlpd rwl vdd 0 p10t

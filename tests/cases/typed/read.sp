@@ -1,4 +1,4 @@
-P10T read butterfly and read current
+P10T read butterfly and read current, the typed deck that benches/read.sp.j2 replaced
 
 * Cell in the read condition, RBL held at VDD
 xdut bl rbl wl wlb wlpu wlpd rwl vdd 0 p10t

@@ -1,6 +1,6 @@
 # scavolt
 
-scavolt sizes, measures, draws and signs off low-voltage SRAM bitcells on two open PDKs, SKY130 (`--pdk sky130A`) and IHP SG13G2 (`--pdk ihp-sg13g2`). Its central block is the ten-transistor low-leakage P10T cell, specified at 0.9 V and 27 C. The cell is drawn as one kit-neutral xschem schematic (`cells/p10t.sch`) with the project's own nfet and pfet symbols, rendered for each kit with the kit's device names, units and the sizes in `cells/sizes/PDK/p10t.toml`, measured by the ngspice decks in `benches/`, and drawn by the project's own KLayout Python generator in `scavolt/layout/`.
+scavolt sizes, measures, draws and signs off low-voltage SRAM bitcells on two open PDKs, SKY130 (`--pdk sky130A`) and IHP SG13G2 (`--pdk ihp-sg13g2`). Its central block is the ten-transistor low-leakage P10T cell, specified at 0.9 V and 27 C. The cell is drawn as one kit-neutral xschem schematic (`cells/p10t.sch`) with the project's own nfet and pfet symbols, rendered for each kit with the kit's device names, units and the sizes in `cells/sizes/PDK/p10t.toml`, measured by ngspice decks that `make` renders from the jinja2 templates in `benches/` for each cell's description (`cells/p10t.toml`), and drawn by the project's own KLayout Python generator in `scavolt/layout/`.
 
 ## Set-up
 
@@ -15,9 +15,9 @@ Each builds the virtual environment `.venv` from PyPI with Debian's Python, `/us
 
 ## Tools
 
-scavolt needs these tools on `PATH`: ngspice, xschem, Magic, Netgen, KLayout and `signoff`, and the kits under `$PDK_ROOT`. It imports numpy, scipy, klayout and optuna (the search of `scavolt size`), and its tests use pytest. jinja2 comes with `scavolt views`, which is not built yet. spicelib is not used: `scavolt fit` reads the text tables that ngspice's `wrdata` writes, which needs no reader of raw files.
+scavolt needs these tools on `PATH`: ngspice, xschem, Magic, Netgen, KLayout and `signoff`, and the kits under `$PDK_ROOT`. It imports numpy, scipy, klayout, optuna (the search of `scavolt size`) and jinja2 (the bench templates), and its tests use pytest. spicelib is not used: `scavolt fit` reads the text tables that ngspice's `wrdata` writes, which needs no reader of raw files.
 
-`signoff` is the project's sign-off, and the project needs it. It runs the kit's DRC deck (and Magic's full rules on SKY130), LVS with Magic and netgen, extraction with Magic, every specification row on the extracted netlists at the five corners, the 40-sample Monte Carlo rows at tt, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met or not built yet. No release is cut while that list holds a row. The bench decks in `benches/` run only through `signoff sim` and `signoff run`, in the tests too. The project's own runner, `scavolt.spice`, serves only its own decks, such as the transient second opinion of the tests.
+`signoff` is the project's sign-off, and the project needs it. It runs the kit's DRC deck (and Magic's full rules on SKY130), LVS with Magic and netgen, extraction with Magic, every specification row on the extracted netlists at the five corners, the 40-sample Monte Carlo rows at tt, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met or not built yet. No release is cut while that list holds a row. The bench decks, rendered into `build/benches/CELL/`, run only through `signoff sim` and `signoff run`, in the tests too. The project's own runner, `scavolt.spice`, serves only its own decks, such as the transient second opinion of the tests.
 
 LVS on both kits is Magic and netgen through `signoff`. The specification asks for the KLayout LVS deck on SG13G2, and that deck is not run by `signoff`. The item stays open as a `tool:` row of `signoff/pending` until the kit's KLayout deck runs on the SG13G2 layouts as the stand-in check.
 
@@ -29,6 +29,7 @@ sky130A is built through sign-off. SG13G2 is built on the schematic: it has size
 
 | command | what it does |
 |---|---|
+| `scavolt benches CELL` | renders the bench decks of the cell from `benches/*.sp.j2` into `build/benches/CELL/`, all or none |
 | `scavolt netlist CELL --pdk P` | netlists `cells/CELL.sch` with xschem and writes `build/P/netlist/CELL.spice` |
 | `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area |
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
