@@ -1,6 +1,8 @@
 """Bitcell layout"""
 
 import klayout.db as db
+import re
+
 import pytest
 
 from scavolt import cells, layout
@@ -127,7 +129,10 @@ def test_unknown_cell_is_refused(project):
 def test_ports_unlike_the_drawing_fail(project):
     print("checking a cell description whose ports differ from the drawn ones")
     path = project / "cells" / "p10t.toml"
-    path.write_text(path.read_text().replace('"VDD", "VSS"]', '"VDD", "VSS", "BLB"]', 1))
+    text = path.read_text().replace('"VDD", "VSS"]', '"VDD", "VSS", "BLB"]', 1)
+    text = re.sub(r'(?m)^BL = "vdd"$', 'BL = "vdd"\nBLB = "vdd"', text)
+    text = re.sub(r'(?m)^BL = "data"$', 'BL = "data"\nBLB = "notdata"', text)
+    path.write_text(text)
     with pytest.raises(InputError, match="differ from those the layout draws"):
         layout.draw("p10t", "sky130A", project)
 
