@@ -230,13 +230,14 @@ def load(cell, pdk, path=None, root=cells.ROOT):
     kit = find_kit(pdk)
     fits = fit.load(fit.committed(pdk, "tt", root))
     devices = {}
-    if sorted(entry) != sorted(evaluate.DEVICES):
-        _fail(path, f"space.{cell}.{pdk}", f"expected the devices {', '.join(evaluate.DEVICES)}, found {', '.join(entry)}")
+    kinds = {device.name: device.kind for device in evaluate.devices(cell, pdk, root)}
+    if sorted(entry) != sorted(kinds):
+        _fail(path, f"space.{cell}.{pdk}", f"expected the devices {', '.join(kinds)}, found {', '.join(entry)}")
     for device, sizes in entry.items():
         where = f"space.{cell}.{pdk}.{device}"
         if not isinstance(sizes, dict) or sorted(sizes) != ["l", "w"]:
             _fail(path, where, "expected w and l")
-        table_ = fits["devices"][evaluate.DEVICES[device]]["parameters"]
+        table_ = fits["devices"][kinds[device]]["parameters"]
         devices[device] = (_range(path, f"{where}.w", sizes["w"], kit.min_width_um, max(table_["widths"]), grid),
                            _range(path, f"{where}.l", sizes["l"], kit.min_length_um, max(table_["lengths"]), grid))
     return Spec(path, float(vdd), float(temp), dict(search), targets, found, devices, grid)
@@ -359,16 +360,16 @@ def corner_goals(spec, guards):
             for target in spec.targets if target.kind == "corner" and not target.stretch for corner in target.corners]
 
 
-def _work(pdk, sizes, figures, goals, draws, seed, sample, root):
+def _work(pdk, sizes, figures, goals, draws, seed, sample, root, cell="p10t"):
     """Figures at each corner and, where every binding corner goal holds, the equations' Monte Carlo."""
     if figures is None:
-        figures = {corner: {name: float(value) for name, value in evaluate.figures(pdk, corner, sizes, root).items()}
+        figures = {corner: {name: float(value) for name, value in evaluate.figures(pdk, corner, sizes, root, cell).items()}
                    for corner in CORNERS}
     holds = all((figures[corner][name] >= need) if bound == "min" else (figures[corner][name] <= need)
                 for _, name, bound, corner, need in goals)
     sampled = None
     if sample and holds:
-        draw = evaluate.monte_carlo(pdk, draws=draws, seed=seed, sizes=sizes, root=root)
+        draw = evaluate.monte_carlo(pdk, draws=draws, seed=seed, sizes=sizes, root=root, cell=cell)
         sampled = {name: evaluate.statistics(draw[name]) for name in SAMPLED}
     return figures, sampled
 
@@ -402,7 +403,7 @@ class Evaluator:
                 jobs.append(None)
                 continue
             jobs.append(self.pool.submit(_work, self.pdk, sizes, known[0] if known else None, goals,
-                                         search["draws"], search["draw_seed"], self.sample, self.root))
+                                         search["draws"], search["draw_seed"], self.sample, self.root, self.cell))
         trials = []
         for sizes, job, number in zip(batch, jobs, numbers or [0] * len(batch)):
             if job is not None:

@@ -130,7 +130,7 @@ def test_committed_run_agrees(capsys):
 
 def test_read_current_against_a_hand_solution():
     say("read current at tt: the evaluator against the two-device stack solved by brentq from the fit")
-    sizes = cells.sizes("p10t", "sky130A", list(evaluate.DEVICES))
+    sizes = cells.sizes("p10t", "sky130A", [device.name for device in evaluate.devices("p10t", "sky130A")])
     table = fit.load(fit.committed("sky130A", "tt"))["devices"]["nfet"]["parameters"]
     vdd = 0.9
 
@@ -148,7 +148,7 @@ def test_read_current_against_a_hand_solution():
 
 def test_inverter_against_a_hand_solution():
     say("QB at Q = 0.45 V at tt: the evaluator against brentq on PM2 and MN5")
-    sizes = cells.sizes("p10t", "sky130A", list(evaluate.DEVICES))
+    sizes = cells.sizes("p10t", "sky130A", [device.name for device in evaluate.devices("p10t", "sky130A")])
     content = fit.load(fit.committed("sky130A", "tt"))["devices"]
     vdd, q = 0.9, 0.45
 
@@ -158,7 +158,7 @@ def test_inverter_against_a_hand_solution():
         return up - down
 
     hand = optimize.brentq(balance, 0.0, vdd, xtol=1e-12)
-    found = float(evaluate.inverter_qb(evaluate.load_cell("sky130A", "tt"), np.array([[q]]))[0, 0])
+    found = float(evaluate.forced(evaluate.load_cell("sky130A", "tt"), "hold", {"Q": np.array([[q]])})["QB"][0, 0])
     say(f"  QB = {found * 1e3:.3f} mV from the evaluator, {hand * 1e3:.3f} mV by hand")
     assert found == pytest.approx(hand, abs=2e-4)
 
@@ -203,7 +203,8 @@ def test_nfet_current_rises_with_width_between_grid_widths():
 def test_read_current_between_grid_widths_against_ngspice():
     say("iread at ss with MN6 at 0.52 um and MN1 at 0.47 um, both between grid widths, against signoff sim")
     case = ROOT / "tests" / "cases" / "p10t_read_stack_052_047.spice"
-    sizes = {name: (0.42, 0.15) for name in evaluate.DEVICES} | {"MN6": (0.52, 0.15), "MN1": (0.47, 0.15)}
+    sizes = ({device.name: (0.42, 0.15) for device in evaluate.devices("p10t", "sky130A")}
+             | {"MN6": (0.52, 0.15), "MN1": (0.47, 0.15)})
     assert "XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W=0.52" in case.read_text()
     assert "XMN1 NRD QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.47" in case.read_text()
     run = signoff_sim("read_stack_052_047_ss", ["read"], corner="ss", netlist=case)

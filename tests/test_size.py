@@ -301,7 +301,7 @@ def test_sizer_refuses_bad_requests(capsys, words, message):
 def test_candidate_netlist_matches_the_rendered_one():
     say("netlist.render with the committed sizes given gives the devices of the rendered netlist")
     text = netlist.xschem_netlist("p10t")
-    sizes = cells.sizes("p10t", "sky130A", list(size.evaluate.DEVICES))
+    sizes = cells.sizes("p10t", "sky130A", [device.name for device in size.evaluate.devices("p10t", "sky130A")])
     committed = netlist.render("p10t", "sky130A", text).splitlines()[1:]
     given = netlist.render("p10t", "sky130A", text, sizes=sizes).splitlines()[1:]
     assert committed == given

@@ -68,7 +68,13 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.4 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+
+## Equations
+
+`scavolt.evaluate` computes every figure of a cell from the fits without ngspice. It reads the devices (type, terminals, width and length) from the cell's rendered schematic netlist and the levels from its description, so the same code serves any cell. The inner nets are solved by Newton's method on the compact currents, vectorised over sweep points and mismatch draws. A solve that does not converge raises an error and returns no value. The butterflies force one stored node and solve the rest. The write margin is the wordline level at which no stable state with the old value is left, found by bisection in 11 steps. Leakage is summed over the sources at VDD at each stable hold state, and the read current is taken at the cell's own state with the read node at 0.
+
+On the P10T cell the generic evaluator agrees with the hand-written one that it replaced within 0.03 % at the five corners of both kits (the read current at fs on sky130A, 1.8894 against 1.8888 uA, now taken at the cell's own state). `tools/evaluator_speed.py` times all figures of the cell at tt on sky130A, five calls of the equations against two runs of `signoff sim ... hold read write standby --corner tt --samples 0 -j 1`. On 25 December 2026 it gave 51.3 ms against 6.24 s, 122 times faster, where at least 100 times is asked.
 
 ## Sizing
 
