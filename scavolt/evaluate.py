@@ -156,13 +156,6 @@ def devices(cell, pdk, root=cells.ROOT):
     return list(read_netlist(cell, pdk, root)[1])
 
 
-def __getattr__(name):
-    # Keep DEVICES for older callers
-    if name == "DEVICES":
-        return {device.name: device.kind for device in devices("p10t", "sky130A")}
-    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
-
-
 def _stamp(path):
     """A file's path with its time and size, so that a cache sees when the file changes."""
     status = Path(path).stat()
@@ -452,9 +445,8 @@ def levels(cell, mode, data=0):
 def moving(cell):
     """Row lines whose write level differs from their hold level, each with its write level."""
     hold, write = cell.table["control"]["hold"], cell.table["control"]["write"]
-    rows = cell.table.get("rows", list(write))
     return {port: write[port] for port in write
-            if port in rows and write[port] in ("vdd", "0") and _voltage(hold[port], 0) != _voltage(write[port], 0)}
+            if port in cell.table["rows"] and write[port] in ("vdd", "0") and _voltage(hold[port], 0) != _voltage(write[port], 0)}
 
 
 def write_levels(cell, wordline, data):

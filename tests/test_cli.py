@@ -4,8 +4,7 @@ import re
 
 import pytest
 
-from scavolt import cells, cli, netlist
-from scavolt.evaluate import DEVICES
+from scavolt import cells, cli, evaluate, netlist
 from scavolt.errors import InputError
 from scavolt.kits import kit
 
@@ -74,7 +73,7 @@ def test_render_gives_kit_devices_and_port_order():
     text = netlist.render("p10t", "sky130A", netlist.xschem_netlist("p10t"))
     lines = text.splitlines()
     assert lines[1] == ".subckt p10t BL RBL WL WLB WLPU WLPD RWL VDD VSS"
-    width, length = cells.sizes("p10t", "sky130A", list(DEVICES))["MN6"]
+    width, length = cells.sizes("p10t", "sky130A", [device.name for device in evaluate.devices("p10t", "sky130A")])["MN6"]
     assert f"XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W={width:g} L={length:g}" in text
     assert sum(line.startswith("X") for line in lines) == 10
 
