@@ -9,7 +9,7 @@ from conftest import ROOT, say
 from scavolt import evaluate
 from scavolt.errors import InputError
 
-PRESENT = ROOT / "tests" / "fixtures" / "evaluate" / "present_p10t.json"
+PRESENT = ROOT / "tests" / "cases" / "evaluate" / "present_p10t.json"
 
 
 # Reading the netlist

@@ -15,7 +15,6 @@ from scavolt.errors import InputError
 
 SPEC = ROOT / "spec" / "bitcell.toml"
 CASES = ROOT / "tests" / "cases" / "size"
-FIXTURES = ROOT / "tests" / "fixtures" / "size"
 LOCKS = {"sky130A": ROOT / "signoff" / "p10t_sky130.limits.toml",
          "ihp-sg13g2": ROOT / "signoff" / "p10t_sg13g2.limits.toml"}
 
@@ -232,23 +231,23 @@ WORDS = size.lock_words("p10t", "sky130A", ROOT)
 
 def test_status_of_a_run_that_meets_every_corner_row():
     say("read_status: a signoff sim table of five corners with every row met")
-    status = size.read_status(FIXTURES / "met" / "table.md", WORDS)
-    check = size.Check(None, FIXTURES, status, {})
+    status = size.read_status(CASES / "met" / "table.md", WORDS)
+    check = size.Check(None, CASES, status, {})
     assert size.rows_not_met(check, size.load("p10t", "sky130A", SPEC)) == []
     assert status["iread_ss"] == "met on the schematic (stretch)"
 
 
 def test_status_of_a_run_that_misses_a_row():
     say("read_status: the four benches at five corners on the cell without MN4, which misses wm at sf")
-    status = size.read_status(FIXTURES / "missed" / "table.md", WORDS)
-    check = size.Check(None, FIXTURES, status, {})
+    status = size.read_status(CASES / "missed" / "table.md", WORDS)
+    check = size.Check(None, CASES, status, {})
     assert size.rows_not_met(check, size.load("p10t", "sky130A", SPEC)) == ["wm"]
     assert status["wm"].startswith("missed")
 
 
 def test_row_that_a_run_does_not_report_is_not_met(tmp_path):
     say("corners_met: a table without the hsnm row counts hsnm as not met")
-    text = (FIXTURES / "met" / "table.md").read_text().splitlines()
+    text = (CASES / "met" / "table.md").read_text().splitlines()
     (tmp_path / "table.md").write_text("\n".join(line for line in text if not line.startswith("| hold static")) + "\n")
     check = size.Check(None, tmp_path, size.read_status(tmp_path / "table.md", WORDS), {})
     assert size.rows_not_met(check, size.load("p10t", "sky130A", SPEC)) == ["hsnm"]
@@ -258,7 +257,7 @@ def test_row_that_a_run_does_not_report_is_not_met(tmp_path):
 def test_garbled_or_missing_table_fails(tmp_path, damage):
     say(f"read_status: a table with {damage}")
     if damage == "columns":
-        text = (FIXTURES / "met" / "table.md").read_text().replace(" | mV | fs |", " | mV fs |", 1)
+        text = (CASES / "met" / "table.md").read_text().replace(" | mV | fs |", " | mV fs |", 1)
         (tmp_path / "table.md").write_text(text)
         with pytest.raises(size.SizeError, match=r"table\.md:3: expected 8 columns"):
             size.read_status(tmp_path / "table.md", WORDS)
@@ -274,7 +273,7 @@ def test_error_seen_is_signed_by_the_unsafe_side(bound, predicted, simulated, sh
     say(f"seen_errors: {predicted} predicted against {simulated} simulated on a row bounded by {bound}")
     target = size.Target("row", "hold.hsnm_mv", bound, 120.0, ("tt",))
     trial = size.Trial(1, {}, 11.0, {"tt": {"hsnm_mv": predicted}}, None)
-    check = size.Check(trial, FIXTURES, {}, {"row": {"tt": simulated}})
+    check = size.Check(trial, CASES, {}, {"row": {"tt": simulated}})
     assert size.seen_errors(check, small_spec(target))[("row", "tt")] == pytest.approx(share)
 
 
@@ -395,7 +394,7 @@ def test_infeasible_target_ends_with_the_best_candidate_and_writes_nothing(tmp_p
 def test_retarget_moves_only_the_guards_that_an_error_passed():
     say("retarget: hsnm 3 % high at fs against a 0.7 % guard moves to 3.7 %; 0.2 % high at tt leaves 0.3 %")
     trial = size.Trial(1, {}, 11.0, {"tt": {"hsnm_mv": 100.2}, "fs": {"hsnm_mv": 103.0}}, None)
-    check = size.Check(trial, FIXTURES, {}, {"hsnm": {"tt": 100.0, "fs": 100.0}})
+    check = size.Check(trial, CASES, {}, {"hsnm": {"tt": 100.0, "fs": 100.0}})
     guards = {("hsnm", "tt"): 0.003, ("hsnm", "fs"): 0.007}
     assert size.retarget(guards, [check], small_spec(HSNM)) == [("hsnm", "fs", pytest.approx(0.03))]
     assert guards == {("hsnm", "tt"): 0.003, ("hsnm", "fs"): pytest.approx(0.037)}
@@ -407,7 +406,7 @@ def test_sigma_target_rises_by_the_excess_seen(predicted, simulated, step):
     say(f"sigma_step: the equations at {predicted} sigma and ngspice at {simulated}")
     target = size.Target("hsnm_mc", "hold.hsnm_mv", "min", 0.0, ("tt",), samples=40, statistic="3sigma", sigmas=0.75)
     trial = size.Trial(1, {}, 11.0, {}, {"hsnm_mv": {"mean": 100.0, "sigma": 10.0, "3sigma": predicted * 10.0}})
-    check = size.Check(trial, FIXTURES, {}, {}, sampled={"hsnm_mc": {"mean": 100.0, "sigma": 10.0,
+    check = size.Check(trial, CASES, {}, {}, sampled={"hsnm_mc": {"mean": 100.0, "sigma": 10.0,
                                                                      "3sigma": simulated * 10.0}})
     assert size.sigma_step(check, target) == pytest.approx(step)
 
@@ -420,7 +419,7 @@ def test_missed_candidate_moves_the_targets_and_searches_again(tmp_path, monkeyp
     def tables(folder, config, netlist_path, bench_names, samples, corner, cores, root, say_):
         source = "samples" if samples else ("missed" if not calls else "met")
         calls.append((Path(folder).parent.parent.name, source))
-        found = CASES / "round_missed" if source == "missed" else FIXTURES / source
+        found = CASES / "round_missed" if source == "missed" else CASES / source
         say(f"  {Path(folder).relative_to(tmp_path)}: the tables of {found.relative_to(ROOT)}")
         (Path(folder) / "spec").mkdir(parents=True)
         for name in ("table.md", "values.csv"):
