@@ -1,6 +1,7 @@
 """Agreement of the equations with ngspice"""
 
 import csv
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -24,6 +25,35 @@ SAMPLED = {"hsnm_mc": "hsnm_mv", "wm_mc": "wm_mv"}
 
 class AgreementError(InputError):
     """A run's figures that can't be read."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Judgement:
+    """One figure of the equations against ngspice, judged once here; the table, the page and the exit status
+    all print this verdict.
+
+    A figure without a limit is shown as information. A missed figure names its pending item."""
+
+    row: str
+    place: str
+    predicted: float
+    simulated: float
+    limit: float | None = None
+    item: str = ""
+    words: str = ""
+    error: float = dataclasses.field(init=False)
+    missed: bool = dataclasses.field(init=False)
+
+    def __post_init__(self):
+        gap = error(self.predicted, self.simulated)
+        object.__setattr__(self, "error", gap)
+        object.__setattr__(self, "missed", self.limit is not None and gap > self.limit)
+
+    @property
+    def verdict(self):
+        if self.limit is None:
+            return "information"
+        return "miss" if self.missed else f"within {100 * self.limit:.3g} %"
 
 
 def worst(values, bound):
@@ -142,7 +172,8 @@ def sample_counts(pdk, root=cells.ROOT, cell="p10t"):
 
 
 def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
-    """Lines of the table and the misses, each a (pending item, text)."""
+    """The judgements of the corner and worst rows, the Monte Carlo statistics with their judgements, and the
+    misses, each a (pending item, text)."""
     find_kit(pdk)
     rows = limits(pdk, root)
     run = Path(run or default_run(pdk, root))
@@ -150,18 +181,15 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
     reported = read_worst(run / "table.md", rows)
     predicted = {corner: evaluate.figures(pdk, corner, root=root) for corner in CORNERS}
     stem = f"p10t_{find_kit(pdk).short}"
-    table, misses = [], []
+    table = []
 
     # Each corner of the judged rows, then the information rows
     for name, figure in {**JUDGED, **INFORMATION}.items():
         for corner, value in sorted(simulated.get(name, {}).items(), key=lambda item: CORNERS.index(item[0])):
             guess = predicted[corner][figure]
-            miss = name in JUDGED and error(guess, value) > LIMIT
-            table.append((name, corner, guess, value, error(guess, value), "miss" if miss else
-                          ("information" if name in INFORMATION else "within 15 %")))
-            if miss:
-                misses.append((f"scavolt:agreement:{stem}_{corner}_{name}",
-                               f"{name} at {corner}: {guess:.2f} predicted, {value:.2f} simulated"))
+            table.append(Judgement(name, corner, guess, value, LIMIT if name in JUDGED else None,
+                                   f"scavolt:agreement:{stem}_{corner}_{name}",
+                                   f"{name} at {corner}: {guess:.2f} predicted, {value:.2f} simulated"))
 
     # Worst case of each judged row, by worst() on the equations and by signoff on the run
     for name, figure in JUDGED.items():
@@ -170,12 +198,9 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
         if name not in reported:
             raise AgreementError(f"{run / 'table.md'}: signoff reports no worst value of row {name}")
         place, value = reported[name]
-        miss = error(guess, value) > LIMIT
-        table.append((f"{name} worst", f"{where} / {place}", guess, value, error(guess, value),
-                      "miss" if miss else "within 15 %"))
-        if miss:
-            misses.append((f"scavolt:agreement:{stem}_worst_{name}",
-                           f"worst {name}: {guess:.2f} predicted at {where}, {value:.2f} simulated at {place}"))
+        table.append(Judgement(f"{name} worst", f"{where} / {place}", guess, value, LIMIT,
+                               f"scavolt:agreement:{stem}_worst_{name}",
+                               f"worst {name}: {guess:.2f} predicted at {where}, {value:.2f} simulated at {place}"))
 
     # Mismatch statistics at tt
     statistics = []
@@ -189,15 +214,17 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
             mean, sigma = sampled[name]
             simulated_stats = {"mean": mean, "sigma": sigma, "3sigma": mean - 3 * sigma}
             bound = sigma_limit(counts[name], draws)
-            statistics.append((name, guess, simulated_stats, bound))
-            if error(guess["3sigma"], simulated_stats["3sigma"]) > LIMIT:
-                misses.append((f"scavolt:agreement:{stem}_mc_{name}",
-                               f"{name} mean less 3 sigma: {guess['3sigma']:.2f} predicted, "
-                               f"{simulated_stats['3sigma']:.2f} simulated"))
-            if error(guess["sigma"], sigma) > bound:
-                misses.append((f"scavolt:agreement:{stem}_{name}_sigma",
-                               f"{name} sigma: {guess['sigma']:.2f} predicted, {sigma:.2f} simulated, "
-                               f"{100 * error(guess['sigma'], sigma):.1f} % apart against {100 * bound:.1f} %"))
+            judged = [
+                Judgement(name, "mean-3s", guess["3sigma"], simulated_stats["3sigma"], LIMIT,
+                          f"scavolt:agreement:{stem}_mc_{name}",
+                          f"{name} mean less 3 sigma: {guess['3sigma']:.2f} predicted, "
+                          f"{simulated_stats['3sigma']:.2f} simulated"),
+                Judgement(name, "sigma", guess["sigma"], sigma, bound, f"scavolt:agreement:{stem}_{name}_sigma",
+                          f"{name} sigma: {guess['sigma']:.2f} predicted, {sigma:.2f} simulated, "
+                          f"{100 * error(guess['sigma'], sigma):.1f} % apart against {100 * bound:.1f} %")]
+            statistics.append((name, guess, simulated_stats, bound, judged))
+    misses = [(judged.item, judged.words) for judged in table + [one for entry in statistics for one in entry[4]]
+              if judged.missed]
     return table, statistics, misses
 
 
@@ -211,37 +238,37 @@ def render(pdk, table, statistics, draws):
     """The table as text lines for the terminal."""
     lines = [f"agreement of p10t on {pdk}, equations against the schematic run", "",
              f"{'row':<18} {'corner':<10} {'predicted':>10} {'simulated':>10} {'error':>8}  verdict"]
-    for name, corner, guess, value, gap, verdict in table:
-        lines.append(f"{name:<18} {corner:<10} {guess:>10.2f} {value:>10.2f} {100 * gap:>7.1f}%  {verdict}")
+    for judged in table:
+        lines.append(f"{judged.row:<18} {judged.place:<10} {judged.predicted:>10.2f} {judged.simulated:>10.2f} "
+                     f"{100 * judged.error:>7.1f}%  {judged.verdict}")
     if statistics:
         lines += ["", f"{draws} draws of the equations against the samples of ngspice at tt",
                   f"{'row':<10} {'':<10} {'mean':>9} {'sigma':>9} {'mean-3s':>9}"]
-        for name, guess, simulated, _ in statistics:
+        for name, guess, simulated, *_ in statistics:
             for side, values in (("predicted", guess), ("simulated", simulated)):
                 lines.append(f"{name:<10} {side:<10} {values['mean']:>9.2f} {values['sigma']:>9.2f} {values['3sigma']:>9.2f}")
         lines.append("")
-        for name, guess, simulated, bound in statistics:
-            for key, limit in (("3sigma", LIMIT), ("sigma", bound)):
-                gap = error(guess[key], simulated[key])
-                verdict = "miss" if gap > limit else f"within {100 * limit:.1f} %"
-                lines.append(f"{name:<10} {'mean-3s' if key == '3sigma' else 'sigma':<10} error {100 * gap:>5.1f}%  {verdict}")
+        for *_, judgements in statistics:
+            for judged in judgements:
+                lines.append(f"{judged.row:<10} {judged.place:<10} error {100 * judged.error:>5.1f}%  {judged.verdict}")
     return lines
 
 
-def rst(results, command):
-    """doc/agreement.rst from the results of each kit."""
+def rst(results, command, notes):
+    """doc/agreement.rst from the results of each kit, ending with the hand-written notes."""
     lines = ["Agreement of the equations", "==========================", "",
              f"This page is generated by ``{command}`` from the schematic run of ``make schematic`` "
              "(``signoff sim`` at the five corners and 40 samples at tt). It compares the figures of the "
              "compact equations with ngspice for the P10T cell at its committed sizes. A row is judged within "
-             f"{100 * LIMIT:.0f} % of ngspice, and leakage and read current are shown as information.", ""]
+             f"{100 * LIMIT:.0f} % of ngspice, and leakage and read current are shown as information. The last "
+             f"section is copied from ``{notes.name}``, which is written by hand.", ""]
     for pdk, (table, statistics, misses, draws) in results.items():
         title = f"P10T on {pdk}"
         lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - Row", "     - Corner", "     - Predicted", "     - Simulated", "     - Error", "     - Verdict"]
-        for name, corner, guess, value, gap, verdict in table:
-            lines += [f"   * - {name}", f"     - {corner}", f"     - {guess:.2f}", f"     - {value:.2f}",
-                      f"     - {100 * gap:.1f} %", f"     - {verdict}"]
+        for judged in table:
+            lines += [f"   * - {judged.row}", f"     - {judged.place}", f"     - {judged.predicted:.2f}",
+                      f"     - {judged.simulated:.2f}", f"     - {100 * judged.error:.1f} %", f"     - {judged.verdict}"]
         lines.append("")
         if statistics:
             lines += [f"{draws} draws of the equations against the 40 samples of ngspice at tt. Mean less three "
@@ -249,16 +276,20 @@ def rst(results, command):
                       f"two estimates together ({100 * statistics[0][3]:.1f} %).", "",
                       ".. list-table::", "   :header-rows: 1", "",
                       "   * - Row", "     - Source", "     - Mean", "     - Sigma", "     - Mean less 3 sigma"]
-            for name, guess, simulated, _ in statistics:
+            for name, guess, simulated, _, judgements in statistics:
                 for side, values in (("equations", guess), ("ngspice", simulated)):
                     lines += [f"   * - {name}", f"     - {side}", f"     - {values['mean']:.2f}",
                               f"     - {values['sigma']:.2f}", f"     - {values['3sigma']:.2f}"]
-                lines += [f"   * - {name}", "     - error", "     - ",
-                          f"     - {100 * error(guess['sigma'], simulated['sigma']):.1f} %",
-                          f"     - {100 * error(guess['3sigma'], simulated['3sigma']):.1f} %"]
+                judged = {one.place: one for one in judgements}
+                lines += [f"   * - {name}", "     - error", "     - ", f"     - {100 * judged['sigma'].error:.1f} %",
+                          f"     - {100 * judged['mean-3s'].error:.1f} %",
+                          f"   * - {name}", "     - verdict", "     - ", f"     - {judged['sigma'].verdict}",
+                          f"     - {judged['mean-3s'].verdict}"]
             lines.append("")
         lines += ["Misses: " + (", ".join(f"``{item}``" for item, _ in misses) if misses else "none") + ".", ""]
-    return "\n".join(lines)
+    if not notes.is_file():
+        raise AgreementError(f"{notes}: the hand-written notes of the agreement page are missing")
+    return "\n".join(lines) + "\n" + notes.read_text()
 
 
 def main(pdks, run=None, draws=1000, document=None, root=cells.ROOT):
@@ -277,7 +308,7 @@ def main(pdks, run=None, draws=1000, document=None, root=cells.ROOT):
         command = f"scavolt agree p10t --pdk {','.join(pdks)} --samples {draws} --doc {document}"
         target = Path(document)
         spare = target.with_suffix(".rst.new")
-        spare.write_text(rst(results, command))
+        spare.write_text(rst(results, command, Path(root) / "doc" / "agreement_notes.rst"))
         spare.replace(target)
     if unlisted:
         print(f"scavolt agree: {len(unlisted)} miss not listed in signoff/pending: {', '.join(unlisted)}", file=sys.stderr)

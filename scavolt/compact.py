@@ -42,9 +42,21 @@ def threshold(p, vds, vsb):
 
 
 def core(p, w, l, vgs, vds, vsb):
-    """Drain-current magnitude in A for parameters already at the point's geometry.
+    """Current magnitude in A into the drain of a device whose source is its lower end, for parameters already
+    at the point's geometry: the channel and the drain junction, as the sweeps measure it.
 
     Voltages are magnitudes, so a pfet takes -vgs, -vds and vbs as vsb."""
+    return channel(p, w, l, vgs, vds, vsb) + junction(p, vds + vsb)
+
+
+def junction(p, reverse):
+    """Current magnitude in A through one junction reverse-biased by a voltage, where ngspice puts its minimum
+    conductance."""
+    return p["gleak"] * reverse
+
+
+def channel(p, w, l, vgs, vds, vsb):
+    """Channel current magnitude in A from drain to source, which vanishes where the two meet."""
     ut = THERMAL_VOLTAGE
     body = np.sqrt(PHI + vsb) - math.sqrt(PHI)
     slope = p["n"] - p["nb"] * body + p["ng"] * vgs
@@ -66,8 +78,8 @@ def core(p, w, l, vgs, vds, vsb):
     edge = (2 * p["n_edge"] * p["kp_edge"] * (w / l) * ut * ut
             * (_softplus(edge_pinch / (2 * ut)) ** 2 - _softplus((edge_pinch - vds) / (2 * ut)) ** 2))
 
-    # Leakage floor: a width-scaled part that saturates with the drain, and a conductance across the drain junction
-    leak = p["floor"] * w * (1 - np.exp(-vds / ut)) + p["gleak"] * (vds + vsb)
+    # Leakage floor, width-scaled, that saturates with the drain
+    leak = p["floor"] * w * (1 - np.exp(-vds / ut))
     return (specific * (forward - reverse) + edge) * modulation / degrade + leak
 
 

@@ -287,7 +287,10 @@ def _layout(owners, weights, terminals, polarity, chosen):
 
 class Cell:
     """A cell's devices at one corner, with the weighted parameters of the grid geometries around each device,
-    one row per mismatch draw."""
+    one row per mismatch draw.
+
+    The topology lists each device's channel, then the junctions from its drain and source to its body, each a
+    branch of its own that starts at the junction's diffusion and ends at the body."""
 
     def __init__(self, name, table, ports, devices, parameters, draws=1, iterations=ITERATIONS):
         self.name, self.table, self.ports, self.devices = name, table, list(ports), list(devices)
@@ -297,10 +300,22 @@ class Cell:
             nets += [net for net in (device.drain, device.gate, device.source, device.body) if net not in nets]
         self.nets = nets
         self.index = {net: place for place, net in enumerate(nets)}
-        self.topology = tuple((self.index[d.drain], self.index[d.gate], self.index[d.source], self.index[d.body])
-                              for d in devices)
-        self.terminals = np.array(self.topology)
+        channels = tuple((self.index[d.drain], self.index[d.gate], self.index[d.source], self.index[d.body])
+                         for d in devices)
+        self.terminals = np.array(channels)
         self.polarity = np.array([1.0 if d.kind == "nfet" else -1.0 for d in devices])[:, None, None]
+
+        # Junctions of each diffusion that is not tied to its body, with the blended conductance of the device
+        junctions, conductance = [], []
+        for place, device in enumerate(devices):
+            blended = compact.blend([(weight, values["gleak"]) for weight, values in parameters[device.name]])
+            for end in (channels[place][0], channels[place][2]):
+                if end != channels[place][3]:
+                    body = channels[place][3]
+                    junctions.append((end, body, body, body))
+                    conductance.append(float(blended))
+        self.topology = channels + tuple(junctions)
+        self.conductance = np.array(conductance)[:, None, None]
 
         # Stack parameters, one row per grid geometry
         owners, weights, rows = [], [], []
@@ -350,12 +365,39 @@ class Cell:
         return found
 
     def currents(self, chosen, voltages, moved=None, step=STEP):
-        """Current from drain to source of the chosen devices at the voltages of every net, shape
-        (1 + raised, devices, draws, points).
+        """Current from drain to source of the chosen branches, channels and junctions, at the voltages of every
+        net, shape (1 + raised, branches, draws, points).
 
-        moved, shape (raised, devices), names for each further copy the net that is raised by step on
-        each device. The copies keep the orientation of the first, so a device whose drain and source
+        moved, shape (raised, branches), names for each further copy the net that is raised by step on
+        each branch. The copies keep the orientation of the first, so a device whose drain and source
         meet is not turned round by the step."""
+        count = len(self.devices)
+        if max(chosen) < count:
+            return self._channels(chosen, voltages, moved, step)
+        split = self._groups.get(("split", chosen))
+        if split is None:
+            order = np.array(chosen)
+            split = (np.flatnonzero(order < count), tuple(int(place) for place in order[order < count]),
+                     np.flatnonzero(order >= count), np.array([self.topology[place][:3:2] for place in order[order >= count]]),
+                     self.conductance[order[order >= count] - count])
+            self._groups[("split", chosen)] = split
+        places, devices, joins, ends, conductance = split
+        raised = 0 if moved is None else len(moved)
+        found = np.empty((1 + raised, len(chosen)) + voltages.shape[1:])
+        if devices:
+            found[:, places] = self._channels(devices, voltages, None if moved is None else np.asarray(moved)[:, places],
+                                              step)
+
+        # A junction is a conductance from its diffusion to its body
+        found[0, joins] = conductance * (voltages[ends[:, 0]] - voltages[ends[:, 1]])
+        if raised:
+            shift = np.asarray(moved)[:, joins]
+            found[1:, joins] = found[0, joins] + conductance * step * (
+                (shift == ends[:, 0]).astype(float) - (shift == ends[:, 1]))[..., None, None]
+        return found
+
+    def _channels(self, chosen, voltages, moved=None, step=STEP):
+        """Current from drain to source of the chosen channels, as currents() gives it."""
         group = self._group(chosen)
         terminals = voltages[group["terminals"]]
         drain, source = terminals[:, 0], terminals[:, 2]
@@ -369,8 +411,8 @@ class Cell:
         drain, gate, source, body = (terminals[:, :, place] for place in range(4))
         drain_end = np.where(turned, source, drain)
         source_end = np.where(turned, drain, source)
-        parts = compact.core(group["parameters"], group["widths"], group["lengths"], polarity * (gate - source_end),
-                             polarity * (drain_end - source_end), polarity * (source_end - body))
+        parts = compact.channel(group["parameters"], group["widths"], group["lengths"], polarity * (gate - source_end),
+                                polarity * (drain_end - source_end), polarity * (source_end - body))
         sign = np.where(turned, -polarity, polarity)
         if group["simple"]:
             return sign * parts
@@ -633,7 +675,7 @@ def _solve_block(cell, voltages, block, low, high, tolerance):
         flows = np.tensordot(incidence, current, axes=(1, 1))
         through = np.maximum(np.tensordot(np.abs(incidence), np.abs(current[0]), axes=(1, 0)), TINY)
 
-        # Hold a net against a bound that its current pushes it into, where the model's leakage jumps
+        # Hold a net against a bound that its current pushes it into
         pinned = (((high[..., columns] - guess <= tolerance) & (flows[:, 0] > 0))
                   | ((guess - low[..., columns] <= tolerance) & (flows[:, 0] < 0)))
         balance = np.where(pinned, 0.0, flows[:, 0])
@@ -653,8 +695,8 @@ def _solve_block(cell, voltages, block, low, high, tolerance):
         with np.errstate(divide="ignore", invalid="ignore"):
             scale = np.minimum(1.0, LIMIT / size)
 
-            # Stop short of a bound, because a channel whose ends meet there turns round and its leakage jumps,
-            # unless the net is about to settle against it
+            # Stop short of a bound, where a channel whose ends meet turns round, unless the net is about to
+            # settle against it
             room = np.where(step > 0, high[..., columns] - guess, guess - low[..., columns])
             bounded = (np.abs(step) * scale > 0.9 * room) & (room > 0)
             reach = np.where(room > 100 * tolerance, 0.9 * room, room)

@@ -21,10 +21,14 @@ REGIONS = ("off", "weak", "moderate", "strong")
 COLUMNS = ["w_um", "l_um", "vgs", "vds", "vbs", "id_sim", "id_fit"]
 FOLDER = Path("tests") / "cases" / "fit"
 
-# Geometries swept on each kit, in um. On sky130A each sits at the lower edge of one of the kit's
-# model bins, because the bins' parameters do not join up and a table that spans an edge is wrong.
+# Geometries swept on each kit, in um. The sky130A models are binned at widths of 0.42, 0.55, 1.0 and 3.0 um
+# and lengths of 0.15, 0.18, 0.25 and 0.5 um, and the bins' parameters do not join up (the ff nfet steps by
+# 15 % at 0.55 um). A width between two grid widths must therefore not cross an edge, so 0.545 and 0.995 um,
+# the last widths of their bins on the kit's 5 nm grid, are swept as well. The lengths between 0.15 and 0.25 um
+# still cross the edges at 0.18 and 0.25 um.
 GRID = {
-    "sky130A": {"widths": (0.42, 0.55, 0.64, 0.84, 1.0, 1.26, 1.68, 2.0), "lengths": (0.15, 0.18, 0.25, 0.45)},
+    "sky130A": {"widths": (0.42, 0.545, 0.55, 0.64, 0.84, 0.995, 1.0, 1.26, 1.68, 2.0),
+                "lengths": (0.15, 0.18, 0.25, 0.45)},
     "ihp-sg13g2": {"widths": (0.15, 0.22, 0.3, 0.45, 0.6, 1.0, 1.5, 2.0), "lengths": (0.13, 0.2, 0.39)},
 }
 

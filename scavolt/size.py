@@ -304,13 +304,13 @@ def key(sizes):
     return tuple(sorted((device, round(w, 6), round(l, 6)) for device, (w, l) in sizes.items()))
 
 
-def _discounted(target, value, guard):
+def _discounted(bound, value, guard):
     """A value as the equations' error could leave it, so that its limit holds where the guarded target does."""
-    return value / (1 + guard) if target.bound == "min" else value / (1 - guard)
+    return value / (1 + guard) if bound == "min" else value / (1 - guard)
 
 
-def _short(target, value, limit, scale):
-    gap = (limit - value) if target.bound == "min" else (value - limit)
+def _short(bound, value, limit, scale):
+    gap = (limit - value) if bound == "min" else (value - limit)
     return max(gap, 0.0) / scale
 
 
@@ -324,10 +324,11 @@ def assess(spec, trial, guards, sigmas):
             if any(corner not in trial.figures for corner in target.corners):
                 continue
             values = {corner: trial.figures[corner][target.name] for corner in target.corners}
-            guarded = {corner: _discounted(target, value, guards[(target.row, corner)]) for corner, value in values.items()}
+            guarded = {corner: _discounted(target.bound, value, guards[(target.row, corner)])
+                       for corner, value in values.items()}
             corner, seen = agree.worst(guarded, target.bound)
             raw, need = values[corner], goal(target, guards[(target.row, corner)])
-            gap = _short(target, seen, target.limit, scale)
+            gap = _short(target.bound, seen, target.limit, scale)
             margins.append((seen - target.limit) / scale if target.bound == "min" else (target.limit - seen) / scale)
         elif target.kind == "statistic":
             if trial.sampled is None:
@@ -335,10 +336,10 @@ def assess(spec, trial, guards, sigmas):
             stats = trial.sampled[target.name]
             corner, raw = "tt", stats["3sigma"]
             need = target.limit + sigmas[target.row] * stats["sigma"]
-            gap = _short(target, raw, need, max(stats["sigma"], 1e-9))
+            gap = _short(target.bound, raw, need, max(stats["sigma"], 1e-9))
         elif target.kind == "area":
             corner, raw, need = "", trial.area, goal(target, guards[(target.row, "")])
-            gap = _short(target, raw, need, scale)
+            gap = _short(target.bound, raw, need, scale)
         else:
             continue
         trial.worst[target.row] = (corner, raw, need)
@@ -355,18 +356,19 @@ def assess(spec, trial, guards, sigmas):
 
 
 def corner_goals(spec, guards):
-    """(row, figure, bound, corner, goal) of each binding corner target, for a worker to judge before its draws."""
-    return [(target.row, target.name, target.bound, corner, goal(target, guards[(target.row, corner)]))
+    """(figure, bound, corner, limit, guard) of each binding corner target, for a worker to judge before its draws."""
+    return [(target.name, target.bound, corner, target.limit, guards[(target.row, corner)])
             for target in spec.targets if target.kind == "corner" and not target.stretch for corner in target.corners]
 
 
 def _work(pdk, sizes, figures, goals, draws, seed, sample, root, cell="p10t"):
-    """Figures at each corner and, where every binding corner goal holds, the equations' Monte Carlo."""
+    """Figures at each corner and, where every binding corner goal holds as assess() judges it, the equations'
+    Monte Carlo."""
     if figures is None:
         figures = {corner: {name: float(value) for name, value in evaluate.figures(pdk, corner, sizes, root, cell).items()}
                    for corner in CORNERS}
-    holds = all((figures[corner][name] >= need) if bound == "min" else (figures[corner][name] <= need)
-                for _, name, bound, corner, need in goals)
+    holds = all(not _short(bound, _discounted(bound, figures[corner][name], guard), limit, 1.0)
+                for name, bound, corner, limit, guard in goals)
     sampled = None
     if sample and holds:
         draw = evaluate.monte_carlo(pdk, draws=draws, seed=seed, sizes=sizes, root=root, cell=cell)

@@ -1,6 +1,8 @@
 """Equations against ngspice"""
 
+import importlib.util
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -192,11 +194,12 @@ def test_statistics_by_hand():
 # Between grid widths
 
 def test_nfet_current_rises_with_width_between_grid_widths():
-    say("compact.current: the ss nfet at Vds = 20 mV from 0.42 to 0.55 um, where blended parameters dipped by a quarter")
+    say("compact.current: the ss nfet at Vds = 20 mV from 0.42 to 0.545 um, inside one model bin, where blended parameters "
+        "dipped by a quarter")
     table = fit.load(fit.committed("sky130A", "ss"))["devices"]["nfet"]["parameters"]
-    widths = np.arange(0.42, 0.5501, 0.01)
+    widths = np.arange(0.42, 0.5451, 0.005)
     currents = compact.current(table, widths, 0.15, 0.9, 0.02, 0.0)
-    say("  " + ", ".join(f"{w:.2f}: {i * 1e6:.3f}" for w, i in zip(widths, currents)) + " uA")
+    say("  " + ", ".join(f"{w:.3f}: {i * 1e6:.3f}" for w, i in zip(widths, currents)) + " uA")
     assert np.all(np.diff(currents) > 0)
 
 
@@ -212,6 +215,21 @@ def test_read_current_between_grid_widths_against_ngspice():
     predicted = evaluate.figures("sky130A", "ss", sizes)["iread_ua"]
     say(f"  {predicted:.3f} uA from the equations, {simulated:.3f} uA from ngspice")
     assert predicted == pytest.approx(simulated, rel=0.1)
+
+
+def test_read_current_just_below_a_bin_edge_against_ngspice():
+    say("iread at ff with MN1 at 0.54 um, just below the kit's bin edge at 0.55 um, against signoff sim")
+    case = ROOT / "tests" / "cases" / "p10t_read_mn1_054.spice"
+    sizes = ({device.name: (0.42, 0.15) for device in evaluate.devices("p10t", "sky130A")}
+             | {"MN6": (0.47, 0.15), "MN1": (0.54, 0.15)})
+    assert "XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W=0.47" in case.read_text()
+    assert "XMN1 NRD QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.54" in case.read_text()
+    run = signoff_sim("read_mn1_054_ff", ["read"], corner="ff", netlist=case)
+    simulated = run.figures("read", "ff")["iread_ua"]
+    predicted = evaluate.figures("sky130A", "ff", sizes)["iread_ua"]
+    say(f"  {predicted:.3f} uA from the equations, {simulated:.3f} uA from ngspice")
+    # 3 % holds the 0.8 % seen with 0.545 um on the grid and catches the 11.3 % of a blend across the edge
+    assert predicted == pytest.approx(simulated, rel=0.03)
 
 
 # Judging a Monte Carlo sigma
@@ -255,8 +273,72 @@ def test_halved_threshold_mismatch_fails_on_its_sigma(monkeypatch):
     table = fit.mismatch_sigma
     monkeypatch.setattr(fit, "mismatch_sigma", lambda *args: (table(*args)[0] / 2, table(*args)[1]))
     _, statistics, misses = agree.agreement("sky130A", CASES / "run", draws=200)
-    for name, guess, simulated, bound in statistics:
+    for name, guess, simulated, bound, _ in statistics:
         say(f"  {name}: sigma {guess['sigma']:.2f} predicted, {simulated['sigma']:.2f} simulated, bound {100 * bound:.1f} %")
     items = [item for item, _ in misses]
     assert "scavolt:agreement:p10t_sky130_hsnm_mc_sigma" in items
     assert "scavolt:agreement:p10t_sky130_wm_mc_sigma" in items
+
+
+# One verdict for the table, the page and the exit status
+
+def printed_sigma_verdicts(output):
+    return [line.split("%", 1)[1].strip() for line in output.splitlines()
+            if line.split()[1:3] == ["sigma", "error"]]
+
+
+def page_sigma_verdicts(page):
+    lines = page.read_text().splitlines()
+    return [lines[place + 2].split("- ", 1)[1] for place, line in enumerate(lines) if line == "     - verdict"]
+
+
+def verdict_misses(module, monkeypatch, capsys, page, share, missed):
+    """What the terminal, the page and the exit status of one agreement run say otherwise than that the sigma
+    of draws share times the simulated one is missed (or within its 23.1 %) on both Monte Carlo rows."""
+    monkeypatch.setattr(agree.evaluate, "monte_carlo", planted_draws(CASES / "run", share))
+    status = module.main(["sky130A"], run=CASES / "run", draws=1000, document=page)
+    out = capsys.readouterr().out
+    verdict = "miss" if missed else "within 23.1 %"
+    say(f"  exit {status}; terminal {printed_sigma_verdicts(out)}; page {page_sigma_verdicts(page)}")
+    found = []
+    if status != (1 if missed else 0):
+        found.append(f"exit {status}")
+    if printed_sigma_verdicts(out) != [verdict, verdict]:
+        found.append("terminal")
+    if page_sigma_verdicts(page) != [verdict, verdict]:
+        found.append("page")
+    if ("miss scavolt:agreement:p10t_sky130_hsnm_mc_sigma" in out) != missed:
+        found.append("miss lines")
+    return found
+
+
+@pytest.mark.parametrize("share, missed", [(1.2, False), (1.3, True), (0.8, False), (0.7, True)])
+def test_table_page_and_status_give_one_verdict(monkeypatch, tmp_path, capsys, share, missed):
+    say(f"scavolt agree: a predicted sigma {share} times the simulated one against 23.1 %, printed, paged and exited alike")
+    assert verdict_misses(agree, monkeypatch, capsys, tmp_path / "agreement.rst", share, missed) == []
+
+
+def planted_agree(tmp_path, patch):
+    """scavolt.agree with a deliberate test bug applied to a copy of its source."""
+    target = tmp_path / "agree.py"
+    done = subprocess.run(["patch", "-s", "-o", str(target), str(ROOT / "scavolt" / "agree.py"), str(patch)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = importlib.util.spec_from_file_location("scavolt.planted_agree", target)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def test_sigma_judged_against_15_percent_is_caught(monkeypatch, tmp_path, capsys):
+    say("scavolt agree with the sigma judged within 15 % (deliberate test bug) on a sigma 20 % off")
+    module = planted_agree(tmp_path, ROOT / "tests" / "cases" / "agree_sigma_at_15_percent.patch")
+    found = verdict_misses(module, monkeypatch, capsys, tmp_path / "agreement.rst", 1.2, False)
+    say(f"  caught by: {', '.join(found) or 'nothing'}")
+    assert found
+
+
+def test_page_without_its_notes_is_refused(tmp_path):
+    say("rst: the agreement page is not written without its hand-written notes")
+    with pytest.raises(agree.AgreementError, match="hand-written notes of the agreement page are missing"):
+        agree.rst({}, "scavolt agree p10t --pdk sky130A", tmp_path / "agreement_notes.rst")

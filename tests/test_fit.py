@@ -55,10 +55,11 @@ def every(kinds=("nfet", "pfet")):
 
 @pytest.mark.parametrize("pdk, corner", [(pdk, corner) for pdk in KITS for corner in CORNERS])
 def test_file_is_whole(pdk, corner):
-    say(f"tests/cases/fit/{pdk}/{corner}.json: whole, under 1 MB, and of its kit and corner")
+    say(f"tests/cases/fit/{pdk}/{corner}.json: whole, under 1.2 MB, and of its kit and corner")
     path = FITS / pdk / f"{corner}.json"
     content = committed(pdk, corner)
-    assert path.stat().st_size < 1_000_000
+    # The sky130A grid takes 40 geometries, 1.06 MB a file
+    assert path.stat().st_size < 1_200_000
     assert (content["kit"], content["corner"]) == (pdk, corner)
     assert content["written_by"] == f"scavolt fit --pdk {pdk} --corners {','.join(CORNERS)}"
     assert content["devices"]["nfet"]["model"] == kit(pdk).nfet
@@ -163,6 +164,11 @@ def test_worst_residual_takes_the_greatest_error():
 # Second opinions
 
 OFF_GRID = {"sky130A": (0.8, 0.22), "ihp-sg13g2": (0.8, 0.3)}
+OFF_GRID_DRAIN = 0.37
+
+# MN1 of the P10T cell at ff, just below the kit's bin edge at 0.55 um, at |Vds| = 0.1 V, about the level of NRD
+# while the cell is read
+BELOW_BIN_EDGE = ("sky130A", "nfet", "ff", 0.54, 0.15, 0.1)
 
 
 def own_sweep_deck(pdk, kind, devices, drain, title):
@@ -184,29 +190,28 @@ def own_curves(folder, count):
 
 
 def off_grid_cases():
+    found = {f"{pdk}-{kind}": (pdk, kind, "tt", *OFF_GRID[pdk], OFF_GRID_DRAIN) for pdk in KITS for kind in ("nfet", "pfet")}
+    found["sky130A-nfet-ff-below-bin-edge"] = BELOW_BIN_EDGE
     cases = []
-    for pdk in KITS:
-        for kind in ("nfet", "pfet"):
-            row = OFF_GRID_MISSES.get((pdk, kind))
-            marks = [pytest.mark.xfail(strict=True, reason=f"listed miss {row}")] if row else []
-            cases.append(pytest.param(pdk, kind, marks=marks, id=f"{pdk}-{kind}"))
+    for name, case in found.items():
+        row = OFF_GRID_MISSES.get(name)
+        marks = [pytest.mark.xfail(strict=True, reason=f"listed miss {row}")] if row else []
+        cases.append(pytest.param(*case, marks=marks, id=name))
     return cases
 
 
 # Listed misses of the off-grid comparison, by signoff/pending row
-OFF_GRID_MISSES = {("sky130A", "pfet"): "scavolt:miss:fit_off_grid_sky130A_pfet"}
+OFF_GRID_MISSES = {"sky130A-pfet": "scavolt:miss:fit_off_grid_sky130A_pfet"}
 
 
-@pytest.mark.parametrize("pdk, kind", off_grid_cases())
-def test_off_grid_device_against_its_own_simulation(pdk, kind):
-    w, l = OFF_GRID[pdk]
-    drain = 0.37
-    say(f"{pdk} {kind}: {w} um by {l} um at |Vds| = {drain} V, swept in a deck of its own, against the tt fit")
+@pytest.mark.parametrize("pdk, kind, corner, w, l, drain", off_grid_cases())
+def test_off_grid_device_against_its_own_simulation(pdk, kind, corner, w, l, drain):
+    say(f"{pdk} {kind}: {w} um by {l} um at |Vds| = {drain} V, swept in a deck of its own, against the {corner} fit")
     run = spice.run_text(own_sweep_deck(pdk, kind, [(w, l)], drain, f"off-grid {kind}"), f"offgrid-{kind}", "test_fit",
-                         pdk=pdk)
+                         pdk=pdk, corner=corner)
     gates, currents = own_curves(run.folder, 1)
     simulated = currents[:, 0]
-    entry = committed(pdk, "tt")["devices"][kind]
+    entry = committed(pdk, corner)["devices"][kind]
     fitted = compact.current(entry["parameters"], w, l, gates, drain, 0.0)
 
     # Judge each point against the bound of its region, found on the simulated curve
