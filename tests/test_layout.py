@@ -115,7 +115,7 @@ def test_unknown_kit_is_refused(project):
     print("checking that nokit and a kit without a generator are refused")
     with pytest.raises(InputError, match="nokit: unknown kit"):
         layout.draw("p10t", "nokit", project)
-    with pytest.raises(InputError, match="not drawn yet"):
+    with pytest.raises(InputError, match="not drawn yet on this kit, which signoff/pending lists as scavolt:layout:p10t:ihp-sg13g2"):
         layout.draw("p10t", "ihp-sg13g2", project)
     assert not (project / "build").exists()
 

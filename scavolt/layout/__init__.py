@@ -8,7 +8,8 @@ from . import p10t
 from .rules import SKY130A, SKY130A_LAYERS
 
 KITS = {"sky130A": (SKY130A, SKY130A_LAYERS)}
-LATER = {"ihp-sg13g2": "layouts are not drawn yet on this kit; only sky130A has layout generators"}
+LATER = {"ihp-sg13g2": "layouts are not drawn yet on this kit, which signoff/pending lists as "
+                       "scavolt:layout:p10t:ihp-sg13g2; only sky130A has layout generators"}
 GENERATORS = {"p10t": p10t}
 
 
