@@ -110,7 +110,7 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - S3
      - A pattern period set at ss is too short at fs, where the read stack is slower.
      - medium
-     - The period is to come from the slowest corner measured with parasitics after every change of size. The sized read stack gives 3.31 uA at ss and 1.93 uA at fs on the schematic (run S1 of the P10T on SKY130 page).
+     - The period is to come from the slowest corner measured with parasitics after every change of size. The sized read stack gives 3.66 uA at ss and 2.09 uA at fs on the schematic (run S1 of the P10T on SKY130 page).
      - Not built yet: the 8x8 array and its pattern test.
    * - S5
      - Checking three candidates at five corners and 40 samples each would take the sizer past 10 minutes.

@@ -74,7 +74,7 @@ The P10T cell is a ten-transistor low-leakage SRAM bitcell after Section 3 of th
      - VSS
      - read driver
 
-The bodies of the nfets are tied to VSS and those of the pfets to VDD. The sizes, each with its reason, are in ``cells/sizes/sky130A/p10t.toml``, which ``scavolt size`` wrote in run Z1. Every device is 0.42 um by 0.15 um except the read stack, where MN6 is 0.47 um and MN1 0.52 um wide. The read strip has room for them within the height that the other strips set, so they cost no area. Sizing, below, compares these sizes with the ones that they replaced.
+The bodies of the nfets are tied to VSS and those of the pfets to VDD. The sizes, each with its reason, are in ``cells/sizes/sky130A/p10t.toml``, which ``scavolt size`` wrote in run Z3 and again in run Z4. Every device is 0.42 um by 0.15 um except the read stack, where MN6 and MN1 are 0.52 um wide. The read strip has room for them within the height that the other strips set, so they cost no area. Sizing, below, compares these sizes with the ones that they replaced.
 
 Ports
 -----
@@ -221,7 +221,7 @@ Two copies of the cell, each with its own sources, sit in the hold condition, on
 Runs
 ----
 
-Every figure below comes from one of these runs, made on 25 December 2026 on the sources of the commit that last changed this page, at 0.9 V and 27 C.
+Every figure below comes from one of these runs, made on 25 December 2026 at 0.9 V and 27 C. Runs S1, S2, E1, Z3 and Z4 were made on the sources of the commit that last changed this page, and the others on earlier commits. Runs T1 to T3 use netlists of their own in ``tests/cases/``. Those of T1 and T2 have since taken MN6 at 0.52 um, and on them the tests print the same write margin without MN4 (211.95 mV at tt) and the same gaps (0.7895 and 0.8102 VDD). Runs B1, F1 and R1-A to R1-D used the sizes of run Z1, which differ from these in MN6 alone (0.47 um). MN6 is off in the hold and write benches, and runs S1 and E1 give the same margins on both sizes, so the margins of runs F1 and R1-A to R1-D hold for these sizes too.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +268,12 @@ Every figure below comes from one of these runs, made on 25 December 2026 on the
      - candidates rendered by the sizer
    * - Z2
      - the same command as Z1 on a clean clone of commit 311ff36, 5 min 43 s on 8 cores, which wrote the sizes file of Z1 again unchanged
+     - candidates rendered by the sizer
+   * - Z3
+     - the same command on the equations with each junction conducting to its body and with 0.545 and 0.995 um on the fit's grid, and with the guard bands measured before those changes, 1 min 45 s on 8 cores, 157 evaluations
+     - candidates rendered by the sizer
+   * - Z4
+     - the same command with the guard bands measured again on the Agreement of the equations page, 1 min 54 s on 8 cores, which wrote the sizes file of Z3 again unchanged
      - candidates rendered by the sizer
    * - P1, P2
      - the SKY130 step of ``make schematic``, and ``signoff run signoff/p10t_sky130.toml --only spec``, on a clone of commit 05f4412 with the sizes that run Z1 replaced
@@ -318,11 +324,11 @@ Figures of runs S1 and S2. S2 gives the leakage and power at ss, sf and fs, and 
      - 264.32
      - at least 60
    * - ``iread_ua``
-     - 6.04
-     - 3.31
-     - 9.31
-     - 13.29
-     - 1.93
+     - 6.27
+     - 3.66
+     - 9.41
+     - 13.38
+     - 2.09
      - at least 2 at tt, at ss as a stretch
    * - ``wm_mv``
      - 411.64
@@ -360,32 +366,32 @@ Figures of runs S1 and S2. S2 gives the leakage and power at ss, sf and fs, and 
      - start lost (-899.63)
      - information
    * - ``leak0_pa``
-     - 15.22
+     - 15.23
      - 5.35
-     - 114.78
-     - 5.63
+     - 114.76
+     - 5.66
      - 359.15
      - at most 200 at tt, at ff as a stretch
    * - ``leak1_pa``
      - 9.87
      - 4.93
-     - 59.64
+     - 59.63
      - 5.01
      - 181.84
      - at most 200 at tt, at ff as a stretch
    * - ``power0_pw``
-     - 13.70
+     - 13.71
      - 4.82
-     - 103.30
-     - 5.07
+     - 103.28
+     - 5.09
      - 323.23
      -
    * - ``power1_pw``
-     - 8.88
-     - 4.43
+     - 8.89
+     - 4.44
      - 53.67
      - 4.51
-     - 163.65
+     - 163.66
      -
 
 Where an assisted start is lost, the table gives the gap between Q and QB at WL = 0 in mV that the bench printed instead, which must be at least 720 mV. No row bounds leakage at fs, where the cell holding 0 leaks most.
@@ -430,7 +436,7 @@ Forty mismatch samples at tt in run S1 give these statistics.
 Results after extraction
 ------------------------
 
-Figures of run E1, on the netlist that ``signoff`` extracts from the layout with Magic, with 6.25 fF and 46 resistors of wiring.
+Figures of run E1, on the netlist that ``signoff`` extracts from the layout with Magic, with 6.25 fF and 53 resistors of wiring.
 
 .. list-table::
    :header-rows: 1
@@ -458,11 +464,11 @@ Figures of run E1, on the netlist that ``signoff`` extracts from the layout with
      - 264.58
      - at least 60
    * - ``iread_ua``
-     - 5.90
-     - 3.25
-     - 9.01
-     - 12.79
-     - 1.91
+     - 6.11
+     - 3.60
+     - 9.11
+     - 12.87
+     - 2.07
      - at least 2 at tt, at ss as a stretch
    * - ``wm_mv``
      - 411.64
@@ -472,16 +478,16 @@ Figures of run E1, on the netlist that ``signoff`` extracts from the layout with
      - 315.71
      - at least 200
    * - ``leak0_pa``
-     - 15.22
+     - 15.23
      -
-     - 114.78
+     - 114.76
      -
      -
      - at most 200 at tt, at ff as a stretch
    * - ``leak1_pa``
      - 9.87
      -
-     - 59.64
+     - 59.63
      -
      -
      - at most 200 at tt, at ff as a stretch
@@ -497,26 +503,28 @@ Figures of run E1, on the netlist that ``signoff`` extracts from the layout with
      - Least
      - Greatest
    * - ``hsnm_mv``
-     - 346.93
-     - 22.97
-     - 278.02
-     - 280.24
-     - 386.55
+     - 348.91
+     - 21.49
+     - 284.45
+     - 285.65
+     - 384.09
    * - ``wm_mv``
      - 416.01
-     - 43.31
-     - 286.08
+     - 43.30
+     - 286.10
      - 288.66
      - 503.63
 
-Extraction adds the resistance and capacitance of the wiring. Capacitance does not enter these DC benches, but resistance does. The read current falls by about 2 % at every corner, because the wiring's resistance sits in series with the read stack, and the hold margin moves by up to 2.1 mV at sf. The write margin is the same to the printed digits at every corner. The mismatch statistics differ between the two netlists because ``signoff`` draws the mismatch of each device of the netlist that it simulates, and the extracted netlist numbers its devices otherwise.
+Extraction adds the resistance and capacitance of the wiring. Capacitance does not enter these DC benches, but resistance does. The read current falls by 1 to 4 %, because the wiring's resistance sits in series with the read stack, and the hold margin moves by up to 2.1 mV at sf. The write margin is the same to the printed digits at every corner. The mismatch statistics differ between the two netlists because ``signoff`` draws the mismatch of each device of the netlist that it simulates, and the extracted netlist numbers its devices otherwise.
 
 Sizing
 ------
 
 Run Z1 sized the cell against ``spec/bitcell.toml``, whose targets are the locked limits moved by the equations' measured error (0.7 % on HSNM at fs, 0.5 % on the write margin at fs, 18.8 % on leakage holding 1 at tt). At the kit's minimum width everywhere every binding target already holds. The start therefore widened only the read stack, MN1 to 0.52 um and MN6 to 0.47 um, where the read strip has room within the height of the cell and the least margin of the predicted rows rose from 6.3 % to 42.6 %. Past that point the leakage holding 0 at ff sets the least margin, and a wider MN6 only adds to that leakage. All 96 trials of the search met every binding target on the equations, and none had a smaller area than the start. The three best candidates (11.111, 11.331 and 11.435 um2) met every corner row in ngspice, and the first, with 40 samples, gave a mean less three sigma of 12.14 sigma on HSNM and 8.84 sigma on the write margin, against 0.75 sigma asked.
 
-The table compares the worst figure of each row at these sizes with the sizes that they replaced, which had the read stack at 0.64 um and every other device at 0.42 um.
+Runs Z3 and Z4 sized the cell again once the equations had changed (the Agreement of the equations page, section Changes to the equations). Inside the kit's width bin from 0.42 to 0.55 um the read current of the equations now follows the kit, and the start widened MN6 to 0.52 um as well, at no cost in area. None of the 96 trials of the search had a smaller area than the start, the three best candidates (11.111, 11.331 and 11.435 um2) met every corner row in ngspice. In its 40 samples the first showed a mean less three sigma of 12.14 sigma on HSNM and 8.84 sigma on the write margin, where the equations predicted 11.82 and 6.76 sigma. Against the sizes of run Z1 the read current rises by 3.7 % at tt and 8.3 % at fs, and no margin moves.
+
+The table compares the worst figure of each row at these sizes with the sizes that run Z1 replaced, which had the read stack at 0.64 um and every other device at 0.42 um.
 
 .. list-table::
    :header-rows: 1
@@ -555,8 +563,8 @@ The table compares the worst figure of each row at these sizes with the sizes th
    * - leak_hold0, at tt
      - 15.25
      - 15.25
-     - 15.22
-     - 15.22
+     - 15.23
+     - 15.23
      - at most 200 pA
    * - leak_hold1, at tt
      - 9.88
@@ -567,47 +575,47 @@ The table compares the worst figure of each row at these sizes with the sizes th
    * - iread, at tt
      - 8.13
      - 7.95
-     - 6.04
-     - 5.90
+     - 6.27
+     - 6.11
      - at least 2 uA
    * - hsnm_mc
      - 276.35
      - 278.01
      - 276.35
-     - 278.02
+     - 284.45
      - at least 0 mV
    * - wm_mc
      - 308.58
      - 286.08
      - 308.58
-     - 286.08
+     - 286.10
      - at least 0 mV
    * - iread_ss
      - 5.23
      - 5.14
-     - 3.31
-     - 3.25
+     - 3.66
+     - 3.60
      - at least 2 uA, stretch
    * - leak_hold0_ff
      - 114.93
      - 114.93
-     - 114.78
-     - 114.78
+     - 114.76
+     - 114.76
      - at most 200 pA, stretch
    * - leak_hold1_ff
      - 59.68
      - 59.68
-     - 59.64
-     - 59.64
+     - 59.63
+     - 59.63
      - at most 200 pA, stretch
    * - read current at fs
      - 3.28
      - 3.24
-     - 1.93
-     - 1.91
+     - 2.09
+     - 2.07
      - no row
 
-The area falls by 2.5 %. The margins do not move, because the read port loads the cell only through the gate of MN1. The price is read current: 26 % less at tt and 41 % less at fs, where it falls to 1.93 uA. No row bounds the read current at fs, but it is the slowest read of the five corners, so it will set the period of the array's pattern test (design review S3).
+The area falls by 2.5 %. The margins do not move, because the read port loads the cell only through the gate of MN1. The price is read current: 23 % less at tt and 36 % less at fs, where it falls to 2.09 uA. No row bounds the read current at fs, but it is the slowest read of the five corners, so it will set the period of the array's pattern test (design review S3).
 
 Rows
 ----
@@ -701,7 +709,13 @@ The tests run the benches on netlists of ``p10t`` in ``tests/cases/`` that diffe
      - the read current at ss of the minimum read stack
    * - ``p10t_read_stack_052_047.spice``
      - MN6 at 0.52 um and MN1 at 0.47 um, both between the fit's grid widths, written by ``scavolt.netlist.render``
-     - a read current at ss within 10 % of the equations' figure (3.195 uA in ngspice against 3.121 uA)
+     - a read current at ss within 10 % of the equations' figure (3.195 uA in ngspice against 3.137 uA)
+   * - ``p10t_read_mn1_054.spice``
+     - MN6 at 0.47 um and MN1 at 0.54 um, just below the kit's bin edge at 0.55 um
+     - a read current at ff within 3 % of the equations' figure (9.257 uA in ngspice against 9.332 uA)
+   * - ``p10t_hold1_at_vdd.spice``
+     - a point of the search space whose state holding 1 lies within a microvolt of VDD at ss
+     - a leakage at ss within 5 % of the equations' figure, holding 0 and holding 1 (10.511 and 7.826 pA in ngspice against 10.199 and 7.703 pA)
 
 Write margins of run T1 on the netlists without parts of the write gate:
 
@@ -744,7 +758,7 @@ Without MN4 the cell is still written to 0 through PM4 once WLB has fallen to ab
 
 In run T2 the netlist with 610 kOhm fails both start checks with a gap of 710.56 mV (0.7895 VDD), printed as ``wm0_start_mv`` and ``leak1_start_mv``. The netlist with 650 kOhm passes both, and its copy holding 1 draws 1.122 uA through the resistor, which is 0.81 VDD over 650 kOhm. A deck of the tests' own (``tests/cases/hold_gap.sp``) measures the gap of each netlist in the hold condition at tt.
 
-In run T3 the 0.42 um read stack gives 2.09 uA at ss, against 3.31 uA for the sized stack in run S1.
+In run T3 the 0.42 um read stack gives 2.09 uA at ss, against 3.66 uA for the sized stack in run S1.
 
 Second opinions
 ---------------
@@ -808,7 +822,7 @@ Run E1 runs the kit's KLayout DRC deck and Magic's full rules, LVS with Magic an
 
    SIGNOFF OPEN p10t_sky130 (not signed off): 4 passed; open: spec, faults; not applicable: lef, rebuilt, goals
 
-The lock, DRC, LVS and extraction pass on ``p10t``. ``spec`` is open because the array ``p10t_8x8`` has no layout and no pattern bench yet, and ``faults`` because ``write_assist_sizes`` is not caught. Both stand in ``signoff/pending``.
+The lock, DRC, LVS and extraction pass on ``p10t``. ``spec`` is open because the array ``p10t_8x8`` has no layout and no pattern bench yet, and ``faults`` because ``write_assist_sizes`` is not caught. Both stand in ``signoff/pending``. The run also notes that an operating point converged only by ngspice's transient fallback. That is the start of the assisted write of 1 at ss on the extracted cell, an information figure whose start is lost anyway (a gap of 524.03 mV against the 720 mV asked). It did not appear on the sizes of run Z1, and no row reads that sweep.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ def test_spec_loads_for_sky130():
     assert len(spec.targets) == 13 and spec.grid == pytest.approx(0.005)
     assert spec.space["MN6"] == ((0.42, 1.26), (0.15, 0.15))
     guards, sigmas = spec.guarded()
-    assert guards[("hsnm", "fs")] == 0.007 and guards[("leak_hold1", "tt")] == 0.187
+    assert guards[("hsnm", "fs")] == 0.007 and guards[("leak_hold1", "tt")] == 0.002
     assert sigmas == {"hsnm_mc": 0.75, "wm_mc": 0.75}
 
 
@@ -91,7 +91,7 @@ def test_target_at_its_limit_or_stricter_loads(tmp_path):
     ('[[target]]\nrow = "rsnm"\nfigure = "read.rsnm_mv"\nmin = 60\n', "", "no target for the locked row rsnm"),
     ('row = "rsnm"\n', "", r"target 2\.row: missing"),
     ("hsnm = { tt = 0.003,", "hsnm = { tt = 1.5,", r"error\.sky130A\.hsnm\.tt: 1\.5 is outside"),
-    ("leak_hold0 = { tt = 0.004 }", "leak_hold0 = { ff = 0.004 }", r"error\.sky130A\.leak_hold0\.ff: row leak_hold0"),
+    ("leak_hold0 = { tt = 0.005 }", "leak_hold0 = { ff = 0.005 }", r"error\.sky130A\.leak_hold0\.ff: row leak_hold0"),
     ("PM3 = { w = [0.42, 1.26]", "PM3 = { w = [0.415, 1.26]", r"space\.p10t\.sky130A\.PM3\.w: .*must lie within"),
     ("PM3 = { w = [0.42, 1.26]", "PM3 = { w = [0.4225, 1.26]", r"space\.p10t\.sky130A\.PM3\.w: 0\.4225 um is off"),
     ("PM3 = { w = [0.42, 1.26]", "PM3 = { w = [0.42, 1.2625]", r"space\.p10t\.sky130A\.PM3\.w: 1\.2625 um is off"),

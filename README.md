@@ -46,12 +46,12 @@ A kit name that is not installed is refused before any run. A missing or garbled
 
 | kit | devices | widths in um | lengths in um |
 |---|---|---|---|
-| sky130A | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42, 0.55, 0.64, 0.84, 1.0, 1.26, 1.68, 2.0 | 0.15, 0.18, 0.25, 0.45 |
+| sky130A | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42, 0.545, 0.55, 0.64, 0.84, 0.995, 1.0, 1.26, 1.68, 2.0 | 0.15, 0.18, 0.25, 0.45 |
 | ihp-sg13g2 | `sg13_lv_nmos`, `sg13_lv_pmos` | 0.15, 0.22, 0.3, 0.45, 0.6, 1.0, 1.5, 2.0 | 0.13, 0.2, 0.39 |
 
-On sky130A every grid point sits at the lower edge of one of the kit's model bins. The bins' parameters do not join up at their edges, so a table that spans an edge interpolates across a step. Each device is swept for Id against Vgs at Vds of 0.05, 0.45 and 0.9 V, for Id against Vds at Vgs of 0, 0.3, 0.45, 0.6, 0.75 and 0.9 V (the first being the off current), and for Id against Vgs at Vds of 0.05 and 0.9 V with the source 0.15, 0.3 and 0.45 V above the body. A pfet is swept with the same magnitudes and negative voltages.
+The sky130A models are binned at widths of 0.42, 0.55, 1.0 and 3.0 um and at lengths of 0.15, 0.18, 0.25 and 0.5 um, and the bins' parameters do not join up at their edges. The ff nfet, for example, carries 15 % more current per um of width at 0.55 um than at 0.549 um (Vgs = 0.9 V, Vds = 0.05 V). The grid therefore also takes 0.545 and 0.995 um, the last widths of their bins on the kit's 5 nm grid, so that no width that can be drawn is blended across an edge. The lengths between 0.15 and 0.25 um are still blended across the edges at 0.18 and 0.25 um, which the P10T cell, at 0.15 um throughout, does not use. Each device is swept for Id against Vgs at Vds of 0.05, 0.45 and 0.9 V, for Id against Vds at Vgs of 0, 0.3, 0.45, 0.6, 0.75 and 0.9 V (the first being the off current), and for Id against Vgs at Vds of 0.05 and 0.9 V with the source 0.15, 0.3 and 0.45 V above the body. A pfet is swept with the same magnitudes and negative voltages.
 
-The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid. The main device's threshold is held within 0.25 V of the constant-current threshold that the geometry's gate sweeps show, and every parameter is pulled weakly towards its start (a weight of 0.001 in units of its range). Without these the main and edge devices could swap roles, and the fit had two answers of nearly equal cost: Python 3.11 (numpy 2.4.6, scipy 1.17.1) and 3.13 (numpy 2.5.5, scipy 1.18.1) fitted the same sweeps up to 3.97 % apart at a point. With them the two fit every corner of both kits within 0.43 % of each other (the sky130A pfet at ff), and `test_refit_of_one_corner_matches_the_committed_file` holds a refit of tt within 1 % of the committed currents at every swept point, and each region's worst residual within one point. A current 1 % off moves a trip point by about 0.35 mV. The committed files were written with Debian's Python 3.13. Between grid geometries `scavolt.compact` evaluates the current of each of the four neighbouring geometries, scaled to the device's width and length, and takes their weighted geometric mean, with weights by log width and by inverse length. Blending the parameters instead gave currents that fell with width between 0.42 and 0.55 um on the ss nfet, because neighbouring fits trade one parameter against another. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
+The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid. The main device's threshold is held within 0.25 V of the constant-current threshold that the geometry's gate sweeps show, and every parameter is pulled weakly towards its start (a weight of 0.001 in units of its range). Without these the main and edge devices could swap roles, and the fit had two answers of nearly equal cost: Python 3.11 (numpy 2.4.6, scipy 1.17.1) and 3.13 (numpy 2.5.5, scipy 1.18.1) fitted the same sweeps up to 3.97 % apart at a point. With them the two fit every corner of both kits within 0.43 % of each other (the sky130A pfet at ff), and `test_refit_of_one_corner_matches_the_committed_file` holds a refit of tt within 1 % of the committed currents at every swept point, and each region's worst residual within one point. A current 1 % off moves a trip point by about 0.35 mV. The committed files were written with Debian's Python 3.13. Between grid geometries `scavolt.compact` evaluates the current of each of the four neighbouring geometries, scaled to the device's width and length, and takes their weighted geometric mean, with weights by log width and by inverse length. Within one model bin the kit's current is smooth in width, so the blend follows it. A blend across the edge at 0.55 um does not, and before 0.545 um was swept it put the read current at ff 11.3 % above ngspice with MN1 at 0.54 um, where the equations are now 0.8 % above. Blending the parameters instead gave currents that fell with width between 0.42 and 0.55 um on the ss nfet, because neighbouring fits trade one parameter against another. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
 
 ### Regions and bounds
 
@@ -68,13 +68,13 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Equations
 
-`scavolt.evaluate` computes every figure of a cell from the fits without ngspice. It reads the devices (type, terminals, width and length) from the cell's rendered schematic netlist and the levels from its description, so the same code serves any cell. The inner nets are solved by Newton's method on the compact currents, vectorised over sweep points and mismatch draws. A solve that does not converge raises an error and returns no value. The butterflies force one stored node and solve the rest. The write margin is the wordline level at which no stable state with the old value is left, found by bisection in 11 steps. Leakage is summed over the sources at VDD at each stable hold state, and the read current is taken at the cell's own state with the read node at 0.
+`scavolt.evaluate` computes every figure of a cell from the fits without ngspice. It reads the devices (type, terminals, width and length) from the cell's rendered schematic netlist and the levels from its description, so the same code serves any cell. The inner nets are solved by Newton's method on the compact currents, vectorised over sweep points and mismatch draws. A solve that does not converge raises an error and returns no value. The butterflies force one stored node and solve the rest. The write margin is the wordline level at which no stable state with the old value is left, found by bisection in 11 steps. Leakage is summed over the sources at VDD at each stable hold state, and the read current is taken at the cell's own state with the read node at 0. The fitted junction conductance is placed from each drain and source to the device's body, as ngspice places its minimum conductance, so every current is continuous where a device's drain and source meet. Until 25 December 2026 it was carried through the channel, which put the leakage holding 1 18.7 % below ngspice at tt on sky130A and let the state holding 1 sit on a jump of the current at Q = VDD (the Agreement of the equations page, section Changes to the equations).
 
-On the P10T cell the generic evaluator agrees with the hand-written one that it replaced within 0.03 % at the five corners of both kits (the read current at fs on sky130A, 1.8894 against 1.8888 uA, now taken at the cell's own state). `tools/evaluator_speed.py` times all figures of the cell at tt on sky130A, five calls of the equations against two runs of `signoff sim ... hold read write standby --corner tt --samples 0 -j 1`. On 25 December 2026 it gave 51.3 ms against 6.24 s, 122 times faster, where at least 100 times is asked.
+On the P10T cell the generic evaluator agrees with the hand-written one that it replaced within 0.03 % at the five corners of both kits (the read current at fs on sky130A, 1.8894 against 1.8888 uA, now taken at the cell's own state). `tools/evaluator_speed.py` times all figures of the cell at tt on sky130A, five calls of the equations against two runs of `signoff sim ... hold read write standby --corner tt --samples 0 -j 1`. On 25 December 2026 it gave 51.3 ms against 6.24 s, 122 times faster, where at least 100 times is asked. The junction branches that conduct to the body add about 7 %: in one sitting later that day the evaluator gave 52.5 ms against 5.65 s, 108 times faster, and the code before them 48.9 ms against 5.86 s, 120 times.
 
 ## Sizing
 
@@ -88,7 +88,7 @@ The sizer works in three steps.
 
 The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 the area needs that kit's layout generator, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
 
-The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, which took 6 min 21 s on the machine's 8 cores (run Z1 of the page P10T on SKY130), with 96 trials in one round. An earlier run of the same command in the same sitting, before the guard bands were measured again at the new sizes, took 6 min 31 s and wrote the same sizes. The same command on a clean clone of commit 311ff36, on the same 8 cores, wrote the same file again, byte for byte, in 5 min 43 s (run Z2 of the same page, 147 evaluations of the equations). That page compares the result with the sizes that it replaced.
+The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, run on the equations whose junctions conduct to the body and whose grid takes 0.545 and 0.995 um. It took 1 min 45 s on the machine's 8 cores (run Z3 of the page P10T on SKY130), with 96 trials in one round and 157 evaluations of the equations, and widened MN6 from 0.47 to 0.52 um at no cost in area. Once the guard bands had been measured again on the new agreement page, the same command wrote the same file, byte for byte, in 1 min 54 s (run Z4). The sizes before, with MN6 at 0.47 um, came from runs Z1 (6 min 21 s) and Z2 (5 min 43 s on a clean clone of commit 311ff36) of the same command on the earlier equations and evaluator. That page compares the result with the sizes that run Z1 replaced.
 
 ## CI time
 
