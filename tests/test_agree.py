@@ -203,33 +203,28 @@ def test_nfet_current_rises_with_width_between_grid_widths():
     assert np.all(np.diff(currents) > 0)
 
 
-def test_read_current_between_grid_widths_against_ngspice():
-    say("iread at ss with MN6 at 0.52 um and MN1 at 0.47 um, both between grid widths, against signoff sim")
-    case = ROOT / "tests" / "cases" / "p10t_read_stack_052_047.spice"
-    sizes = ({device.name: (0.42, 0.15) for device in evaluate.devices("p10t", "sky130A")}
-             | {"MN6": (0.52, 0.15), "MN1": (0.47, 0.15)})
-    assert "XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W=0.52" in case.read_text()
-    assert "XMN1 NRD QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.47" in case.read_text()
-    run = signoff_sim("read_stack_052_047_ss", ["read"], corner="ss", netlist=case)
-    simulated = run.figures("read", "ss")["iread_ua"]
-    predicted = evaluate.figures("sky130A", "ss", sizes)["iread_ua"]
-    say(f"  {predicted:.3f} uA from the equations, {simulated:.3f} uA from ngspice")
-    assert predicted == pytest.approx(simulated, rel=0.1)
+# Read stacks off the grid: case netlist, corner, read stack widths in um, and the bound on the equations' error.
+# At ff 3 % holds the 0.8 % seen with 0.545 um on the grid and catches the 11.3 % of a blend across the bin edge.
+READ_STACKS = {
+    "between grid widths": ("p10t_read_stack_052_047", "ss", 0.52, 0.47, 0.1),
+    "just below a bin edge": ("p10t_read_mn1_054", "ff", 0.47, 0.54, 0.03),
+}
 
 
-def test_read_current_just_below_a_bin_edge_against_ngspice():
-    say("iread at ff with MN1 at 0.54 um, just below the kit's bin edge at 0.55 um, against signoff sim")
-    case = ROOT / "tests" / "cases" / "p10t_read_mn1_054.spice"
+@pytest.mark.parametrize("where", list(READ_STACKS))
+def test_read_current_off_the_grid_against_ngspice(where):
+    case, corner, read, driver, bound = READ_STACKS[where]
+    say(f"iread at {corner} with MN6 at {read} um and MN1 at {driver} um, {where}, against signoff sim")
+    path = ROOT / "tests" / "cases" / f"{case}.spice"
     sizes = ({device.name: (0.42, 0.15) for device in evaluate.devices("p10t", "sky130A")}
-             | {"MN6": (0.47, 0.15), "MN1": (0.54, 0.15)})
-    assert "XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W=0.47" in case.read_text()
-    assert "XMN1 NRD QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.54" in case.read_text()
-    run = signoff_sim("read_mn1_054_ff", ["read"], corner="ff", netlist=case)
-    simulated = run.figures("read", "ff")["iread_ua"]
-    predicted = evaluate.figures("sky130A", "ff", sizes)["iread_ua"]
-    say(f"  {predicted:.3f} uA from the equations, {simulated:.3f} uA from ngspice")
-    # 3 % holds the 0.8 % seen with 0.545 um on the grid and catches the 11.3 % of a blend across the edge
-    assert predicted == pytest.approx(simulated, rel=0.03)
+             | {"MN6": (read, 0.15), "MN1": (driver, 0.15)})
+    assert f"XMN6 RBL RWL NRD VSS sky130_fd_pr__nfet_01v8 W={read:g} " in path.read_text()
+    assert f"XMN1 NRD QB VSS VSS sky130_fd_pr__nfet_01v8 W={driver:g} " in path.read_text()
+    run = signoff_sim(f"{case}_{corner}", ["read"], corner=corner, netlist=path)
+    simulated = run.figures("read", corner)["iread_ua"]
+    predicted = evaluate.figures("sky130A", corner, sizes)["iread_ua"]
+    say(f"  {predicted:.3f} uA from the equations, {simulated:.3f} uA from ngspice, bound {100 * bound:g} %")
+    assert predicted == pytest.approx(simulated, rel=bound)
 
 
 # Judging a Monte Carlo sigma
