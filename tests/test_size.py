@@ -182,6 +182,20 @@ def test_mean_less_three_sigma_just_past_its_sigma_guard(share, met):
     assert trial.met == met
 
 
+@pytest.mark.parametrize("target, place, value, met", [
+    (HSNM, "hsnm_mv_fs", 121.1, False), (HSNM, "hsnm_mv_fs", 121.3, True),
+    (LEAK, "leak0_pa_ff", 180.1, False), (LEAK, "leak0_pa_ff", 179.9, True)])
+def test_worker_draws_where_assess_meets_the_corners(monkeypatch, target, place, value, met):
+    say(f"_work and assess: {place} at {value} against its guarded goal, the draws taken where assess meets it")
+    monkeypatch.setattr(size.evaluate, "monte_carlo", lambda *args, **kwargs: {name: [300.0, 310.0] for name in size.SAMPLED})
+    spec = small_spec(target)
+    found = figures(leak0_pa_tt=100.0, **{place: value})
+    _, sampled = size._work("sky130A", {}, found, size.corner_goals(spec, GUARDS), 2, 1, True, ROOT)
+    trial = size.assess(spec, size.Trial(1, {}, 11.0, found, None), GUARDS, {})
+    say(f"  {'drawn' if sampled else 'not drawn'}, {'met' if trial.met else 'missed'}")
+    assert trial.met == met and (sampled is not None) == met
+
+
 def test_stretch_row_never_rejects_a_trial():
     say("assess: iread at ss of 1 uA against its stretch row of 2 uA")
     target = size.Target("iread_ss", "read.iread_ua", "min", 2.0, ("ss",), stretch=True)
