@@ -136,11 +136,15 @@ def test_state_holding_1_is_a_zero_of_the_current_into_q():
     assert abs(into_q(0)) <= abs(slope) * evaluate.POLISH
 
 
+@pytest.fixture(scope="module")
+def near_vdd_standby():
+    return signoff_sim("leakage_near_vdd", ["standby"], corner="ss", netlist=CASES / "p10t_hold1_at_vdd.spice")
+
+
 @pytest.mark.parametrize("bit", [0, 1])
-def test_leakage_near_vdd_against_ngspice(bit):
+def test_leakage_near_vdd_against_ngspice(near_vdd_standby, bit):
     say(f"leakage holding {bit} at ss on the same sizes: the equations against signoff sim standby")
-    sim = signoff_sim("leakage_near_vdd", ["standby"], corner="ss", netlist=CASES / "p10t_hold1_at_vdd.spice")
-    simulated = sim.figures("standby", "ss")[f"leak{bit}_pa"]
+    simulated = near_vdd_standby.figures("standby", "ss")[f"leak{bit}_pa"]
     assert "XMN4 BL WL Q VSS sky130_fd_pr__nfet_01v8 W=1.12" in (CASES / "p10t_hold1_at_vdd.spice").read_text()
     predicted = evaluate.leakage(evaluate.load_cell("sky130A", "ss", NEAR_VDD), bit) * 1e12
     say(f"  {predicted:.3f} pA from the equations, {simulated:.3f} pA from ngspice")
