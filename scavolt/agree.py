@@ -40,7 +40,6 @@ class Judgement:
     simulated: float
     limit: float | None = None
     item: str = ""
-    words: str = ""
     error: float = dataclasses.field(init=False)
     missed: bool = dataclasses.field(init=False)
 
@@ -54,6 +53,12 @@ class Judgement:
         if self.limit is None:
             return "information"
         return "miss" if self.missed else f"within {100 * self.limit:.3g} %"
+
+    @property
+    def text(self):
+        bound = "" if self.limit is None else f" against {100 * self.limit:.3g} %"
+        return (f"{self.row} at {self.place}: {self.predicted:.2f} predicted, {self.simulated:.2f} simulated, "
+                f"{100 * self.error:.1f} % apart{bound}")
 
 
 def worst(values, bound):
@@ -188,8 +193,7 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
         for corner, value in sorted(simulated.get(name, {}).items(), key=lambda item: CORNERS.index(item[0])):
             guess = predicted[corner][figure]
             table.append(Judgement(name, corner, guess, value, LIMIT if name in JUDGED else None,
-                                   f"scavolt:agreement:{stem}_{corner}_{name}",
-                                   f"{name} at {corner}: {guess:.2f} predicted, {value:.2f} simulated"))
+                                   f"scavolt:agreement:{stem}_{corner}_{name}"))
 
     # Worst case of each judged row, by worst() on the equations and by signoff on the run
     for name, figure in JUDGED.items():
@@ -199,8 +203,7 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
             raise AgreementError(f"{run / 'table.md'}: signoff reports no worst value of row {name}")
         place, value = reported[name]
         table.append(Judgement(f"{name} worst", f"{where} / {place}", guess, value, LIMIT,
-                               f"scavolt:agreement:{stem}_worst_{name}",
-                               f"worst {name}: {guess:.2f} predicted at {where}, {value:.2f} simulated at {place}"))
+                               f"scavolt:agreement:{stem}_worst_{name}"))
 
     # Mismatch statistics at tt
     statistics = []
@@ -216,14 +219,10 @@ def agreement(pdk, run=None, draws=1000, seed=1, root=cells.ROOT):
             bound = sigma_limit(counts[name], draws)
             judged = [
                 Judgement(name, "mean-3s", guess["3sigma"], simulated_stats["3sigma"], LIMIT,
-                          f"scavolt:agreement:{stem}_mc_{name}",
-                          f"{name} mean less 3 sigma: {guess['3sigma']:.2f} predicted, "
-                          f"{simulated_stats['3sigma']:.2f} simulated"),
-                Judgement(name, "sigma", guess["sigma"], sigma, bound, f"scavolt:agreement:{stem}_{name}_sigma",
-                          f"{name} sigma: {guess['sigma']:.2f} predicted, {sigma:.2f} simulated, "
-                          f"{100 * error(guess['sigma'], sigma):.1f} % apart against {100 * bound:.1f} %")]
+                          f"scavolt:agreement:{stem}_mc_{name}"),
+                Judgement(name, "sigma", guess["sigma"], sigma, bound, f"scavolt:agreement:{stem}_{name}_sigma")]
             statistics.append((name, guess, simulated_stats, bound, judged))
-    misses = [(judged.item, judged.words) for judged in table + [one for entry in statistics for one in entry[4]]
+    misses = [(judged.item, judged.text) for judged in table + [one for entry in statistics for one in entry[4]]
               if judged.missed]
     return table, statistics, misses
 

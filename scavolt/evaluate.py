@@ -388,12 +388,13 @@ class Cell:
             found[:, places] = self._channels(devices, voltages, None if moved is None else np.asarray(moved)[:, places],
                                               step)
 
-        # A junction is a conductance from its diffusion to its body
-        found[0, joins] = conductance * (voltages[ends[:, 0]] - voltages[ends[:, 1]])
+        # A junction's current is linear in its voltage, so it keeps its sign where that turns
+        junction = {"gleak": conductance}
+        found[0, joins] = compact.junction(junction, voltages[ends[:, 0]] - voltages[ends[:, 1]])
         if raised:
             shift = np.asarray(moved)[:, joins]
-            found[1:, joins] = found[0, joins] + conductance * step * (
-                (shift == ends[:, 0]).astype(float) - (shift == ends[:, 1]))[..., None, None]
+            found[1:, joins] = found[0, joins] + compact.junction(junction, step * (
+                (shift == ends[:, 0]).astype(float) - (shift == ends[:, 1]))[..., None, None])
         return found
 
     def _channels(self, chosen, voltages, moved=None, step=STEP):
