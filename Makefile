@@ -3,6 +3,7 @@
 PDK ?= sky130A
 CONFIG = signoff/p10t_sky130.toml
 CONFIG_SG13G2 = signoff/p10t_sg13g2.toml
+PEERS = sram6t
 VENV = .venv
 
 # Debian's Python builds the environment, as on a fresh machine; another may be named on the command line
@@ -14,7 +15,10 @@ export PYTHONPATH := $(CURDIR)
 PYTHON = $(CURDIR)/$(VENV)/bin/python
 SCAVOLT = $(PYTHON) -m scavolt
 
-.PHONY: all run test venv benches netlists layout pytest schematic agreement signoff pending
+.PHONY: all run test venv benches netlists layout pytest schematic agreement agreement-page signoff pending
+
+comma := ,
+space := $(subst ,, )
 
 all: layout
 
@@ -32,15 +36,18 @@ venv: $(VENV)/installed
 # Render the bench decks from their templates
 benches: venv
 	$(SCAVOLT) benches p10t
+	for cell in $(PEERS); do $(SCAVOLT) benches $$cell || exit 1; done
 
 # Render the schematic netlists
 netlists: benches
 	$(SCAVOLT) netlist p10t --pdk $(PDK)
 	$(SCAVOLT) netlist p10t --pdk ihp-sg13g2
+	for cell in $(PEERS); do $(SCAVOLT) netlist $$cell --pdk both || exit 1; done
 
 # Draw the layouts
 layout: netlists
 	$(SCAVOLT) layout p10t --pdk $(PDK)
+	for cell in $(PEERS); do $(SCAVOLT) layout $$cell --pdk $(PDK) || exit 1; done
 
 # Build and sign off the P10T cell
 run: layout schematic
@@ -50,21 +57,40 @@ run: layout schematic
 pytest: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Judge every row of the specification on the schematic
+# Judge every row of the specification on the schematic; the peers at the five corners without samples
 schematic: netlists
-	signoff sim $(CONFIG) hold read write standby --schematic --out build/schematic/sky130A
-	mkdir -p build/figures/sky130A
-	cp build/schematic/sky130A/spec/values.csv build/schematic/sky130A/spec/table.md build/figures/sky130A/
-	signoff sim $(CONFIG_SG13G2) hold read write standby --schematic --out build/schematic/ihp-sg13g2
-	mkdir -p build/figures/ihp-sg13g2
-	cp build/schematic/ihp-sg13g2/spec/values.csv build/schematic/ihp-sg13g2/spec/table.md build/figures/ihp-sg13g2/
+	signoff sim $(CONFIG) hold read write standby --schematic --out build/schematic/p10t/sky130A
+	mkdir -p build/figures/p10t/sky130A
+	cp build/schematic/p10t/sky130A/spec/values.csv build/schematic/p10t/sky130A/spec/table.md build/figures/p10t/sky130A/
+	signoff sim $(CONFIG_SG13G2) hold read write standby --schematic --out build/schematic/p10t/ihp-sg13g2
+	mkdir -p build/figures/p10t/ihp-sg13g2
+	cp build/schematic/p10t/ihp-sg13g2/spec/values.csv build/schematic/p10t/ihp-sg13g2/spec/table.md build/figures/p10t/ihp-sg13g2/
+	for cell in $(PEERS); do for kit in sky130:sky130A sg13g2:ihp-sg13g2; do \
+	  signoff sim signoff/$${cell}_$${kit%%:*}.toml hold read write standby --schematic --samples 0 \
+	    --out build/schematic/$$cell/$${kit#*:} || exit 1; \
+	  mkdir -p build/figures/$$cell/$${kit#*:}; \
+	  cp build/schematic/$$cell/$${kit#*:}/spec/values.csv build/schematic/$$cell/$${kit#*:}/spec/table.md \
+	    build/figures/$$cell/$${kit#*:}/ || exit 1; \
+	done; done
 
 # Compare the equations with the schematic run
 agreement: schematic
 	$(SCAVOLT) agree p10t --pdk both
+	for cell in $(PEERS); do $(SCAVOLT) agree $$cell --pdk both --samples 0 || exit 1; done
+
+# Write the Agreement of the equations page, with the peers' 40 samples as well
+agreement-page: schematic
+	for cell in $(PEERS); do for kit in sky130:sky130A sg13g2:ihp-sg13g2; do \
+	  signoff sim signoff/$${cell}_$${kit%%:*}.toml hold read write standby --schematic \
+	    --out build/schematic/$$cell-samples/$${kit#*:} || exit 1; \
+	  cp build/schematic/$$cell-samples/$${kit#*:}/spec/values.csv build/schematic/$$cell-samples/$${kit#*:}/spec/table.md \
+	    build/figures/$$cell/$${kit#*:}/ || exit 1; \
+	done; done
+	$(SCAVOLT) agree p10t,$(subst sram,,$(subst $(space),$(comma),$(PEERS))) --pdk both --samples 1000 --doc doc/agreement.rst
 
 # Sign off both kits, SKY130 last so that its verdict ends the output
 signoff: layout schematic
+	for cell in $(PEERS); do signoff run signoff/$${cell}_sg13g2.toml || exit 1; signoff run signoff/$${cell}_sky130.toml || exit 1; done
 	signoff run $(CONFIG_SG13G2)
 	signoff run $(CONFIG)
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) each case of the second review of the plan (C1 and C2, its cases 1 and 2), and the findings of the second round on the sizer (S1 to S5). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
+This table answers each finding of the design review of the plan (R1 to R12, as they are tagged there) each case of the second review of the plan (C1 and C2, its cases 1 and 2), the findings of the second round on the sizer (S1 to S5), and the findings on the peer cells (P1 to P5). A finding whose part is not built yet says so and names the step of the plan's order of work, by its title, that will cover it. Severity is high where the finding would let a failing block be signed off or void a row, medium where it would waste a run or mislead a figure, and low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,28 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - medium
      - Candidates are checked at the corners first, and only the best one that passes runs the 40 samples. The guard band moves every target in its strict direction, so an upper bound falls.
      - The README's sizing time, and ``test_guard_moves_each_target_in_its_strict_direction``.
+   * - P1
+     - With every length at 0.15 um no 6T reaches the write margin at fs in the P10T's search space, so the sizer would stop with the wm row missed.
+     - high
+     - The 6T's search space in ``spec/bitcell.toml`` lets the pull-ups' length run from 0.15 to 1.0 um and the widths of PD and PG up to 2.0 um, and the sky130A pfet fits now reach 1.0 um. Each device of the right half takes the size of its mirror. The start of the sizer may lengthen a device as well as widen it.
+     - ``test_spec_loads_for_the_6t_with_its_pull_ups_free_in_length``, and runs Z6-1 to Z6-4 of the Peer cells page, where the pull-ups go to 0.55 um because at 0.15 um the write margin at fs is 85 mV on the equations, and the sized cell gives 210.53 mV at fs before and after extraction.
+   * - P2
+     - Without locked limits and pending rows for the peers, any unmet peer row or missing layout gives SIGNOFF FAIL.
+     - high
+     - The lock holds ``sram6t_KIT.limits.toml`` and ``sram8t_KIT.limits.toml``, copied unchanged into ``signoff/``, and the pending list narrows as each peer lands. The 6T's sky130A rows are all met, so its rows are gone. On ihp-sg13g2 only ``sram6t_sg13g2:spec`` stays, with the ``tool:`` row ``scavolt:layout:sram6t:ihp-sg13g2`` for the layout that ``signoff`` judges as not applicable.
+     - ``signoff lock``, ``signoff run signoff/sram6t_sky130.toml`` (SIGNOFF PASS in run E6 of the Peer cells page) and ``signoff run signoff/sram6t_sg13g2.toml`` in ``make signoff``.
+   * - P3
+     - The peers' schematic Monte Carlo would push CI past its budget on 2 cores.
+     - medium
+     - ``make schematic`` judges the peers' schematics at the five corners with ``--samples 0``. Their Monte Carlo rows are judged by ``signoff run`` (on the extracted netlist on sky130A, on the schematic on ihp-sg13g2) and by the sizer's own check. ``make agreement-page`` runs the peers' 40 samples for the Agreement of the equations page, outside CI.
+     - The CI times in the README, on 8 cores and under ``taskset -c 0,1``.
+   * - P4
+     - Forcing Q to 0 through a resistor shorts out the 6T's pull-down and overstates its read current.
+     - high
+     - The cell description names the read bitline and the node that it reads. The read current is taken from a second copy of the cell without forcing resistors, started by a ``.nodeset`` with that node at 0, and the run fails where the node reaches VDD/2.
+     - ``test_read_current_copy_is_unforced``, ``test_6t_decks_follow_its_description``, ``test_6t_read_without_a_pull_down_fails``, and ``test_6t_read_current_flows_through_its_own_pull_down``, where the 6T gives 5.94 uA at tt against 19.69 uA with Q tied to VSS by 1 mOhm. ``test_rendered_decks_give_the_typed_figures`` holds the rendered P10T decks to the typed ones.
+   * - P5
+     - A continuation along the write sweep costs too much, and a vectorised one loses the old state.
+     - medium
+     - The evaluator finds the write flip as the wordline level at which the old state's lobe of the write-condition butterfly closes, by bisection over the level, each level two forced solves vectorised over levels and draws.
+     - ``test_smaller_lobe_and_direction_per_draw``, the agreement of the write margin within 1 % on every corner of the P10T and within 1.9 % on the 6T on both kits (Agreement of the equations page), and ``tools/evaluator_speed.py``, which gave 108 times the speed of ``signoff sim`` on the P10T (README, section Equations).

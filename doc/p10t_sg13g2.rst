@@ -70,7 +70,7 @@ Every run was made with ``signoff sim`` on 25 December 2026 at 0.9 V and 27 C, o
    * - Run
      - Command
    * - S1
-     - ``signoff sim signoff/p10t_sg13g2.toml hold read write standby --schematic --out build/helper_sg13g2/s1 -j 3``, which runs every bench at the corners of its rows and 40 mismatch samples at tt (seeds 1 to 40). ``make schematic`` runs the same command with ``--out build/schematic/ihp-sg13g2``, and it was not run through ``make`` for this page.
+     - ``signoff sim signoff/p10t_sg13g2.toml hold read write standby --schematic --out build/helper_sg13g2/s1 -j 3``, which runs every bench at the corners of its rows and 40 mismatch samples at tt (seeds 1 to 40). ``make schematic`` runs the same command with ``--out build/schematic/p10t/ihp-sg13g2``, and it was not run through ``make`` for this page.
    * - S2
      - ``signoff sim signoff/p10t_sg13g2.toml standby --schematic --corner ss,sf,fs --samples 0 --out build/helper_sg13g2/s2 -j 3``, for the leakage at the corners that no row asks for
    * - A1

@@ -15,6 +15,20 @@ MODES = ("hold", "read", "write")
 LEVELS = ("0", "vdd", "data", "notdata", "precharge")
 
 
+# Cells that the command line spells as the specification does; a SPICE token can't start with a digit
+SPELLED = {"6t": "sram6t", "8t": "sram8t", "4t": "sram4t"}
+
+
+def named(word):
+    """The cell's name in files from its name on the command line."""
+    return SPELLED.get(word.lower(), word) if isinstance(word, str) else word
+
+
+def spelled(name):
+    """The cell's name on the command line from its name in files."""
+    return {value: key for key, value in SPELLED.items()}.get(name, name)
+
+
 def read_toml(path):
     path = Path(path)
     if not path.is_file():

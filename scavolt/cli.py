@@ -69,8 +69,7 @@ def command_fit(args):
 def command_agree(args):
     from . import agree
 
-    if args.cell != "p10t":
-        raise InputError(f"cell {args.cell!r}: the equations cover p10t only")
+    names = args.cell.split(",")
     kits = pdks(args.pdk)
     for pdk in kits:
         find_kit(pdk)
@@ -78,7 +77,9 @@ def command_agree(args):
         raise InputError("--run names the run of one kit")
     if args.samples < 0:
         raise InputError("--samples must be 0 or more")
-    return agree.main(kits, args.run, args.samples, args.doc)
+    if args.run and len(names) != 1:
+        raise InputError("--run names the run of one cell")
+    return agree.main(kits, args.run, args.samples, args.doc, names=names)
 
 
 def command_size(args):
@@ -140,7 +141,9 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         if getattr(args, "cell", None) is not None:
-            cells.description(args.cell)
+            args.cell = ",".join(cells.named(word) for word in args.cell.split(","))
+            for name in args.cell.split(","):
+                cells.description(name)
         return args.action(args)
     except InputError as error:
         print(f"scavolt: {error}", file=sys.stderr)

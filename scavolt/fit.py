@@ -21,15 +21,19 @@ REGIONS = ("off", "weak", "moderate", "strong")
 COLUMNS = ["w_um", "l_um", "vgs", "vds", "vbs", "id_sim", "id_fit"]
 FOLDER = Path("tests") / "cases" / "fit"
 
-# Geometries swept on each kit, in um. The sky130A models are binned at widths of 0.42, 0.55, 1.0 and 3.0 um
-# and lengths of 0.15, 0.18, 0.25 and 0.5 um, and the bins' parameters do not join up (the ff nfet steps by
-# 15 % at 0.55 um). A width between two grid widths must therefore not cross an edge, so 0.545 and 0.995 um,
-# the last widths of their bins on the kit's 5 nm grid, are swept as well. The lengths between 0.15 and 0.25 um
-# still cross the edges at 0.18 and 0.25 um.
+# Geometries swept on each kit and device type, in um. The sky130A models are binned at widths of 0.42, 0.55,
+# 1.0 and 3.0 um and lengths of 0.15, 0.18, 0.25, 0.5 and 1.0 um, and the bins' parameters do not join up (the
+# ff nfet steps by 15 % at 0.55 um). A width between two grid widths must therefore not cross an edge, so 0.545
+# and 0.995 um, the last widths of their bins on the kit's 5 nm grid, are swept as well. The lengths between
+# 0.15 and 0.25 um still cross the edges at 0.18 and 0.25 um. The pfet is also swept to 1.0 um, because the
+# peers' pull-ups are lengthened that far, and its longer lengths come last so that the shorter ones are
+# fitted as before.
+SKY130A_WIDTHS = (0.42, 0.545, 0.55, 0.64, 0.84, 0.995, 1.0, 1.26, 1.68, 2.0)
+SG13G2_GRID = {"widths": (0.15, 0.22, 0.3, 0.45, 0.6, 1.0, 1.5, 2.0), "lengths": (0.13, 0.2, 0.39)}
 GRID = {
-    "sky130A": {"widths": (0.42, 0.545, 0.55, 0.64, 0.84, 0.995, 1.0, 1.26, 1.68, 2.0),
-                "lengths": (0.15, 0.18, 0.25, 0.45)},
-    "ihp-sg13g2": {"widths": (0.15, 0.22, 0.3, 0.45, 0.6, 1.0, 1.5, 2.0), "lengths": (0.13, 0.2, 0.39)},
+    "sky130A": {"nfet": {"widths": SKY130A_WIDTHS, "lengths": (0.15, 0.18, 0.25, 0.45)},
+                "pfet": {"widths": SKY130A_WIDTHS, "lengths": (0.15, 0.18, 0.25, 0.45, 0.5, 0.995, 1.0)}},
+    "ihp-sg13g2": {"nfet": SG13G2_GRID, "pfet": SG13G2_GRID},
 }
 
 # Worst relative residual allowed in each region
@@ -96,8 +100,8 @@ def sweeps():
     return found
 
 
-def geometries(pdk):
-    grid = GRID[pdk]
+def geometries(pdk, kind):
+    grid = GRID[pdk][kind]
     return [(w, l) for l in grid["lengths"] for w in grid["widths"]]
 
 
@@ -153,12 +157,12 @@ def simulate(pdk, corner, kind, devices, plan, seed=None, root=cells.ROOT, timeo
             for number, sweep in enumerate(plan)}, run.folder
 
 
-def points(pdk, data, plan):
+def points(pdk, kind, data, plan):
     """Columns w, l, vgs, vds, vsb and id of every swept point, as magnitudes."""
     rows = []
     for number, sweep in enumerate(plan):
         values = sweep.values()
-        for index, (w, l) in enumerate(geometries(pdk)):
+        for index, (w, l) in enumerate(geometries(pdk, kind)):
             current = data[number][:, index]
             gate = values if sweep.swept == "gate" else np.full_like(values, sweep.gate)
             drain = values if sweep.swept == "drain" else np.full_like(values, sweep.drain)
@@ -267,9 +271,9 @@ def swept_threshold(data):
     return VDD
 
 
-def fit(pdk, table):
+def fit(pdk, kind, table):
     """Fitted parameter tables of one device type at one corner, and the fitted currents."""
-    grid = GRID[pdk]
+    grid = GRID[pdk][kind]
     shape = (len(grid["lengths"]), len(grid["widths"]))
     parameters = {"widths": list(grid["widths"]), "lengths": list(grid["lengths"])}
     parameters |= {name: np.zeros(shape) for name in compact.NAMES}
@@ -329,15 +333,15 @@ def on_current(pdk, table):
 def nominal(pdk, corner, kind, root=cells.ROOT):
     """Sweep and fit one device type at one corner; the work of one pool task."""
     plan = sweeps()
-    data, folder = simulate(pdk, corner, kind, geometries(pdk), plan, root=root)
-    table = points(pdk, data, plan)
-    parameters, fitted = fit(pdk, table)
+    data, folder = simulate(pdk, corner, kind, geometries(pdk, kind), plan, root=root)
+    table = points(pdk, kind, data, plan)
+    parameters, fitted = fit(pdk, kind, table)
     return {"table": table, "parameters": parameters, "fitted": fitted, "folder": str(folder)}
 
 
 def mismatch_sweep(pdk, kind, root=cells.ROOT):
     """Currents of SAMPLES mismatch draws at every geometry, at tt, from one process."""
-    devices = [geometry for geometry in geometries(pdk) for _ in range(SAMPLES)]
+    devices = [geometry for geometry in geometries(pdk, kind) for _ in range(SAMPLES)]
     plan = [Sweep("gate", drain=MISMATCH_DRAIN, step=MISMATCH_STEP)]
     data, folder = simulate(pdk, "tt", kind, devices, plan, seed=SEED, root=root)
     return {"data": data, "devices": devices, "plan": plan, "folder": str(folder)}
@@ -360,9 +364,9 @@ def draw_shifts(w, l, gates, currents):
     return shift, factor
 
 
-def mismatch_table(pdk, sweep):
+def mismatch_table(pdk, kind, sweep):
     """Threshold sigma in mV and current-factor sigma at each geometry of the grid."""
-    grid = GRID[pdk]
+    grid = GRID[pdk][kind]
     gates = sweep["plan"][0].values()
     sigma_vt = np.zeros((len(grid["lengths"]), len(grid["widths"])))
     sigma_beta = np.zeros_like(sigma_vt)
@@ -474,7 +478,7 @@ def run(pdk, corners, out=None, root=cells.ROOT, executor=None):
             skew = on_current(pdk, results[corner, kind]["table"]) / reference
             mismatch = None
             if corner == "tt":
-                mismatch = mismatch_table(pdk, results["mismatch", kind])
+                mismatch = mismatch_table(pdk, kind, results["mismatch", kind])
                 say(f"{pdk} {kind} mismatch table measured")
             devices[kind] = device_entry(pdk, corner, kind, results[corner, kind], skew, mismatch)
         files[corner] = {"kit": pdk, "corner": corner, "section": kit.sections[corner],

@@ -672,3 +672,53 @@ def test_minimum_read_stack_at_ss(cell_netlist):
     say(f"  iread_ua at ss: {small:.3f} at 0.42 um, {wide:.3f} with the sized stack")
     assert 1.9 < small < 2.3
     assert wide > 2 * 1.2
+
+
+# The 6T peer
+
+SIX = ROOT / "build" / "benches" / "sram6t"
+SIX_CONFIG = "signoff/sram6t_sky130.toml"
+
+
+@pytest.fixture(scope="module")
+def six_netlist():
+    say("rendering the sram6t decks and its sky130A netlist")
+    benches.build("sram6t")
+    return netlist.build("sram6t", "sky130A")
+
+
+def test_6t_decks_follow_its_description(six_netlist):
+    say("build/benches/sram6t: BL read with both bitlines at VDD, BLB written with the inverse of the data")
+    read = (SIX / "read.sp").read_text()
+    assert re.findall(r"(?m)^v(?:bl|blb|wl)r? .*$", read) == [
+        "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vwl wl 0 {vdd}", "vblr blr 0 {vdd}", "vblbr blbr 0 {vdd}", "vwlr wlr 0 {vdd}"]
+    assert "let iread_ua = -i(vblr) * 1e6" in read and ".nodeset v(xread.q)=0 v(xread.qb)={vdd}" in read
+    assert not re.search(r"(?im)^r\w+ \S+ xread\.", read)
+    write = (SIX / "write.sp").read_text()
+    assert "vbl bl 0 {data*vdd}" in write and "vblb blb 0 {(1 - data)*vdd}" in write
+    assert not re.search(r"(?m)^b\w+ ", write) and "foreach mode 0\n" in write
+    hold = (SIX / "hold.sp").read_text()
+    assert "vwl wl 0 0" in hold and "vblb blb 0 {vdd}" in hold
+    standby = (SIX / "standby.sp").read_text()
+    assert "let leak0 = -(i(vsupply0) + i(vbl0) + i(vblb0))" in standby
+    assert "let return0 = i(vground0) + i(vwl0)" in standby
+    for text in (read, write, hold, standby):
+        assert len(re.findall(r"(?m)^x\w+ .* sram6t$", text)) >= 1
+
+
+def test_6t_read_without_a_pull_down_fails(six_netlist):
+    say("6T read: the cell without PD1 can't hold Q at 0 against BL, so the run must fail")
+    sim = signoff_sim("sram6t_without_pd1", ["read"], netlist=CASES / "sram6t_without_pd1.spice", config=SIX_CONFIG)
+    figures = sim.figures("read")
+    say(f"  iread_node_mv = {figures.get('iread_node_mv')}")
+    assert sim.status != 0 and "rises to VDD/2 or more" in sim.output
+    assert figures["iread_node_mv"] >= VDD / 2 * 1e3 and "iread_ua" not in figures
+
+
+def test_6t_read_current_flows_through_its_own_pull_down(six_netlist):
+    say("6T read: with Q tied low by a resistor the read current rises, so the bench's own read leaves PD1 in the path")
+    own = signoff_sim("sram6t_read", ["read"], netlist=six_netlist, config=SIX_CONFIG).figures("read")
+    tied = signoff_sim("sram6t_q_tied_low", ["read"], netlist=CASES / "sram6t_q_tied_low.spice",
+                       config=SIX_CONFIG).figures("read")
+    say(f"  iread_ua {own['iread_ua']:.3f} through PD1 against {tied['iread_ua']:.3f} with Q tied low")
+    assert 2 < own["iread_ua"] < 0.9 * tied["iread_ua"]

@@ -55,11 +55,11 @@ def every(kinds=("nfet", "pfet")):
 
 @pytest.mark.parametrize("pdk, corner", [(pdk, corner) for pdk in KITS for corner in CORNERS])
 def test_file_is_whole(pdk, corner):
-    say(f"tests/cases/fit/{pdk}/{corner}.json: whole, under 1.2 MB, and of its kit and corner")
+    say(f"tests/cases/fit/{pdk}/{corner}.json: whole, under 1.5 MB, and of its kit and corner")
     path = FITS / pdk / f"{corner}.json"
     content = committed(pdk, corner)
-    # The sky130A grid takes 40 geometries, 1.06 MB a file
-    assert path.stat().st_size < 1_200_000
+    # The sky130A grid takes 40 nfet and 70 pfet geometries, 1.45 MB a file
+    assert path.stat().st_size < 1_500_000
     assert (content["kit"], content["corner"]) == (pdk, corner)
     assert content["written_by"] == f"scavolt fit --pdk {pdk} --corners {','.join(CORNERS)}"
     assert content["devices"]["nfet"]["model"] == kit(pdk).nfet

@@ -1,14 +1,16 @@
 """Bitcell layout"""
 
 import klayout.db as db
+import math
 import re
+import time
 
 import pytest
 
 from scavolt import cells, layout
-from scavolt.layout import p10t
+from scavolt.layout import p10t, sram6t
 from scavolt.errors import InputError
-from scavolt.layout.rules import SKY130A_LAYERS
+from scavolt.layout.rules import SKY130A, SKY130A_LAYERS
 
 PINS = {"BL": "met2", "RBL": "met2", "WL": "met1", "WLB": "met1", "WLPU": "met1", "WLPD": "met1", "RWL": "met1",
         "VDD": "met1", "VSS": "met1"}
@@ -35,8 +37,8 @@ def gates(found):
     return sorted((round(box.height() / 1000, 3), round(box.width() / 1000, 3)) for box in (polygon.bbox() for polygon in channels.each()))
 
 
-def resize(project, device, key, value):
-    path = project / "cells" / "sizes" / "sky130A" / "p10t.toml"
+def resize(project, device, key, value, cell="p10t"):
+    path = project / "cells" / "sizes" / "sky130A" / f"{cell}.toml"
     text = path.read_text()
     start = text.index(f"[{device}]")
     line = text.index(f"{key} = ", start)
@@ -117,6 +119,8 @@ def test_unknown_kit_is_refused(project):
         layout.draw("p10t", "nokit", project)
     with pytest.raises(InputError, match="not drawn yet on this kit, which signoff/pending lists as scavolt:layout:p10t:ihp-sg13g2"):
         layout.draw("p10t", "ihp-sg13g2", project)
+    with pytest.raises(InputError, match="lists as scavolt:layout:sram6t:ihp-sg13g2"):
+        layout.draw("sram6t", "ihp-sg13g2", project)
     assert not (project / "build").exists()
 
 
@@ -172,3 +176,108 @@ def test_failed_draw_keeps_the_last_gds(project, drawn):
     with pytest.raises(InputError):
         layout.draw("p10t", "sky130A", project)
     assert path.read_bytes() == before
+
+
+# 6T bitcell
+PINS_6T = {"BL": "met2", "BLB": "met2", "WL": "met1", "VDD": "met1", "VSS": "met1"}
+CORNERS_6T = {
+    "smallest": {device: (0.42, 0.15) for device in sram6t.DEVICES},
+    "largest": {"PU1": (1.26, 1.0), "PU2": (1.26, 1.0), "PD1": (2.0, 0.15), "PD2": (2.0, 0.15), "PG1": (2.0, 0.15), "PG2": (2.0, 0.15)},
+    "asymmetric": {"PU1": (0.42, 0.5), "PU2": (0.84, 0.3), "PD1": (1.26, 0.15), "PD2": (0.63, 0.15), "PG1": (0.84, 0.15), "PG2": (1.5, 0.15)},
+}
+
+# Spacings of which every shape keeps half from the cell edge, for a mirrored neighbour
+SPACINGS_6T = {"diff": SKY130A.diff_space, "tap": SKY130A.diff_space, "poly": SKY130A.poly_space, "licon": SKY130A.licon_space,
+               "npc": SKY130A.npc_space, "li": SKY130A.li_space, "mcon": SKY130A.mcon_space}
+
+
+@pytest.fixture
+def drawn_6t(project):
+    path, area = layout.draw("sram6t", "sky130A", project)
+    print(f"drew {path.name}: {area:.3f} um2")
+    return path, area, read(path)
+
+
+def test_6t_gds_is_written_with_top_cell_sram6t(project, drawn_6t):
+    print("checking the 6T GDS, its top cell and its area")
+    path, area, found = drawn_6t
+    assert path == project / "build" / "sky130A" / "gds" / "sram6t.gds"
+    assert [cell.name for cell in found.top_cells()] == ["sram6t"]
+    boundary = region(found, "boundary").bbox()
+    assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
+    assert found.top_cell().bbox() == boundary
+
+
+@pytest.mark.parametrize("name", [*PINS_6T, "Q", "QB"])
+def test_6t_label_lies_on_metal(drawn_6t, name):
+    print(f"checking the 6T label {name}")
+    found = drawn_6t[2]
+    metal = PINS_6T.get(name, "li")
+    point = texts(found, metal).get(name)
+    assert point is not None, f"no {name} label on {metal}"
+    assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
+    if name in PINS_6T:
+        assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+
+
+def test_6t_rows_and_columns_span_the_cell(drawn_6t):
+    print("checking that the 6T rows cross the cell and its bitlines run its height")
+    found = drawn_6t[2]
+    boundary = region(found, "boundary").bbox()
+    for name, metal in PINS_6T.items():
+        point = texts(found, metal)[name]
+        shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
+        if metal == "met2":
+            assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), name
+        else:
+            assert (shape.left, shape.right) == (boundary.left, boundary.right), name
+
+
+def test_6t_gates_follow_the_sizes(drawn_6t):
+    print("checking that each drawn 6T gate has its device's width and length")
+    assert gates(drawn_6t[2]) == sorted(cells.sizes("sram6t", "sky130A", list(sram6t.DEVICES)).values())
+
+
+@pytest.mark.parametrize("corner", CORNERS_6T)
+def test_6t_draws_at_the_corners(tmp_path, corner):
+    sizes = CORNERS_6T[corner]
+    drawing, area = sram6t.draw(sizes, SKY130A, SKY130A_LAYERS)
+    print(f"drew the {corner} 6T: {area:.3f} um2")
+    found = read(drawing.write(tmp_path / "sram6t.gds"))
+    assert gates(found) == sorted(sizes.values())
+    boundary = region(found, "boundary").bbox()
+    assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
+    for name, space in SPACINGS_6T.items():
+        inside = db.Region(boundary.enlarged(-5 * math.ceil(space / 10)))
+        assert (region(found, name) - inside).is_empty(), f"{name} comes nearer the edge than half its spacing"
+
+
+def test_6t_draws_fast():
+    print("timing the 6T drawing at the largest corner")
+    times = []
+    for _ in range(5):
+        start = time.perf_counter()
+        sram6t.draw(CORNERS_6T["largest"], SKY130A, SKY130A_LAYERS)
+        times.append(time.perf_counter() - start)
+    print(f"best of five: {min(times) * 1000:.1f} ms")
+    assert min(times) < 0.05
+
+
+def test_6t_area_grows_with_pull_up_length(project, drawn_6t):
+    print("checking that longer pull-ups give a larger 6T")
+    area = drawn_6t[1]
+    for device in ("PU1", "PU2"):
+        resize(project, device, "l", 1.0, "sram6t")
+    _, longer = layout.draw("sram6t", "sky130A", project)
+    print(f"redrew with PU1 and PU2 at l = 1.0 um: {longer:.3f} um2")
+    assert longer > area
+
+
+@pytest.mark.parametrize("device, key, value, message", [("PG1", "w", 0.415, "PG1 w = 0.415 um is below the kit's transistor width of 0.42 um"),
+                                                         ("PU2", "l", 0.145, "PU2 l = 0.145 um is below the kit's poly width of 0.15 um")])
+def test_6t_size_past_a_kit_limit_fails(project, device, key, value, message):
+    print(f"checking 6T {device} {key} = {value}")
+    resize(project, device, key, value, "sram6t")
+    with pytest.raises(InputError, match=message):
+        layout.draw("sram6t", "sky130A", project)
+    assert not (project / "build").exists()

@@ -15,8 +15,8 @@ from scavolt.errors import InputError
 
 SPEC = ROOT / "spec" / "bitcell.toml"
 CASES = ROOT / "tests" / "cases" / "size"
-LOCKS = {"sky130A": ROOT / "signoff" / "p10t_sky130.limits.toml",
-         "ihp-sg13g2": ROOT / "signoff" / "p10t_sg13g2.limits.toml"}
+LOCKS = {(cell, pdk): ROOT / "signoff" / f"{cell}_{short}.limits.toml" for cell in ("p10t", "sram6t", "sram8t")
+         for pdk, short in (("sky130A", "sky130"), ("ihp-sg13g2", "sg13g2"))}
 
 
 def spec_copy(tmp_path, old, new, source=SPEC):
@@ -30,15 +30,16 @@ def spec_copy(tmp_path, old, new, source=SPEC):
 
 # The targets against the lock
 
-@pytest.mark.parametrize("pdk", list(LOCKS))
-def test_every_target_is_at_least_as_strict_as_its_locked_limit(pdk):
-    say(f"spec/bitcell.toml against {LOCKS[pdk].relative_to(ROOT)}")
-    targets = {entry["row"]: entry for entry in tomllib.loads(SPEC.read_text())["target"]}
-    lock = tomllib.loads(LOCKS[pdk].read_text())
+@pytest.mark.parametrize("cell, pdk", list(LOCKS))
+def test_every_target_is_at_least_as_strict_as_its_locked_limit(cell, pdk):
+    say(f"spec/bitcell.toml against {LOCKS[cell, pdk].relative_to(ROOT)}")
+    targets = {entry["row"]: entry for entry in tomllib.loads(SPEC.read_text())["target"]
+               if cell in entry.get("cells", [cell])}
+    lock = tomllib.loads(LOCKS[cell, pdk].read_text())
     assert sorted(targets) == sorted(row["name"] for row in lock["spec"])
     for row in lock["spec"]:
         target = targets[row["name"]]
-        assert target["figure"] == row["figure"]
+        assert target["figure"].replace("cell.", f"{cell}.") == row["figure"]
         assert target.get("corners") == row.get("corners")
         assert target.get("stretch", False) == row.get("stretch", False)
         assert (target.get("samples"), target.get("statistic")) == (row.get("samples"), row.get("statistic"))
@@ -58,6 +59,60 @@ def test_spec_loads_for_sky130():
     guards, sigmas = spec.guarded()
     assert guards[("hsnm", "fs")] == 0.007 and guards[("leak_hold1", "tt")] == 0.002
     assert sigmas == {"hsnm_mc": 0.75, "wm_mc": 0.75}
+
+
+def test_spec_loads_for_the_6t_with_its_pull_ups_free_in_length():
+    say("spec/bitcell.toml: the 6T targets and search space on sky130A, the right half tied to the left")
+    spec = size.load("sram6t", "sky130A", SPEC)
+    rows = [target.row for target in spec.targets]
+    assert "pattern" not in rows and len(rows) == 12
+    assert {target.row: target.figure for target in spec.targets}["area"] == "sram6t.area_um2"
+    assert spec.space["PU1"] == ((0.42, 1.26), (0.15, 1.0)) and spec.space["PG1"] == ((0.42, 2.0), (0.15, 0.15))
+    assert spec.same == {"PU2": "PU1", "PD2": "PD1", "PG2": "PG1"}
+    assert spec.free == ["PU1", "PD1", "PG1"]
+    sized = spec.sized({"PU1": (0.5, 0.6), "PD1": (1.0, 0.15), "PG1": (0.7, 0.15)})
+    assert sized["PU2"] == (0.5, 0.6) and sized["PG2"] == (0.7, 0.15) and list(sized) == list(spec.space)
+    guards, _ = spec.guarded()
+    assert guards[("wm", "fs")] == 0.006 and guards[("area", "")] == 0.0
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('PU2 = { same = "PU1" }', 'PU2 = { same = "PD1" }', r"PU2\.same: 'PD1' must be another pfet"),
+    ('PU2 = { same = "PU1" }', 'PU2 = { same = "PU2" }', r"PU2\.same: 'PU2' must be another pfet"),
+    ('PD2 = { same = "PD1" }', 'PD2 = { same = "PX1" }', r"PD2\.same: 'PX1' must be another nfet"),
+    ('PU2 = { same = "PU1" }', 'PU2 = { same = "PU1", w = 0.5 }', r"PU2: expected w and l, or same"),
+    ('PU1 = { w = [0.42, 1.26], l = [0.15, 1.0] }', 'PU1 = { w = [0.42, 1.26], l = [0.15, 1.005] }',
+     r"PU1\.l: .*must lie within 0\.15 to 1 um"),
+    ('cells = ["p10t"]', 'cells = "p10t"', r"target pattern\.cells: expected a list"),
+])
+def test_garbled_6t_space_fails_with_the_key(tmp_path, old, new, words):
+    say(f"spec/bitcell.toml with {new!r} in the 6T's space")
+    with pytest.raises(size.SizeError, match=words):
+        size.load("sram6t", "sky130A", spec_copy(tmp_path, old, new))
+
+
+def test_tied_devices_move_together_in_the_search():
+    say("a TPE trial of the 6T space gives each tied device its partner's size")
+    import optuna
+
+    spec = size.load("sram6t", "sky130A", SPEC)
+    study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=3))
+    for _ in range(5):
+        trial = study.ask()
+        sizes = size.search_module.suggest(spec, trial)
+        assert sorted(trial.params) == ["PD1.w", "PG1.w", "PU1.l", "PU1.w"]
+        assert sizes["PU2"] == sizes["PU1"] and sizes["PD2"] == sizes["PD1"] and sizes["PG2"] == sizes["PG1"]
+        assert 0.15 <= sizes["PU1"][1] <= 1.0
+        study.tell(trial, 0.0)
+    assert size.search_module.parameters(spec, sizes) == {"PU1.w": sizes["PU1"][0], "PU1.l": sizes["PU1"][1],
+                                                         "PD1.w": sizes["PD1"][0], "PG1.w": sizes["PG1"][0]}
+
+
+def test_cell_names_of_the_command_line():
+    say("6t and 8t on the command line name sram6t and sram8t; p10t stays")
+    assert cells.named("6t") == "sram6t" and cells.named("8T") == "sram8t" and cells.named("p10t") == "p10t"
+    assert cli.main(["size", "6t", "--pdk", "nokit", "--vdd", "0.9"]) == 2
+    assert cli.main(["size", "5t", "--pdk", "sky130A", "--vdd", "0.9"]) == 2
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -90,8 +145,8 @@ def test_target_at_its_limit_or_stricter_loads(tmp_path):
     ('row = "wm"', 'row = "wm"\nstretch = "no"', r"target wm\.stretch: expected true or false"),
     ('[[target]]\nrow = "rsnm"\nfigure = "read.rsnm_mv"\nmin = 60\n', "", "no target for the locked row rsnm"),
     ('row = "rsnm"\n', "", r"target 2\.row: missing"),
-    ("hsnm = { tt = 0.003,", "hsnm = { tt = 1.5,", r"error\.sky130A\.hsnm\.tt: 1\.5 is outside"),
-    ("leak_hold0 = { tt = 0.005 }", "leak_hold0 = { ff = 0.005 }", r"error\.sky130A\.leak_hold0\.ff: row leak_hold0"),
+    ("hsnm = { tt = 0.003,", "hsnm = { tt = 1.5,", r"error\.p10t\.sky130A\.hsnm\.tt: 1\.5 is outside"),
+    ("leak_hold0 = { tt = 0.005 }", "leak_hold0 = { ff = 0.005 }", r"error\.p10t\.sky130A\.leak_hold0\.ff: row leak_hold0"),
     ("PM3 = { w = [0.42, 1.26]", "PM3 = { w = [0.415, 1.26]", r"space\.p10t\.sky130A\.PM3\.w: .*must lie within"),
     ("PM3 = { w = [0.42, 1.26]", "PM3 = { w = [0.4225, 1.26]", r"space\.p10t\.sky130A\.PM3\.w: 0\.4225 um is off"),
     ("PM3 = { w = [0.42, 1.26]", "PM3 = { w = [0.42, 1.2625]", r"space\.p10t\.sky130A\.PM3\.w: 1\.2625 um is off"),
@@ -440,7 +495,7 @@ def test_missed_candidate_moves_the_targets_and_searches_again(tmp_path, monkeyp
             shutil.copy(found / name, Path(folder) / "spec" / name)
         return Path(folder) / "spec"
 
-    monkeypatch.setattr(size, "simulate", tables)
+    monkeypatch.setattr(size.checking, "simulate", tables)
     target = tmp_path / "p10t.toml"
     status = size.run("p10t", "sky130A", 0.9, CASES / "short.toml", target, tmp_path / "runs", 2, say=print)
     output = capsys.readouterr().out
@@ -453,13 +508,17 @@ def test_missed_candidate_moves_the_targets_and_searches_again(tmp_path, monkeyp
     assert header.startswith("# Written by scavolt size p10t --pdk sky130A --vdd 0.9 from tests/cases/size/short.toml")
 
 
-@pytest.mark.parametrize("pdk", list(LOCKS))
-def test_guards_cover_the_errors_on_the_agreement_page(pdk):
-    say(f"spec/bitcell.toml: every guard of {pdk} at least the error that doc/agreement.rst prints")
-    text = (ROOT / "doc" / "agreement.rst").read_text().split(f"P10T on {pdk}\n")[1].split("\nP10T on ")[0]
+AGREED = [("p10t", "sky130A"), ("p10t", "ihp-sg13g2"), ("sram6t", "sky130A"), ("sram6t", "ihp-sg13g2")]
+
+
+@pytest.mark.parametrize("cell, pdk", AGREED)
+def test_guards_cover_the_errors_on_the_agreement_page(cell, pdk):
+    say(f"spec/bitcell.toml: every guard of {cell} on {pdk} at least the error that doc/agreement.rst prints")
+    title = cells.description(cell)["title"]
+    text = (ROOT / "doc" / "agreement.rst").read_text().split(f"{title} on {pdk}\n")[1].split(" on ")[0]
     rows = re.findall(r"\* - (\w+)\n\s+- (tt|ss|ff|sf|fs)\n\s+- ([-\d.]+)\n\s+- ([-\d.]+)\n", text)
     assert len(rows) == 21
-    errors = tomllib.loads(SPEC.read_text())["error"][pdk]
+    errors = tomllib.loads(SPEC.read_text())["error"][cell][pdk]
     for row, corner, predicted, simulated in rows:
         seen = abs(float(predicted) - float(simulated)) / abs(float(simulated))
         assert errors[row][corner] >= seen - 1e-9, f"{row} at {corner}: guard {errors[row][corner]} below {seen:.4f}"

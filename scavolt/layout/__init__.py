@@ -4,19 +4,19 @@ from pathlib import Path
 
 from .. import cells
 from ..errors import InputError
-from . import p10t
+from . import p10t, sram6t
 from .rules import SKY130A, SKY130A_LAYERS
 
 KITS = {"sky130A": (SKY130A, SKY130A_LAYERS)}
 LATER = {"ihp-sg13g2": "layouts are not drawn yet on this kit, which signoff/pending lists as "
-                       "scavolt:layout:p10t:ihp-sg13g2; only sky130A has layout generators"}
-GENERATORS = {"p10t": p10t}
+                       "scavolt:layout:{cell}:ihp-sg13g2; only sky130A has layout generators"}
+GENERATORS = {"p10t": p10t, "sram6t": sram6t}
 
 
 def draw(cell, pdk, root=cells.ROOT):
     """Draw CELL on PDK into build/PDK/gds/CELL.gds: the GDS path and the cell's area in um2."""
     if pdk in LATER:
-        raise InputError(f"--pdk {pdk}: {LATER[pdk]}")
+        raise InputError(f"--pdk {pdk}: {LATER[pdk].format(cell=cell)}")
     if pdk not in KITS:
         raise InputError(f"--pdk {pdk}: unknown kit for layout; scavolt draws on {', '.join(KITS)}")
     if cell not in GENERATORS:

@@ -1,9 +1,6 @@
 """P10T bitcell layout"""
 
-import math
-
-from ..errors import InputError
-from .primitives import Drawing, nanometres
+from .primitives import Drawing, Strip, bitline_half, device_sizes, lone_reach, poly_contact, track_width
 
 DEVICES = ("PM3", "PM1", "MN3", "MN2", "PM2", "MN5", "MN4", "PM4", "MN6", "MN1")
 PORTS = ("BL", "RBL", "WL", "WLB", "WLPU", "WLPD", "RWL", "VDD", "VSS")
@@ -16,98 +13,15 @@ GATE = {"PM4": "word_gate", "MN4": "word_gate", "PM1": "qb_gate", "MN3": "qb_gat
         "PM3": "assist_gate", "MN2": "assist_gate", "PM2": "q_gate", "MN5": "q_gate", "MN6": "read_gate"}
 
 
-class Strip:
-    """Gates on one diffusion strip, growing up or down from its base."""
-
-    def __init__(self, drawing, base, sign, left, right, gates):
-        self.drawing, self.base, self.sign = drawing, base, sign
-        self.left, self.right, self.gates = left, right, gates
-
-    def span(self, width):
-        return (self.base, self.base + width) if self.sign > 0 else (self.base - width, self.base)
-
-    def width(self, junction):
-        """Contact width of a junction, counted from 0 at the left end."""
-        sides = self.gates[max(junction - 1, 0):junction + 1]
-        return min(width for _, _, width in sides)
-
-    def draw(self):
-        """Draw the diffusion, stepping back by poly.4 where two widths meet."""
-        box, setback = self.drawing.box, self.drawing.rules.poly_diff_space
-        first, last = self.gates[0], self.gates[-1]
-        box("diff", self.left, self.span(first[2])[0], first[0], self.span(first[2])[1])
-        box("diff", last[1], self.span(last[2])[0], self.right, self.span(last[2])[1])
-        for left, right, width in self.gates:
-            box("diff", left, self.span(width)[0], right, self.span(width)[1])
-        for (_, start, before), (end, _, after) in zip(self.gates, self.gates[1:]):
-            box("diff", start, self.span(min(before, after))[0], end, self.span(min(before, after))[1])
-            if before > after:
-                box("diff", start, self.span(before)[0], end - setback, self.span(before)[1])
-            elif after > before:
-                box("diff", start + setback, self.span(after)[0], end, self.span(after)[1])
-
-    def cuts(self, junction):
-        """Bottom and top of each licon in a junction."""
-        rules = self.drawing.rules
-        low, high = self.span(self.width(junction))
-        margin = rules.diff_enclose_licon_one
-        return self.drawing.cuts(rules.licon_size, rules.licon_space, low + margin, high - margin)
-
-    def reach(self, junction):
-        """Bottom and top of the li1 over a junction's licons."""
-        cuts, reach = self.cuts(junction), self.drawing.rules.li_enclose_licon_one
-        return cuts[0][0] - reach, cuts[-1][1] + reach
-
-    def contact(self, junction, left):
-        """Draw a junction's licons and return the bottom and top of their li1."""
-        for bottom, top in self.cuts(junction):
-            self.drawing.box("licon", left, bottom, left + self.drawing.rules.licon_size, top)
-        return self.reach(junction)
-
-
-def poly_contact(drawing, left, bottom, column):
-    """Draw a licon on a poly pad over its gate column and return the licon box."""
-    rules, size = drawing.rules, drawing.rules.licon_size
-    drawing.box("licon", left, bottom, left + size, bottom + size)
-    drawing.box("poly", min(left - rules.poly_enclose_licon, column[0]), bottom - rules.poly_enclose_licon_one,
-                max(left + size + rules.poly_enclose_licon, column[1]), bottom + size + rules.poly_enclose_licon_one)
-    return (left, bottom, left + size, bottom + size)
-
-
 def gates(x, width, length, devices):
     """The (left, right, width) of each device's gate in a strip."""
     return [(x[GATE[device]], x[GATE[device]] + length[device], width[device]) for device in devices]
 
 
-def track_width(rules):
-    """Height of a met1 row over an mcon, with m1.5 met along the row."""
-    return rules.mcon_size + 2 * rules.m1_enclose_mcon
-
-
-def bitline_half(rules):
-    """Half the width of a met2 column over its via."""
-    return rules.via_size // 2 + rules.m2_enclose_via
-
-
-def lone_reach(drawing):
-    """Reach of a lone li1 pad past its poly licon, for li.5 and li.6 plus one grid step."""
-    rules = drawing.rules
-    area = drawing.snap_up(math.ceil((rules.li_area * 1e6 / rules.licon_size - rules.licon_size) / 2))
-    return max(rules.li_enclose_licon_one, area) + rules.grid
-
-
 def draw(sizes, rules, layers):
     """The drawing of one P10T cell and its area in um2, from device sizes in um."""
     drawing = Drawing("p10t", rules, layers)
-    width, length = {}, {}
-    for device in DEVICES:
-        w, l = sizes[device]
-        width[device] = nanometres(w, f"{device} w", rules.grid)
-        length[device] = nanometres(l, f"{device} l", rules.grid)
-        if width[device] < rules.gate_width:
-            raise InputError(f"{device} w = {w:g} um is below the kit's transistor width of {rules.gate_width / 1000:g} um (difftap.2)")
-        if length[device] < rules.poly_width:
-            raise InputError(f"{device} l = {l:g} um is below the kit's poly width of {rules.poly_width / 1000:g} um (poly.1a)")
+    width, length = device_sizes(sizes, DEVICES, rules)
     x = columns(drawing, width, length)
     y = rows(drawing, width, length, x)
     shapes(drawing, width, length, x, y)

@@ -87,3 +87,92 @@ def nanometres(value, what, grid):
     if abs(exact - rounded) > 1e-6 or rounded % grid:
         raise InputError(f"{what} = {value:g} um is off the kit's {grid / 1000:g} um manufacturing grid")
     return rounded
+
+
+def device_sizes(sizes, devices, rules):
+    """Widths and lengths in nm of each device, from (w, l) in um, refusing any the kit can't draw."""
+    width, length = {}, {}
+    for device in devices:
+        w, l = sizes[device]
+        width[device] = nanometres(w, f"{device} w", rules.grid)
+        length[device] = nanometres(l, f"{device} l", rules.grid)
+        if width[device] < rules.gate_width:
+            raise InputError(f"{device} w = {w:g} um is below the kit's transistor width of {rules.gate_width / 1000:g} um (difftap.2)")
+        if length[device] < rules.poly_width:
+            raise InputError(f"{device} l = {l:g} um is below the kit's poly width of {rules.poly_width / 1000:g} um (poly.1a)")
+    return width, length
+
+
+class Strip:
+    """Gates on one diffusion strip, growing up or down from its base."""
+
+    def __init__(self, drawing, base, sign, left, right, gates):
+        self.drawing, self.base, self.sign = drawing, base, sign
+        self.left, self.right, self.gates = left, right, gates
+
+    def span(self, width):
+        return (self.base, self.base + width) if self.sign > 0 else (self.base - width, self.base)
+
+    def width(self, junction):
+        """Contact width of a junction, counted from 0 at the left end."""
+        sides = self.gates[max(junction - 1, 0):junction + 1]
+        return min(width for _, _, width in sides)
+
+    def draw(self):
+        """Draw the diffusion, stepping back by poly.4 where two widths meet."""
+        box, setback = self.drawing.box, self.drawing.rules.poly_diff_space
+        first, last = self.gates[0], self.gates[-1]
+        box("diff", self.left, self.span(first[2])[0], first[0], self.span(first[2])[1])
+        box("diff", last[1], self.span(last[2])[0], self.right, self.span(last[2])[1])
+        for left, right, width in self.gates:
+            box("diff", left, self.span(width)[0], right, self.span(width)[1])
+        for (_, start, before), (end, _, after) in zip(self.gates, self.gates[1:]):
+            box("diff", start, self.span(min(before, after))[0], end, self.span(min(before, after))[1])
+            if before > after:
+                box("diff", start, self.span(before)[0], end - setback, self.span(before)[1])
+            elif after > before:
+                box("diff", start + setback, self.span(after)[0], end, self.span(after)[1])
+
+    def cuts(self, junction):
+        """Bottom and top of each licon in a junction."""
+        rules = self.drawing.rules
+        low, high = self.span(self.width(junction))
+        margin = rules.diff_enclose_licon_one
+        return self.drawing.cuts(rules.licon_size, rules.licon_space, low + margin, high - margin)
+
+    def reach(self, junction):
+        """Bottom and top of the li1 over a junction's licons."""
+        cuts, reach = self.cuts(junction), self.drawing.rules.li_enclose_licon_one
+        return cuts[0][0] - reach, cuts[-1][1] + reach
+
+    def contact(self, junction, left):
+        """Draw a junction's licons and return the bottom and top of their li1."""
+        for bottom, top in self.cuts(junction):
+            self.drawing.box("licon", left, bottom, left + self.drawing.rules.licon_size, top)
+        return self.reach(junction)
+
+
+def poly_contact(drawing, left, bottom, column):
+    """Draw a licon on a poly pad over its gate column and return the licon box."""
+    rules, size = drawing.rules, drawing.rules.licon_size
+    drawing.box("licon", left, bottom, left + size, bottom + size)
+    drawing.box("poly", min(left - rules.poly_enclose_licon, column[0]), bottom - rules.poly_enclose_licon_one,
+                max(left + size + rules.poly_enclose_licon, column[1]), bottom + size + rules.poly_enclose_licon_one)
+    return (left, bottom, left + size, bottom + size)
+
+
+def track_width(rules):
+    """Height of a met1 row over an mcon, with m1.5 met along the row."""
+    return rules.mcon_size + 2 * rules.m1_enclose_mcon
+
+
+def bitline_half(rules):
+    """Half the width of a met2 column over its via."""
+    return rules.via_size // 2 + rules.m2_enclose_via
+
+
+def lone_reach(drawing):
+    """Reach of a lone li1 pad past its poly licon, for li.5 and li.6 plus one grid step."""
+    rules = drawing.rules
+    area = drawing.snap_up(math.ceil((rules.li_area * 1e6 / rules.licon_size - rules.licon_size) / 2))
+    return max(rules.li_enclose_licon_one, area) + rules.grid

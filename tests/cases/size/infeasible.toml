@@ -74,10 +74,11 @@ sigmas = 0.75
 row = "pattern"
 figure = "pattern.errors"
 max = 0
+cells = ["p10t"]
 
 [[target]]
 row = "area"
-figure = "p10t.area_um2"
+figure = "cell.area_um2"
 max = 10
 stretch = true
 
@@ -105,7 +106,7 @@ stretch = true
 # Measured error of the equations against ngspice, rounded up to 0.1 %, from the P10T tables of the
 # Agreement of the equations page (scavolt agree p10t --pdk both --samples 1000 on the schematic run
 # of make schematic). A row or corner missing here is guarded by 15 %.
-[error.sky130A]
+[error.p10t.sky130A]
 hsnm = { tt = 0.003, ss = 0.002, ff = 0.006, sf = 0.003, fs = 0.007 }
 rsnm = { tt = 0.003, ss = 0.002, ff = 0.006, sf = 0.003, fs = 0.007 }
 wm = { tt = 0.005, ss = 0.005, ff = 0.005, sf = 0.006, fs = 0.005 }
@@ -117,7 +118,7 @@ leak_hold0_ff = { ff = 0.043 }
 leak_hold1_ff = { ff = 0.073 }
 area = { tt = 0.0 }
 
-[error.ihp-sg13g2]
+[error.p10t.ihp-sg13g2]
 hsnm = { tt = 0.002, ss = 0.004, ff = 0.001, sf = 0.002, fs = 0.002 }
 rsnm = { tt = 0.002, ss = 0.004, ff = 0.001, sf = 0.002, fs = 0.002 }
 wm = { tt = 0.001, ss = 0.004, ff = 0.001, sf = 0.001, fs = 0.003 }

@@ -1,6 +1,6 @@
 # scavolt
 
-scavolt sizes, measures, draws and signs off low-voltage SRAM bitcells on two open PDKs, SKY130 (`--pdk sky130A`) and IHP SG13G2 (`--pdk ihp-sg13g2`). Its central block is the ten-transistor low-leakage P10T cell, specified at 0.9 V and 27 C. The cell is drawn as one kit-neutral xschem schematic (`cells/p10t.sch`) with the project's own nfet and pfet symbols, rendered for each kit with the kit's device names, units and the sizes in `cells/sizes/PDK/p10t.toml`, measured by ngspice decks that `make` renders from the jinja2 templates in `benches/` for each cell's description (`cells/p10t.toml`), and drawn by the project's own KLayout Python generator in `scavolt/layout/`.
+scavolt sizes, measures, draws and signs off low-voltage SRAM bitcells on two open PDKs, SKY130 (`--pdk sky130A`) and IHP SG13G2 (`--pdk ihp-sg13g2`). Its central block is the ten-transistor low-leakage P10T cell, specified at 0.9 V and 27 C. The conventional 6T cell (`6t` on the command line, `sram6t` in files) is sized, drawn and signed off beside it as a peer, against the same rows. The cell is drawn as one kit-neutral xschem schematic (`cells/p10t.sch`) with the project's own nfet and pfet symbols, rendered for each kit with the kit's device names, units and the sizes in `cells/sizes/PDK/p10t.toml`, measured by ngspice decks that `make` renders from the jinja2 templates in `benches/` for each cell's description (`cells/p10t.toml`), and drawn by the project's own KLayout Python generator in `scavolt/layout/`.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ Two commands do the whole set-up and the work.
 | command | what it does |
 |---|---|
 | `make run` | renders the P10T netlists of both kits, draws the layout on sky130A, judges the schematics with `signoff sim` (whose figures the `max_aggregation` fault reads) and runs `scavolt signoff p10t --pdk sky130A`, so that its output ends with the verdict of `signoff run` |
-| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematics of both kits with `signoff sim`, compares the equations with those runs (`scavolt agree`), and runs `signoff run` whole on both kits, SKY130 last |
+| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematics of both kits with `signoff sim` (the peers at the five corners without samples), compares the equations with those runs (`scavolt agree`), and runs `signoff run` whole for the 6T and the P10T on both kits, the P10T on SKY130 last |
 
 Each builds the virtual environment `.venv` from PyPI with Debian's Python, `/usr/bin/python3` (3.13 on a fresh machine), when it is missing or older than `pyproject.toml`, and runs everything in it, the post scripts of `signoff` too. Another Python of 3.11 or newer can be named with `make test HOST_PYTHON=PATH` once `.venv` is removed. CI runs `.ci/run`, which installs the Debian packages, `python3` and `python3-venv` among them, prints `signoff/pending` and then calls `make test`.
 
@@ -23,7 +23,7 @@ LVS on both kits is Magic and netgen through `signoff`. The specification asks f
 
 ## Kits
 
-sky130A is built through sign-off. SG13G2 is built on the schematic: it has sizes (`cells/sizes/ihp-sg13g2/p10t.toml`), a sign-off configuration (`signoff/p10t_sg13g2.toml`) and its device fits, and `make schematic` judges every row of the specification on its schematic netlist. It has no layout generator yet, so `scavolt layout p10t --pdk ihp-sg13g2` stops with a message and exit status 2, and the page P10T on SG13G2 (`doc/p10t_sg13g2.rst`) gives its schematic figures. The write sweep ends at each kit's nominal device supply, which each configuration takes from its `[spice]` include (`benches/nominal_sky130.sp` and `benches/nominal_sg13g2.sp`).
+sky130A is built through sign-off for both cells. SG13G2 is built on the schematic: each cell has sizes (`cells/sizes/ihp-sg13g2/CELL.toml`), a sign-off configuration (`signoff/CELL_sg13g2.toml`) and the kit's device fits, and `make schematic` judges every row of the specification on its schematic netlist. SG13G2 has no layout generator yet, so `scavolt layout p10t --pdk ihp-sg13g2` stops with a message and exit status 2, and the pages P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Peer cells (`doc/peers.rst`) give the schematic figures. The write sweep ends at each kit's nominal device supply, which each configuration takes from its `[spice]` include (`benches/nominal_sky130.sp` and `benches/nominal_sg13g2.sp`).
 
 ## Commands
 
@@ -34,11 +34,11 @@ sky130A is built through sign-off. SG13G2 is built on the schematic: it has size
 | `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area |
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
 | `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
-| `scavolt agree p10t --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
+| `scavolt agree CELL[,CELL] --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run of each cell and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
 | `scavolt size CELL --pdk P --vdd V [--spec FILE] [--sizes FILE] [--out DIR] [--cores N]` | sizes the cell on the equations with an Optuna search, checks the best candidates with `signoff sim`, and writes `cells/sizes/P/CELL.toml` (see Sizing) |
 | `scavolt margins`, `views` | not built yet, and each exits with the pending row that lists it |
 
-A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
+CELL is `p10t` or `6t`, and the 6T's files are named `sram6t`. `make agreement-page` runs the schematic benches of every cell with 40 samples and writes the page Agreement of the equations (`doc/agreement.rst`). A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
 
 ## Device fits
 
@@ -46,10 +46,10 @@ A kit name that is not installed is refused before any run. A missing or garbled
 
 | kit | devices | widths in um | lengths in um |
 |---|---|---|---|
-| sky130A | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42, 0.545, 0.55, 0.64, 0.84, 0.995, 1.0, 1.26, 1.68, 2.0 | 0.15, 0.18, 0.25, 0.45 |
+| sky130A | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | 0.42, 0.545, 0.55, 0.64, 0.84, 0.995, 1.0, 1.26, 1.68, 2.0 | 0.15, 0.18, 0.25, 0.45, and for the pfet also 0.5, 0.995 and 1.0 |
 | ihp-sg13g2 | `sg13_lv_nmos`, `sg13_lv_pmos` | 0.15, 0.22, 0.3, 0.45, 0.6, 1.0, 1.5, 2.0 | 0.13, 0.2, 0.39 |
 
-The sky130A models are binned at widths of 0.42, 0.55, 1.0 and 3.0 um and at lengths of 0.15, 0.18, 0.25 and 0.5 um, and the bins' parameters do not join up at their edges. The ff nfet, for example, carries 15 % more current per um of width at 0.55 um than at 0.549 um (Vgs = 0.9 V, Vds = 0.05 V). The grid therefore also takes 0.545 and 0.995 um, the last widths of their bins on the kit's 5 nm grid, so that no width that can be drawn is blended across an edge. The lengths between 0.15 and 0.25 um are still blended across the edges at 0.18 and 0.25 um, which the P10T cell, at 0.15 um throughout, does not use. Each device is swept for Id against Vgs at Vds of 0.05, 0.45 and 0.9 V, for Id against Vds at Vgs of 0, 0.3, 0.45, 0.6, 0.75 and 0.9 V (the first being the off current), and for Id against Vgs at Vds of 0.05 and 0.9 V with the source 0.15, 0.3 and 0.45 V above the body. A pfet is swept with the same magnitudes and negative voltages.
+The sky130A models are binned at widths of 0.42, 0.55, 1.0 and 3.0 um and at lengths of 0.15, 0.18, 0.25, 0.5 and 1.0 um, and the bins' parameters do not join up at their edges. The ff nfet, for example, carries 15 % more current per um of width at 0.55 um than at 0.549 um (Vgs = 0.9 V, Vds = 0.05 V). The grid therefore also takes 0.545 and 0.995 um, the last widths of their bins on the kit's 5 nm grid, so that no width that can be drawn is blended across an edge. The lengths between 0.15 and 0.25 um are still blended across the edges at 0.18 and 0.25 um, which the P10T cell, at 0.15 um throughout, does not use. The pfet is swept to 1.0 um, because the 6T's pull-ups may be that long (design review P1), and 0.995 um, the last length below the edge at 1.0 um, is swept too. Lengths between 0.45 and 0.5 um are still blended across the edge at 0.5 um. Its longer lengths come after the others, so the shorter ones are fitted as before and the P10T's figures on the agreement page did not move. The fit of those 70 pfet geometries makes the refit test of sky130A take about 4 min. Each device is swept for Id against Vgs at Vds of 0.05, 0.45 and 0.9 V, for Id against Vds at Vgs of 0, 0.3, 0.45, 0.6, 0.75 and 0.9 V (the first being the off current), and for Id against Vgs at Vds of 0.05 and 0.9 V with the source 0.15, 0.3 and 0.45 V above the body. A pfet is swept with the same magnitudes and negative voltages.
 
 The equations are an EKV interpolation between weak and strong inversion. The threshold carries DIBL, a DIBL that grows with the body bias, and the body effect, and the slope factor changes with the body bias and the gate voltage. Mobility degradation, velocity saturation with a fitted knee, channel-length modulation, a parallel edge device that carries the weak-inversion hump of short devices, and a leakage floor complete them. The floor has a part that scales with the width and a conductance across the drain junction, because ngspice puts its minimum conductance there. The parameters are fitted for each geometry of the grid. The main device's threshold is held within 0.25 V of the constant-current threshold that the geometry's gate sweeps show, and every parameter is pulled weakly towards its start (a weight of 0.001 in units of its range). Without these the main and edge devices could swap roles, and the fit had two answers of nearly equal cost: Python 3.11 (numpy 2.4.6, scipy 1.17.1) and 3.13 (numpy 2.5.5, scipy 1.18.1) fitted the same sweeps up to 3.97 % apart at a point. With them the two fit every corner of both kits within 0.43 % of each other (the sky130A pfet at ff), and `test_refit_of_one_corner_matches_the_committed_file` holds a refit of tt within 1 % of the committed currents at every swept point, and each region's worst residual within one point. A current 1 % off moves a trip point by about 0.35 mV. The committed files were written with Debian's Python 3.13. Between grid geometries `scavolt.compact` evaluates the current of each of the four neighbouring geometries, scaled to the device's width and length, and takes their weighted geometric mean, with weights by log width and by inverse length. Within one model bin the kit's current is smooth in width, so the blend follows it. A blend across the edge at 0.55 um does not, and before 0.545 um was swept it put the read current at ff 11.3 % above ngspice with MN1 at 0.54 um, where the equations are now 0.8 % above. Blending the parameters instead gave currents that fell with width between 0.42 and 0.55 um on the ss nfet, because neighbouring fits trade one parameter against another. The fit minimises the log of the current ratio in weak inversion and the relative error of the current in moderate and strong inversion. Mismatch is a table of threshold sigma and current-factor sigma over the same grid, from 40 draws at each geometry with the kit's mismatch models (seed 11). The threshold is read at a constant current of 10 nA times W/L at |Vds| = 0.05 V, and the current factor from the current at |Vgs| = 0.9 V once the threshold shift is taken out along the mean curve.
 
@@ -68,13 +68,13 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T on sky130A ends `signoff run signoff/sram6t_sky130.toml` with SIGNOFF PASS at 8.448 um2: it is DRC and LVS clean and meets every row after extraction, its write margin binding at 210.53 mV at fs (run E6 of the Peer cells page). On ihp-sg13g2 it meets every row on the schematic, and its `signoff run` ends with SIGNOFF OPEN because it has no layout. The page Peer cells (`doc/peers.rst`) sets it beside the P10T. On sky130A the P10T's read margin is 2.6 times the 6T's and its write margin 105 mV higher, but at these sizes it leaks more than the 6T, 3.3 times as much holding 0 at tt. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Equations
 
 `scavolt.evaluate` computes every figure of a cell from the fits without ngspice. It reads the devices (type, terminals, width and length) from the cell's rendered schematic netlist and the levels from its description, so the same code serves any cell. The inner nets are solved by Newton's method on the compact currents, vectorised over sweep points and mismatch draws. A solve that does not converge raises an error and returns no value. The butterflies force one stored node and solve the rest. The write margin is the wordline level at which no stable state with the old value is left, found by bisection in 11 steps. Leakage is summed over the sources at VDD at each stable hold state, and the read current is taken at the cell's own state with the read node at 0. The fitted junction conductance is placed from each drain and source to the device's body, as ngspice places its minimum conductance, so every current is continuous where a device's drain and source meet. Until 25 December 2026 it was carried through the channel, which put the leakage holding 1 18.7 % below ngspice at tt on sky130A and let the state holding 1 sit on a jump of the current at Q = VDD (the Agreement of the equations page, section Changes to the equations).
 
-On the P10T cell the generic evaluator agrees with the hand-written one that it replaced within 0.03 % at the five corners of both kits (the read current at fs on sky130A, 1.8894 against 1.8888 uA, now taken at the cell's own state). `tools/evaluator_speed.py` times all figures of the cell at tt on sky130A, five calls of the equations against two runs of `signoff sim ... hold read write standby --corner tt --samples 0 -j 1`. On 25 December 2026 it gave 51.3 ms against 6.24 s, 122 times faster, where at least 100 times is asked. The junction branches that conduct to the body add about 7 %: in one sitting later that day the evaluator gave 52.5 ms against 5.65 s, 108 times faster, and the code before them 48.9 ms against 5.86 s, 120 times.
+On the P10T cell the generic evaluator agrees with the hand-written one that it replaced within 0.03 % at the five corners of both kits (the read current at fs on sky130A, 1.8894 against 1.8888 uA, now taken at the cell's own state). `tools/evaluator_speed.py` times all figures of the cell at tt on sky130A, five calls of the equations against two runs of `signoff sim ... hold read write standby --corner tt --samples 0 -j 1`. On 25 December 2026 it gave 51.3 ms against 6.24 s, 122 times faster, where at least 100 times is asked. The junction branches that conduct to the body add about 7 %: in one sitting later that day the evaluator gave 52.5 ms against 5.65 s, 108 times faster, and the code before them 48.9 ms against 5.86 s, 120 times. With the 6T added, `tools/evaluator_speed.py 6t` gave 91.3 ms against 3.77 s, 41 times, because the 6T's six devices simulate quickly in ngspice while the bisection of its write margin still takes two thirds of the equations' time. In the same sitting the P10T gave 84, 108 and 89 times in three runs. Both fall short of the plan's 100 times, and `signoff/pending` lists that as `scavolt:miss:evaluator_speed`.
 
 ## Sizing
 
@@ -88,7 +88,11 @@ The sizer works in three steps.
 
 The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 the area needs that kit's layout generator, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
 
+The sizer reads the devices of any cell from its schematic netlist and the search space from `spec/bitcell.toml`, so the 6T needs no code of its own. A target can name the cells that it applies to (`cells = ["p10t"]` for the pattern row of the array), and the area target's figure `cell.area_um2` stands for the area of the cell being sized. The measured errors are kept for each cell and kit (`[error.CELL.PDK]`). In the search space a device may take the size of another (`PU2 = { same = "PU1" }`), so a symmetric cell stays symmetric, and a length given as a range is searched and stepped by the start as a width is. The package `scavolt/size/` holds the targets and their lock check (`spec.py`), the trials and the Optuna search (`search.py`), the ngspice check (`check.py`) and the writer (`write.py`).
+
 The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, run on the equations whose junctions conduct to the body and whose grid takes 0.545 and 0.995 um. It took 1 min 45 s on the machine's 8 cores (run Z3 of the page P10T on SKY130), with 96 trials in one round and 157 evaluations of the equations, and widened MN6 from 0.47 to 0.52 um at no cost in area. Once the guard bands had been measured again on the new agreement page, the same command wrote the same file, byte for byte, in 1 min 54 s (run Z4). The sizes before, with MN6 at 0.47 um, came from runs Z1 (6 min 21 s) and Z2 (5 min 43 s on a clean clone of commit 311ff36) of the same command on the earlier equations and evaluator. That page compares the result with the sizes that run Z1 replaced.
+
+The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.9`. The write margin at fs binds: the pull-ups are lengthened to 0.55 um, the longest that the layout draws without more area, and the access devices are widened to 0.62 um, for 8.448 um2 and 210.53 mV at fs in ngspice. The last run of the command took 75 s on 8 cores, with 96 trials in one round and 153 evaluations of the equations, and wrote the same file as the run before it (runs Z6-1 to Z6-4 of the Peer cells page). The SG13G2 sizes of the 6T were chosen by reasoning on the equations, because that kit has no layout generator yet, and each device's reason is in its sizes file.
 
 ## CI time
 
