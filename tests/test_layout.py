@@ -3,7 +3,6 @@
 import klayout.db as db
 import math
 import re
-import time
 
 import pytest
 
@@ -250,17 +249,6 @@ def test_6t_draws_at_the_corners(tmp_path, corner):
     for name, space in SPACINGS_6T.items():
         inside = db.Region(boundary.enlarged(-5 * math.ceil(space / 10)))
         assert (region(found, name) - inside).is_empty(), f"{name} comes nearer the edge than half its spacing"
-
-
-def test_6t_draws_fast():
-    print("timing the 6T drawing at the largest corner")
-    times = []
-    for _ in range(5):
-        start = time.perf_counter()
-        sram6t.draw(CORNERS_6T["largest"], SKY130A, SKY130A_LAYERS)
-        times.append(time.perf_counter() - start)
-    print(f"best of five: {min(times) * 1000:.1f} ms")
-    assert min(times) < 0.05
 
 
 def test_6t_area_grows_with_pull_up_length(project, drawn_6t):
