@@ -96,4 +96,4 @@ The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.
 
 ## CI time
 
-`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. At commit 311ff36, with the sizer's sizes committed, it took 12 min 55 s on 8 cores, of which pytest took 7 min 41 s (301 passed, 9 expected failures). The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI. With Debian's Python 3.13 building the environment, the leakage balance and the Monte Carlo sigma judged, it took 11 min 19 s on 8 cores at commit d5fc178, of which pytest took 6 min 46 s (319 passed, 9 expected failures). With the bench templates and their typed-deck comparison added, it took 14 min 59 s under `taskset -c 0,1` at commit f08370c, of which pytest took 6 min 48 s (337 passed, 9 expected failures). With the generic evaluator, whose speed shortens the sizer's tests, it took 5 min 55 s on 8 cores at commit 1c26743, of which pytest took 3 min 31 s (353 passed, 9 expected failures). With the junctions at the body, the grid widths inside the kit's bins and their tests, it took 6 min 18 s on 8 cores at commit 97a11a9, of which pytest took 3 min 51 s (364 passed, 9 expected failures). Under `taskset -c 0,1` it took 10 min 0 s at commit da8236a, of which pytest took 3 min 54 s (368 passed, 9 expected failures).
+`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. At commit 311ff36, with the sizer's sizes committed, it took 12 min 55 s on 8 cores, of which pytest took 7 min 41 s (301 passed, 9 expected failures). The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI. With Debian's Python 3.13 building the environment, the leakage balance and the Monte Carlo sigma judged, it took 11 min 19 s on 8 cores at commit d5fc178, of which pytest took 6 min 46 s (319 passed, 9 expected failures). With the bench templates and their typed-deck comparison added, it took 14 min 59 s under `taskset -c 0,1` at commit f08370c, of which pytest took 6 min 48 s (337 passed, 9 expected failures). With the generic evaluator, whose speed shortens the sizer's tests, it took 5 min 55 s on 8 cores at commit 1c26743, of which pytest took 3 min 31 s (353 passed, 9 expected failures). With the junctions at the body, the grid widths inside the kit's bins and their tests, it took 6 min 18 s on 8 cores at commit 97a11a9, of which pytest took 3 min 51 s (364 passed, 9 expected failures). Under `taskset -c 0,1` it took 10 min 0 s at commit da8236a, of which pytest took 3 min 54 s (368 passed, 9 expected failures). With the 6T peer, whose schematics are judged at the five corners without samples and whose two configurations run `signoff run` whole, and with the sky130A pfet swept to 1.0 um, it took 10 min 13 s on 8 cores at commit 19b7044, of which pytest took 7 min 4 s (403 passed, 9 expected failures), while the runs of another layout on four of the cores shared the machine. Under `taskset -c 0,1` it took 15 min 8 s at commit 6840d19, of which pytest took 7 min 10 s (402 passed, 9 expected failures). The refit of the sky130A tt fit in `test_refit_of_one_corner_matches_the_committed_file` takes about 4 min of that, because the 70 pfet geometries are fitted one after another in one process.
