@@ -3,7 +3,7 @@
 PDK ?= sky130A
 CONFIG = signoff/p10t_sky130.toml
 CONFIG_SG13G2 = signoff/p10t_sg13g2.toml
-PEERS = sram6t
+PEERS = sram6t sram8t
 VENV = .venv
 
 # Debian's Python builds the environment, as on a fresh machine; another may be named on the command line

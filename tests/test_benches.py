@@ -722,3 +722,20 @@ def test_6t_read_current_flows_through_its_own_pull_down(six_netlist):
                        config=SIX_CONFIG).figures("read")
     say(f"  iread_ua {own['iread_ua']:.3f} through PD1 against {tied['iread_ua']:.3f} with Q tied low")
     assert 2 < own["iread_ua"] < 0.9 * tied["iread_ua"]
+
+
+# The 8T peer
+
+def test_8t_decks_follow_its_description():
+    say("build/benches/sram8t: RBL read through the read stack with WL at 0, RWL at 0 in hold and write")
+    benches.build("sram8t")
+    folder = ROOT / "build" / "benches" / "sram8t"
+    read = (folder / "read.sp").read_text()
+    assert "vwl wl 0 0" in read and "vrwl rwl 0 {vdd}" in read and "vbl bl 0 {vdd}" in read
+    assert "let iread_ua = -i(vrblr) * 1e6" in read and ".nodeset v(xread.q)=0 v(xread.qb)={vdd}" in read
+    write = (folder / "write.sp").read_text()
+    assert "vrwl rwl 0 0" in write and "vrbl rbl 0 {vdd}" in write and "vblb blb 0 {(1 - data)*vdd}" in write
+    assert not re.search(r"(?m)^b\w+ ", write)
+    standby = (folder / "standby.sp").read_text()
+    assert "let leak0 = -(i(vsupply0) + i(vbl0) + i(vblb0) + i(vrbl0))" in standby
+    assert "let return0 = i(vground0) + i(vwl0) + i(vrwl0)" in standby

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from scavolt import cells, layout
-from scavolt.layout import p10t, sram6t
+from scavolt.layout import p10t, sram6t, sram8t
 from scavolt.errors import InputError
 from scavolt.layout.rules import SKY130A, SKY130A_LAYERS
 
@@ -268,4 +268,98 @@ def test_6t_size_past_a_kit_limit_fails(project, device, key, value, message):
     resize(project, device, key, value, "sram6t")
     with pytest.raises(InputError, match=message):
         layout.draw("sram6t", "sky130A", project)
+    assert not (project / "build").exists()
+
+
+# 8T bitcell
+PINS_8T = {"BL": "met2", "BLB": "met2", "RBL": "met2", "WL": "met1", "RWL": "met1", "VDD": "met1", "VSS": "met1"}
+CORNERS_8T = {
+    "smallest": {device: (0.42, 0.15) for device in sram8t.DEVICES},
+    "largest": {"PU1": (1.26, 1.0), "PU2": (1.26, 1.0)} | {device: (2.0, 0.15) for device in ("PD1", "PD2", "PG1", "PG2", "RPG", "RPD")},
+    "asymmetric": {"PU1": (0.42, 0.5), "PU2": (0.84, 0.3), "PD1": (1.26, 0.15), "PD2": (0.63, 0.15), "PG1": (0.84, 0.15),
+                   "PG2": (1.5, 0.15), "RPG": (0.42, 0.15), "RPD": (2.0, 0.15)},
+}
+
+
+@pytest.fixture
+def drawn_8t(project):
+    path, area = layout.draw("sram8t", "sky130A", project)
+    print(f"drew {path.name}: {area:.3f} um2")
+    return path, area, read(path)
+
+
+def test_8t_gds_is_written_with_top_cell_sram8t(project, drawn_8t):
+    print("checking the 8T GDS, its top cell and its area")
+    path, area, found = drawn_8t
+    assert path == project / "build" / "sky130A" / "gds" / "sram8t.gds"
+    assert [cell.name for cell in found.top_cells()] == ["sram8t"]
+    boundary = region(found, "boundary").bbox()
+    assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
+    assert found.top_cell().bbox() == boundary
+
+
+@pytest.mark.parametrize("name", [*PINS_8T, "Q", "QB"])
+def test_8t_label_lies_on_metal(drawn_8t, name):
+    print(f"checking the 8T label {name}")
+    found = drawn_8t[2]
+    metal = PINS_8T.get(name, "li")
+    point = texts(found, metal).get(name)
+    assert point is not None, f"no {name} label on {metal}"
+    assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
+    if name in PINS_8T:
+        assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+
+
+def test_8t_rows_and_columns_span_the_cell(drawn_8t):
+    print("checking that the 8T rows cross the cell and its bitlines run its height")
+    found = drawn_8t[2]
+    boundary = region(found, "boundary").bbox()
+    for name, metal in PINS_8T.items():
+        point = texts(found, metal)[name]
+        shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
+        if metal == "met2":
+            assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), name
+        else:
+            assert (shape.left, shape.right) == (boundary.left, boundary.right), name
+
+
+def test_8t_gates_follow_the_sizes(drawn_8t):
+    print("checking that each drawn 8T gate has its device's width and length")
+    assert gates(drawn_8t[2]) == sorted(cells.sizes("sram8t", "sky130A", list(sram8t.DEVICES)).values())
+
+
+@pytest.mark.parametrize("corner", CORNERS_8T)
+def test_8t_draws_at_the_corners(tmp_path, corner):
+    sizes = CORNERS_8T[corner]
+    drawing, area = sram8t.draw(sizes, SKY130A, SKY130A_LAYERS)
+    print(f"drew the {corner} 8T: {area:.3f} um2")
+    found = read(drawing.write(tmp_path / "sram8t.gds"))
+    assert gates(found) == sorted(sizes.values())
+    boundary = region(found, "boundary").bbox()
+    assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
+    for name, space in SPACINGS_6T.items():
+        inside = db.Region(boundary.enlarged(-5 * math.ceil(space / 10)))
+        assert (region(found, name) - inside).is_empty(), f"{name} comes nearer the edge than half its spacing"
+
+
+def test_8t_read_devices_take_their_own_widths(project, drawn_8t):
+    print("checking that RPG and RPD take their own widths")
+    area = drawn_8t[1]
+    resize(project, "RPD", "w", 0.84, "sram8t")
+    path, wider = layout.draw("sram8t", "sky130A", project)
+    print(f"redrew with RPD at 0.84 um: {wider:.3f} um2")
+    sizes = cells.sizes("sram8t", "sky130A", list(sram8t.DEVICES), project)
+    assert sizes["RPD"] == (0.84, 0.15) and sizes["RPG"] != sizes["RPD"]
+    assert gates(read(path)) == sorted(sizes.values())
+    assert wider > area
+
+
+@pytest.mark.parametrize("device, key, value, message", [("RPD", "w", 0.415, "RPD w = 0.415 um is below the kit's transistor width of 0.42 um"),
+                                                         ("RPG", "l", 0.145, "RPG l = 0.145 um is below the kit's poly width of 0.15 um"),
+                                                         ("PU1", "l", 0.145, "PU1 l = 0.145 um is below the kit's poly width of 0.15 um")])
+def test_8t_size_past_a_kit_limit_fails(project, device, key, value, message):
+    print(f"checking 8T {device} {key} = {value}")
+    resize(project, device, key, value, "sram8t")
+    with pytest.raises(InputError, match=message):
+        layout.draw("sram8t", "sky130A", project)
     assert not (project / "build").exists()

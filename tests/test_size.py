@@ -76,6 +76,16 @@ def test_spec_loads_for_the_6t_with_its_pull_ups_free_in_length():
     assert guards[("wm", "fs")] == 0.006 and guards[("area", "")] == 0.0
 
 
+def test_spec_loads_for_the_8t_with_its_read_stack_free():
+    say("spec/bitcell.toml: the 8T on sky130A, the 6T's core and a read stack of two free widths")
+    spec = size.load("sram8t", "sky130A", SPEC)
+    assert "pattern" not in [target.row for target in spec.targets]
+    assert {target.row: target.figure for target in spec.targets}["area"] == "sram8t.area_um2"
+    assert spec.free == ["PU1", "PD1", "PG1", "RPG", "RPD"]
+    assert spec.space["RPG"] == spec.space["RPD"] == ((0.42, 2.0), (0.15, 0.15))
+    assert spec.space["PU2"] == ((0.42, 1.26), (0.15, 1.0))
+
+
 @pytest.mark.parametrize("old, new, words", [
     ('PU2 = { same = "PU1" }', 'PU2 = { same = "PD1" }', r"PU2\.same: 'PD1' must be another pfet"),
     ('PU2 = { same = "PU1" }', 'PU2 = { same = "PU2" }', r"PU2\.same: 'PU2' must be another pfet"),
@@ -508,7 +518,7 @@ def test_missed_candidate_moves_the_targets_and_searches_again(tmp_path, monkeyp
     assert header.startswith("# Written by scavolt size p10t --pdk sky130A --vdd 0.9 from tests/cases/size/short.toml")
 
 
-AGREED = [("p10t", "sky130A"), ("p10t", "ihp-sg13g2"), ("sram6t", "sky130A"), ("sram6t", "ihp-sg13g2")]
+AGREED = [(cell, pdk) for cell in ("p10t", "sram6t", "sram8t") for pdk in ("sky130A", "ihp-sg13g2")]
 
 
 @pytest.mark.parametrize("cell, pdk", AGREED)

@@ -4,13 +4,13 @@ from pathlib import Path
 
 from .. import cells
 from ..errors import InputError
-from . import p10t, sram6t
+from . import p10t, sram6t, sram8t
 from .rules import SKY130A, SKY130A_LAYERS
 
 KITS = {"sky130A": (SKY130A, SKY130A_LAYERS)}
 LATER = {"ihp-sg13g2": "layouts are not drawn yet on this kit, which signoff/pending lists as "
                        "scavolt:layout:{cell}:ihp-sg13g2; only sky130A has layout generators"}
-GENERATORS = {"p10t": p10t, "sram6t": sram6t}
+GENERATORS = {"p10t": p10t, "sram6t": sram6t, "sram8t": sram8t}
 
 
 def draw(cell, pdk, root=cells.ROOT):

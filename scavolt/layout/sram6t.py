@@ -41,6 +41,14 @@ def pad_extension(d):
 
 def columns(d, width, length):
     """Column places and the cell width, in nm from the left edge."""
+    x = place(d, width, length)
+    x = shift(d, x, margin(d, x))
+    x["width"] = d.snap_up(right_edge(d, length, x))
+    return x
+
+
+def place(d, width, length):
+    """Column places of the core, before it is shifted clear of the left edge."""
     r = d.rules
     licon, gate_space, li_space = r.licon_size, r.licon_gate_space, r.li_space
     contact = licon + gate_space
@@ -80,24 +88,34 @@ def columns(d, width, length):
     # Place the word-line contacts clear of the straps
     x["wl1"] = min(x["q"] - beside, d.snap(x["pg1"] + (length["PG1"] - licon) // 2))
     x["wl2"] = max(x["qb"] + beside, d.snap_up(x["pg2"] + (length["PG2"] - licon) // 2))
-
-    # Shift for the mirrored neighbour
-    bitline, extension, reach = bitline_half(r), pad_extension(d), r.li_enclose_licon_one
-    origin = max(d.half(r.diff_space) + r.diff_enclose_licon - x["bl"], d.half(li_space) + reach - x["bl"],
-                 d.half(r.m2_space) + bitline - licon // 2 - x["bl"],
-                 d.half(r.poly_space) - min(x["wl1"] - r.poly_enclose_licon, x["pg1"]),
-                 d.half(r.npc_space) + r.npc_enclose_poly_licon - x["wl1"], d.half(li_space) + extension - x["wl1"],
-                 r.nwell_enclose_pdiff + r.diff_enclose_licon - x["q_up"])
-    x = {name: d.snap_up(origin) + value for name, value in x.items()}
-
-    # Find the right edge
-    right = max(x["blb"] + licon + r.diff_enclose_licon + d.half(r.diff_space), x["blb"] + licon + reach + d.half(li_space),
-                x["blb"] + licon // 2 + bitline + d.half(r.m2_space),
-                max(x["wl2"] + licon + r.poly_enclose_licon, x["pg2"] + length["PG2"]) + d.half(r.poly_space),
-                x["wl2"] + licon + r.npc_enclose_poly_licon + d.half(r.npc_space), x["wl2"] + licon + extension + d.half(li_space),
-                x["qb_up"] + licon + r.diff_enclose_licon + r.nwell_enclose_pdiff)
-    x["width"] = d.snap_up(right)
     return x
+
+
+def margin(d, x):
+    """How far the core must move right to keep half of each spacing from the left edge."""
+    r = d.rules
+    licon, li_space, reach = r.licon_size, r.li_space, r.li_enclose_licon_one
+    return max(d.half(r.diff_space) + r.diff_enclose_licon - x["bl"], d.half(li_space) + reach - x["bl"],
+               d.half(r.m2_space) + bitline_half(r) - licon // 2 - x["bl"],
+               d.half(r.poly_space) - min(x["wl1"] - r.poly_enclose_licon, x["pg1"]),
+               d.half(r.npc_space) + r.npc_enclose_poly_licon - x["wl1"], d.half(li_space) + pad_extension(d) - x["wl1"],
+               r.nwell_enclose_pdiff + r.diff_enclose_licon - x["q_up"])
+
+
+def shift(d, x, origin):
+    """The columns moved right by origin, on the grid."""
+    return {name: d.snap_up(origin) + value for name, value in x.items()}
+
+
+def right_edge(d, length, x):
+    """The nearest the right edge may come to the core, before it is put on the grid."""
+    r = d.rules
+    licon, li_space, reach, extension = r.licon_size, r.li_space, r.li_enclose_licon_one, pad_extension(d)
+    return max(x["blb"] + licon + r.diff_enclose_licon + d.half(r.diff_space), x["blb"] + licon + reach + d.half(li_space),
+               x["blb"] + licon // 2 + bitline_half(r) + d.half(r.m2_space),
+               max(x["wl2"] + licon + r.poly_enclose_licon, x["pg2"] + length["PG2"]) + d.half(r.poly_space),
+               x["wl2"] + licon + r.npc_enclose_poly_licon + d.half(r.npc_space), x["wl2"] + licon + extension + d.half(li_space),
+               x["qb_up"] + licon + r.diff_enclose_licon + r.nwell_enclose_pdiff)
 
 
 def pad_gap(d, x):
@@ -118,18 +136,27 @@ def clearance(d, space, apart):
 def rows(d, width, length, x):
     """Row places and the cell height, in nm from the bottom edge."""
     r = d.rules
-    licon, li_space, reach = r.licon_size, r.li_space, r.li_enclose_licon_one
-    lower, upper = strips(d, width, length, x)
-
-    # Place the substrate tie under VSS
-    y = {"ptap": d.half(r.diff_space)}
-    y["ptap_licon"] = y["ptap"] + r.diff_enclose_licon
-    y["ptap_top"] = y["ptap_licon"] + licon + r.diff_enclose_licon
-    y["vss_top"] = y["ptap_licon"] + licon + r.m1_enclose_mcon
-
-    # Place the n strip
+    y = ground(d)
     y["lower_bottom"] = y["ptap_top"] + r.diff_space
     y["lower"] = y["lower_bottom"] + max(width[device] for device in NMOS)
+    return upper_rows(d, width, length, x, y)
+
+
+def ground(d):
+    """Rows of the substrate tie under VSS along the bottom edge."""
+    r = d.rules
+    y = {"ptap": d.half(r.diff_space)}
+    y["ptap_licon"] = y["ptap"] + r.diff_enclose_licon
+    y["ptap_top"] = y["ptap_licon"] + r.licon_size + r.diff_enclose_licon
+    y["vss_top"] = y["ptap_licon"] + r.licon_size + r.m1_enclose_mcon
+    return y
+
+
+def upper_rows(d, width, length, x, y):
+    """The rows from the n strip's top edge up, and the cell height, added to y."""
+    r = d.rules
+    licon, li_space, reach = r.licon_size, r.li_space, r.li_enclose_licon_one
+    lower, upper = strips(d, width, length, x)
 
     # Place the rows of poly contacts, Q and WL below and QB above, over the winged n contacts
     y["row_a"] = max(y["lower"] + r.poly_licon_diff_space,
@@ -157,6 +184,28 @@ def rows(d, width, length, x):
 
 def shapes(d, width, length, x, y):
     """Draw the cell from its columns and rows."""
+    r = d.rules
+
+    # Draw the core over the substrate tie and strap its VSS down to it
+    bitline_cuts = core(d, width, length, x, y)
+    ground_tie(d, y, (d.half(r.diff_space), x["width"] - d.half(r.diff_space)))
+    d.box("li", x["supply"], y["ptap_licon"], x["supply"] + r.licon_size, bitline_cuts["supply"][-1][1])
+
+    # Draw the met1 rows and the bitlines
+    tracks = {"VSS": (0, y["vss_top"])} | word_rows(d, y)
+    for name, (bottom, top) in tracks.items():
+        d.label("met1", name, d.box("met1", 0, bottom, x["width"], top))
+    bitlines(d, x, y, bitline_cuts, tracks, "VSS")
+
+    # Draw implants, well and boundary
+    implant = r.implant_enclose_diff
+    d.box("psdm", 0, 0, x["width"], y["ptap_top"] + implant)
+    d.box("nsdm", 0, y["lower_bottom"] - implant, x["width"], y["lower"] + implant)
+    wells(d, x, y)
+
+
+def core(d, width, length, x, y):
+    """Draw the cross-coupled core, its word-line contacts and its well tie, and return the cuts of the bitline and supply contacts."""
     r = d.rules
     licon, reach, endcap = r.licon_size, r.li_enclose_licon_one, r.poly_endcap
     row_a, row_b = y["row_a"], y["row_b"]
@@ -199,17 +248,6 @@ def shapes(d, width, length, x, y):
     upper_cuts = upper.cuts(1)
     d.box("li", x["supply"] - reach, upper_cuts[0][0], x["supply"] + licon + reach, upper_cuts[-1][1] + reach)
 
-    # Draw the substrate tie and the VSS strap
-    ptap = (d.half(r.diff_space), x["width"] - d.half(r.diff_space))
-    d.box("tap", ptap[0], y["ptap"], ptap[1], y["ptap_top"])
-    cuts = d.cuts(licon, r.licon_space, ptap[0] + r.tap_enclose_licon_one, ptap[1] - r.tap_enclose_licon_one)
-    for left, right in cuts:
-        d.box("licon", left, y["ptap_licon"], right, y["ptap_licon"] + licon)
-    ptap_li = d.box("li", cuts[0][0] - reach, y["ptap_licon"], cuts[-1][1] + reach, y["ptap_licon"] + licon)
-    for left, right in d.cuts(r.mcon_size, r.mcon_space, ptap_li[0], ptap_li[2]):
-        d.box("mcon", left, y["ptap_licon"], right, y["ptap_licon"] + r.mcon_size)
-    d.box("li", x["supply"], y["ptap_licon"], x["supply"] + licon, lower_cuts["supply"][-1][1])
-
     # Draw the well tie and the VDD strap
     ntap = (r.nwell_enclose_ntap, x["width"] - r.nwell_enclose_ntap)
     d.box("tap", ntap[0], y["ntap"], ntap[1], y["ntap_top"])
@@ -236,36 +274,57 @@ def shapes(d, width, length, x, y):
     d.box("li", qb_pad[0], qb_pad[1] - reach, qb_pad[2], qb_pad[3] + reach)
     d.label("li", "QB", qb_track, pin=False)
 
-    # Pad the word-line contacts outwards for li.6
+    # Pad the word-line contacts outwards for li.6 and drop them onto the WL row
     extension = pad_extension(d)
     d.box("li", wl1[0] - extension, wl1[1] - reach, wl1[2], wl1[3] + reach)
     d.box("li", wl2[0], wl2[1] - reach, wl2[2] + extension, wl2[3] + reach)
-
-    # Draw the met1 rows
-    tracks = {"VSS": (0, y["vss_top"]), "WL": (row_a - r.m1_enclose_mcon, row_a + r.mcon_size + r.m1_enclose_mcon),
-              "VDD": (y["ntap_licon"] - r.m1_enclose_mcon, y["height"])}
     for left, bottom in ((wl1[0], wl1[1]), (wl2[0], wl2[1])):
         d.box("mcon", left, bottom, left + r.mcon_size, bottom + r.mcon_size)
-    for name, (bottom, top) in tracks.items():
-        d.label("met1", name, d.box("met1", 0, bottom, x["width"], top))
+    return lower_cuts
 
-    # Draw the met2 bitlines on a via over each end contact's top licon
+
+def ground_tie(d, y, span):
+    """Draw the substrate tie between the given left and right, with its li1 and the mcons under VSS."""
+    r = d.rules
+    licon, reach = r.licon_size, r.li_enclose_licon_one
+    d.box("tap", span[0], y["ptap"], span[1], y["ptap_top"])
+    cuts = d.cuts(licon, r.licon_space, span[0] + r.tap_enclose_licon_one, span[1] - r.tap_enclose_licon_one)
+    for left, right in cuts:
+        d.box("licon", left, y["ptap_licon"], right, y["ptap_licon"] + licon)
+    ptap_li = d.box("li", cuts[0][0] - reach, y["ptap_licon"], cuts[-1][1] + reach, y["ptap_licon"] + licon)
+    for left, right in d.cuts(r.mcon_size, r.mcon_space, ptap_li[0], ptap_li[2]):
+        d.box("mcon", left, y["ptap_licon"], right, y["ptap_licon"] + r.mcon_size)
+
+
+def word_rows(d, y):
+    """Bottom and top of the WL and VDD rows."""
+    r = d.rules
+    return {"WL": (y["row_a"] - r.m1_enclose_mcon, y["row_a"] + r.mcon_size + r.m1_enclose_mcon),
+            "VDD": (y["ntap_licon"] - r.m1_enclose_mcon, y["height"])}
+
+
+def bitlines(d, x, y, cuts, tracks, below):
+    """Draw the met2 bitlines on a via over each end contact's top licon, between the met1 row named below and WL."""
+    r = d.rules
+    licon = r.licon_size
+    floor, ceiling = tracks[below][1], tracks["WL"][0]
     pad_width, pad_height = d.via_pad()
     for name, column in (("BL", "bl"), ("BLB", "blb")):
-        top_cut = lower_cuts[column][-1]
+        top_cut = cuts[column][-1]
         centre, middle = x[column] + licon // 2, (top_cut[0] + top_cut[1]) // 2
-        if middle + pad_height // 2 + r.m1_space > tracks["WL"][0] or middle - pad_height // 2 - r.m1_space < tracks["VSS"][1]:
-            raise ValueError(f"sram6t: no room for the {name} via pad between the VSS and WL rows")
+        if middle + pad_height // 2 + r.m1_space > ceiling or middle - pad_height // 2 - r.m1_space < floor:
+            raise ValueError(f"{d.cell.name}: no room for the {name} via pad between the {below} and WL rows")
         via, mcon = r.via_size // 2, r.mcon_size // 2
         d.box("mcon", centre - mcon, middle - mcon, centre + mcon, middle + mcon)
         d.box("via", centre - via, middle - via, centre + via, middle + via)
         d.box("met1", centre - pad_width // 2, middle - pad_height // 2, centre + pad_width // 2, middle + pad_height // 2)
         d.label("met2", name, d.box("met2", centre - bitline_half(r), 0, centre + bitline_half(r), y["height"]))
 
-    # Draw implants, well and boundary
+
+def wells(d, x, y):
+    """Draw the p strip's implant, the well tie's, the nwell and the boundary."""
+    r = d.rules
     implant = r.implant_enclose_diff
-    d.box("psdm", 0, 0, x["width"], y["ptap_top"] + implant)
-    d.box("nsdm", 0, y["lower_bottom"] - implant, x["width"], y["lower"] + implant)
     d.box("psdm", 0, y["upper"] - implant, x["width"], y["upper_top"] + implant)
     d.box("nsdm", 0, y["ntap"] - implant, x["width"], y["height"])
     d.box("nwell", 0, y["nwell"], x["width"], y["height"])

@@ -1,6 +1,6 @@
 # scavolt
 
-scavolt sizes, measures, draws and signs off low-voltage SRAM bitcells on two open PDKs, SKY130 (`--pdk sky130A`) and IHP SG13G2 (`--pdk ihp-sg13g2`). Its central block is the ten-transistor low-leakage P10T cell, specified at 0.9 V and 27 C. The conventional 6T cell (`6t` on the command line, `sram6t` in files) is sized, drawn and signed off beside it as a peer, against the same rows. The cell is drawn as one kit-neutral xschem schematic (`cells/p10t.sch`) with the project's own nfet and pfet symbols, rendered for each kit with the kit's device names, units and the sizes in `cells/sizes/PDK/p10t.toml`, measured by ngspice decks that `make` renders from the jinja2 templates in `benches/` for each cell's description (`cells/p10t.toml`), and drawn by the project's own KLayout Python generator in `scavolt/layout/`.
+scavolt sizes, measures, draws and signs off low-voltage SRAM bitcells on two open PDKs, SKY130 (`--pdk sky130A`) and IHP SG13G2 (`--pdk ihp-sg13g2`). Its central block is the ten-transistor low-leakage P10T cell, specified at 0.9 V and 27 C. The conventional 6T cell (`6t` on the command line, `sram6t` in files) and the 8T cell with its own read stack (`8t`, `sram8t`) are sized, drawn and signed off beside it as peers, against the same rows. The cell is drawn as one kit-neutral xschem schematic (`cells/p10t.sch`) with the project's own nfet and pfet symbols, rendered for each kit with the kit's device names, units and the sizes in `cells/sizes/PDK/p10t.toml`, measured by ngspice decks that `make` renders from the jinja2 templates in `benches/` for each cell's description (`cells/p10t.toml`), and drawn by the project's own KLayout Python generator in `scavolt/layout/`.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ Two commands do the whole set-up and the work.
 | command | what it does |
 |---|---|
 | `make run` | renders the P10T netlists of both kits, draws the layout on sky130A, judges the schematics with `signoff sim` (whose figures the `max_aggregation` fault reads) and runs `scavolt signoff p10t --pdk sky130A`, so that its output ends with the verdict of `signoff run` |
-| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematics of both kits with `signoff sim` (the peers at the five corners without samples), compares the equations with those runs (`scavolt agree`), and runs `signoff run` whole for the 6T and the P10T on both kits, the P10T on SKY130 last |
+| `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematics of both kits with `signoff sim` (the peers at the five corners without samples), compares the equations with those runs (`scavolt agree`), and runs `signoff run` whole for the 6T, the 8T and the P10T on both kits, the P10T on SKY130 last |
 
 Each builds the virtual environment `.venv` from PyPI with Debian's Python, `/usr/bin/python3` (3.13 on a fresh machine), when it is missing or older than `pyproject.toml`, and runs everything in it, the post scripts of `signoff` too. Another Python of 3.11 or newer can be named with `make test HOST_PYTHON=PATH` once `.venv` is removed. CI runs `.ci/run`, which installs the Debian packages, `python3` and `python3-venv` among them, prints `signoff/pending` and then calls `make test`.
 
@@ -38,7 +38,7 @@ sky130A is built through sign-off for both cells. SG13G2 is built on the schemat
 | `scavolt size CELL --pdk P --vdd V [--spec FILE] [--sizes FILE] [--out DIR] [--cores N]` | sizes the cell on the equations with an Optuna search, checks the best candidates with `signoff sim`, and writes `cells/sizes/P/CELL.toml` (see Sizing) |
 | `scavolt margins`, `views` | not built yet, and each exits with the pending row that lists it |
 
-CELL is `p10t` or `6t`, and the 6T's files are named `sram6t`. `make agreement-page` runs the schematic benches of every cell with 40 samples and writes the page Agreement of the equations (`doc/agreement.rst`). A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
+CELL is `p10t`, `6t` or `8t`, and the peers' files are named `sram6t` and `sram8t`. `make agreement-page` runs the schematic benches of every cell with 40 samples and writes the page Agreement of the equations (`doc/agreement.rst`). A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
 
 ## Device fits
 
@@ -68,7 +68,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T on sky130A ends `signoff run signoff/sram6t_sky130.toml` with SIGNOFF PASS at 8.448 um2: it is DRC and LVS clean and meets every row after extraction, its write margin binding at 210.53 mV at fs (run E6 of the Peer cells page). On ihp-sg13g2 it meets every row on the schematic, and its `signoff run` ends with SIGNOFF OPEN because it has no layout. The page Peer cells (`doc/peers.rst`) sets it beside the P10T. On sky130A the P10T's read margin is 2.6 times the 6T's and its write margin 105 mV higher, but at these sizes it leaks more than the 6T, 3.3 times as much holding 0 at tt. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2 the P10T draws the least holding 1 at four corners of five and the most holding 0 at all five. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Equations
 
@@ -92,7 +92,7 @@ The sizer reads the devices of any cell from its schematic netlist and the searc
 
 The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, run on the equations whose junctions conduct to the body and whose grid takes 0.545 and 0.995 um. It took 1 min 45 s on the machine's 8 cores (run Z3 of the page P10T on SKY130), with 96 trials in one round and 157 evaluations of the equations, and widened MN6 from 0.47 to 0.52 um at no cost in area. Once the guard bands had been measured again on the new agreement page, the same command wrote the same file, byte for byte, in 1 min 54 s (run Z4). The sizes before, with MN6 at 0.47 um, came from runs Z1 (6 min 21 s) and Z2 (5 min 43 s on a clean clone of commit 311ff36) of the same command on the earlier equations and evaluator. That page compares the result with the sizes that run Z1 replaced.
 
-The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.9`. The write margin at fs binds: the pull-ups are lengthened to 0.55 um, the longest that the layout draws without more area, and the access devices are widened to 0.62 um, for 8.448 um2 and 210.53 mV at fs in ngspice. The last run of the command took 75 s on 8 cores, with 96 trials in one round and 153 evaluations of the equations, and wrote the same file as the run before it (runs Z6-1 to Z6-4 of the Peer cells page). The SG13G2 sizes of the 6T were chosen by reasoning on the equations, because that kit has no layout generator yet, and each device's reason is in its sizes file.
+The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.9`. The write margin at fs binds: the pull-ups are lengthened to 0.55 um, just past where the layout begins to grow, and the access devices are widened to 0.62 um, for 8.448 um2 and 210.53 mV at fs in ngspice. The last run of the command took 75 s on 8 cores, with 96 trials in one round and 153 evaluations of the equations, and wrote the same file as the run before it (runs Z6-1 to Z6-4 of the Peer cells page). `scavolt size 8t --pdk sky130A --vdd 0.9` arrives at the 6T's core and a minimum read stack, 9.511 um2, in 81 s on 8 cores with 96 trials and 181 evaluations (run Z8-3). The SG13G2 sizes of both peers were chosen by reasoning on the equations, because that kit has no layout generator yet, and each device's reason is in its sizes file.
 
 ## CI time
 
