@@ -193,7 +193,7 @@ The two cross-couple poly pads sit diagonally 0.212 um apart, corner to corner. 
 
 ``scavolt layout 8t --pdk sky130A`` draws ``build/sky130A/gds/sram8t.gds`` with ``scavolt/layout/sram8t.py``, which places the 6T's core through the same functions of ``sram6t.py`` and adds a read band below it. There a third strip carries RPD on the QB gate column, extended down in poly, then NR, which has no contact, then RPG and the RBL contact. RWL runs in met1 just above VSS, and RBL in met2 in the middle of the cell. The substrate tie is a single contact in the lower left corner.
 
-At the committed sizes the 6T measures 8.448 um2 and the 8T 9.511 um2, both under the stretch row of 10 um2. ``signoff run signoff/sram6t_sky130.toml`` finds the 6T clean in the kit's KLayout DRC deck and in Magic's full rules, matches it in LVS with Magic and netgen (6 devices and 5 ports), and extracts 3.569 fF and 61 resistors of wiring (run E6). It finds the 8T clean as well, matches 8 devices and 7 ports, and extracts 5.099 fF and 56 resistors (run E8).
+At the committed sizes the 6T measures 8.448 um2 and the 8T 9.511 um2, both under the stretch row of 10 um2. ``signoff run signoff/sram6t_sky130.toml`` finds the 6T clean in the kit's KLayout DRC deck and in Magic's full rules, matches it in LVS with Magic and netgen (6 devices and 5 ports), and extracts 3.569 fF and 61 resistors of wiring (run E6). ``signoff run signoff/sram8t_sky130.toml`` finds the 8T clean as well, matches 8 devices and 7 ports, and extracts 5.099 fF and 56 resistors (run E8).
 
 Runs
 ----
