@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 PYTHON = $(CURDIR)/$(VENV)/bin/python
 SCAVOLT = $(PYTHON) -m scavolt
 
-.PHONY: all run test venv benches netlists layout pytest schematic agreement agreement-page signoff pending
+.PHONY: all run test venv benches netlists layout pytest schematic agreement agreement-page signoff mc-long pending
 
 comma := ,
 space := $(subst ,, )
@@ -93,6 +93,11 @@ signoff: layout schematic
 	for cell in $(PEERS); do signoff run signoff/$${cell}_sg13g2.toml || exit 1; signoff run signoff/$${cell}_sky130.toml || exit 1; done
 	signoff run $(CONFIG_SG13G2)
 	signoff run $(CONFIG)
+
+# 500 samples of the P10T cell at tt on each kit, with the histograms and CI's 40 samples beside them
+mc-long: schematic
+	$(SCAVOLT) margins p10t --pdk $(PDK) --mc 500 --seed 1 --plots --beside-ci --out build/$(PDK)/margins/p10t_mc500.json
+	$(SCAVOLT) margins p10t --pdk ihp-sg13g2 --mc 500 --seed 1 --plots --beside-ci --out build/ihp-sg13g2/margins/p10t_mc500.json
 
 pending:
 	@echo "signoff/pending:"

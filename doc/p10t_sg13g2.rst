@@ -238,6 +238,105 @@ Forty mismatch samples at tt in run S1 give these statistics. Sigma is the sampl
      - 395.63
      - 460.66
 
+Margins
+-------
+
+``scavolt margins p10t --pdk ihp-sg13g2 --mc 40 --seed 7`` gives every figure of the schematic at tt and at its two worst corners and then 40 samples at tt (run M1, 13 s on six cores on 26 December 2026). The cell has no layout on this kit yet, so ``--extracted`` is refused. ``make mc-long`` runs ``scavolt margins p10t --pdk ihp-sg13g2 --mc 500 --seed 1 --plots --beside-ci`` (run MC, 117 s on six cores while CI ran on the other two). ``power0`` and ``power1`` are the standby power holding 0 and holding 1.
+
+.. list-table:: Margins of the P10T on ihp-sg13g2, run M1 (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - Worst two
+   * - hsnm
+     - mV
+     - 389.70
+     - 362.82 (ff), 368.81 (fs)
+   * - rsnm
+     - mV
+     - 389.70
+     - 362.82 (ff), 368.81 (fs)
+   * - wm
+     - mV
+     - 431.62
+     - 393.62 (fs), 411.63 (ff)
+   * - power0
+     - pW
+     - 12.05
+     - 163.81 (ff), 29.89 (fs)
+   * - power1
+     - pW
+     - 6.100
+     - 87.97 (ff), 13.91 (fs)
+   * - iread
+     - uA
+     - 18.71
+     - 12.28 (ss), 15.25 (sf)
+
+.. list-table:: Monte Carlo of the P10T on ihp-sg13g2 at tt, in mV
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Samples
+     - Mean
+     - Sigma
+     - Mean less 3 sigma
+     - Mean less 4 sigma
+     - Worst (sample)
+   * - hsnm
+     - M1
+     - 40
+     - 378.02
+     - 9.12
+     - 350.66
+     - 341.55
+     - 358.24 (70024)
+   * - hsnm
+     - MC
+     - 500
+     - 379.25
+     - 8.30
+     - 354.36
+     - 346.06
+     - 349.41 (10262)
+   * - hsnm
+     - S1 (CI)
+     - 40
+     - 378.14
+     - 9.95
+     - 348.29
+     - 338.33
+     - 
+   * - wm
+     - M1
+     - 40
+     - 431.05
+     - 13.68
+     - 390.01
+     - 376.33
+     - 404.63 (70038)
+   * - wm
+     - MC
+     - 500
+     - 429.34
+     - 15.81
+     - 381.90
+     - 366.09
+     - 383.64 (10023)
+   * - wm
+     - S1 (CI)
+     - 40
+     - 428.78
+     - 15.81
+     - 381.34
+     - 365.52
+     - 
+
+Mean less four sigma stays above 0 for both figures over 500 samples, at 346.06 mV on HSNM and 366.09 mV on the write margin, and the 500 samples agree with the 40 of CI within 1.8 % on mean less three sigma.
+
 Rows
 ----
 

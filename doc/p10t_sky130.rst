@@ -617,6 +617,135 @@ The table compares the worst figure of each row at these sizes with the sizes th
 
 The area falls by 2.5 %. The margins do not move, because the read port loads the cell only through the gate of MN1. The price is read current: 23 % less at tt and 36 % less at fs, where it falls to 2.09 uA. No row bounds the read current at fs, but it is the slowest read of the five corners, so it will set the period of the array's pattern test (design review S3).
 
+Margins
+-------
+
+``scavolt margins p10t --pdk sky130A --mc 40 --seed 7`` gives every figure at tt and at its two worst corners and then 40 samples at tt (run M2, 40 s on six cores on 26 December 2026), and with ``--extracted`` the same on the netlist that ``signoff`` extracts (run M3, 72 s). ``make mc-long`` runs ``scavolt margins p10t --pdk sky130A --mc 500 --seed 1 --plots --beside-ci`` (run MC, 366 s on six cores while CI ran on the other two), which draws the histograms ``build/sky130A/margins/p10t_mc500_hsnm.png`` and ``p10t_mc500_wm.png`` and prints the 40 samples of ``make schematic`` (seeds 1 to 40, as run S1) beside its own. ``power0`` and ``power1`` are the standby power holding 0 and holding 1.
+
+.. list-table:: Margins of the P10T on sky130A, runs M2 (schematic) and M3 (extracted)
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt, schematic
+     - Worst two, schematic
+     - tt, extracted
+     - Worst two, extracted
+   * - hsnm
+     - mV
+     - 370.34
+     - 264.32 (fs), 342.34 (sf)
+     - 371.03
+     - 264.58 (fs), 344.40 (sf)
+   * - rsnm
+     - mV
+     - 370.34
+     - 264.32 (fs), 342.34 (sf)
+     - 371.03
+     - 264.58 (fs), 344.39 (sf)
+   * - wm
+     - mV
+     - 411.64
+     - 315.71 (fs), 371.63 (sf)
+     - 411.64
+     - 315.71 (fs), 371.63 (sf)
+   * - power0
+     - pW
+     - 13.71
+     - 323.23 (fs), 103.28 (ff)
+     - 13.71
+     - 323.23 (fs), 103.28 (ff)
+   * - power1
+     - pW
+     - 8.887
+     - 163.66 (fs), 53.67 (ff)
+     - 8.886
+     - 163.65 (fs), 53.67 (ff)
+   * - iread
+     - uA
+     - 6.266
+     - 2.092 (fs), 3.663 (ss)
+     - 6.112
+     - 2.067 (fs), 3.601 (ss)
+
+.. list-table:: Monte Carlo of the P10T on sky130A at tt, in mV
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Samples
+     - Mean
+     - Sigma
+     - Mean less 3 sigma
+     - Mean less 4 sigma
+     - Worst (sample)
+   * - hsnm
+     - M2, schematic
+     - 40
+     - 347.11
+     - 19.07
+     - 289.90
+     - 270.83
+     - 312.62 (70013)
+   * - hsnm
+     - M3, extracted
+     - 40
+     - 348.76
+     - 22.14
+     - 282.35
+     - 260.22
+     - 314.23 (70005)
+   * - hsnm
+     - MC, schematic
+     - 500
+     - 344.59
+     - 22.86
+     - 276.00
+     - 253.14
+     - 249.80 (10413)
+   * - hsnm
+     - S1, schematic (CI)
+     - 40
+     - 344.66
+     - 22.77
+     - 276.35
+     - 253.58
+     - 
+   * - wm
+     - M2, schematic
+     - 40
+     - 413.99
+     - 33.36
+     - 313.91
+     - 280.56
+     - 354.65 (70039)
+   * - wm
+     - M3, extracted
+     - 40
+     - 405.74
+     - 35.96
+     - 297.86
+     - 261.90
+     - 330.63 (70037)
+   * - wm
+     - MC, schematic
+     - 500
+     - 408.89
+     - 37.76
+     - 295.62
+     - 257.86
+     - 293.65 (10013)
+   * - wm
+     - S1, schematic (CI)
+     - 40
+     - 413.26
+     - 34.89
+     - 308.58
+     - 273.69
+     - 
+
+Mean less four sigma stays above 0 for both figures over 500 samples, at 253.14 mV on HSNM and 257.86 mV on the write margin. The 500 samples put sigma of the write margin 8 % above the 40 samples of CI and mean less three sigma 12.96 mV lower, within the standard error of 0.375 sigma (14 mV) that 40 samples carry. The write margin leans towards its low side, so its worst sample of 500 lies 3.05 sigma below the mean, about where the least of 500 normal samples is expected.
+
 Rows
 ----
 

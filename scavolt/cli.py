@@ -10,7 +10,6 @@ from .errors import InputError
 from .kits import kit as find_kit
 
 LATER = {
-    "margins": "scavolt:margins",
     "views": "scavolt:views:lef",
 }
 
@@ -90,6 +89,25 @@ def command_size(args):
     return size.run(args.cell, args.pdk, args.vdd, args.spec, args.sizes, args.out, args.cores)
 
 
+def command_margins(args):
+    import os
+
+    from . import margins
+
+    kits = pdks(args.pdk)
+    for pdk in kits:
+        find_kit(pdk)
+    if args.cores is not None and args.cores < 1:
+        raise InputError("--cores must be 1 or more")
+    cores = args.cores or len(os.sched_getaffinity(0))
+    for pdk in kits:
+        if args.out and len(kits) != 1:
+            raise InputError("--out names the file of one kit")
+        margins.run(args.cell, pdk, args.mc, args.seed, args.extracted, cores, plots=args.plots, out=args.out,
+                    beside=args.beside_ci)
+    return 0
+
+
 def command_later(args):
     row = LATER[args.command]
     raise InputError(f"scavolt {args.command} is not built yet; signoff/pending lists it as {row}")
@@ -129,6 +147,17 @@ def parser():
     sub.add_argument("--out", help="folder for the candidates' runs (default build/size/PDK/CELL)")
     sub.add_argument("--cores", type=int, help="workers and signoff sim cores (default: the cores that this process may use)")
     sub.set_defaults(action=command_size)
+    sub = commands.add_parser("margins", help="every figure at tt and the two worst corners, then a Monte Carlo at tt")
+    sub.add_argument("cell")
+    sub.add_argument("--pdk", required=True, help="sky130A, ihp-sg13g2, a list with commas, or both")
+    sub.add_argument("--mc", type=int, default=40, help="mismatch samples at tt, 0 for none (default 40)")
+    sub.add_argument("--seed", type=int, default=1, help="seed of the samples (default 1)")
+    sub.add_argument("--extracted", action="store_true", help="the netlist that signoff extracts from the layout")
+    sub.add_argument("--cores", type=int, help="cores of signoff sim (default: the cores that this process may use)")
+    sub.add_argument("--plots", action="store_true", help="also draw the histograms of the sampled figures as PNG")
+    sub.add_argument("--beside-ci", action="store_true", help="print the 40 samples of make schematic beside the samples")
+    sub.add_argument("--out", help="the JSON file (default build/PDK/margins/CELL.json)")
+    sub.set_defaults(action=command_margins)
     for name in LATER:
         sub = commands.add_parser(name, help="not built yet")
         sub.add_argument("words", nargs="*")

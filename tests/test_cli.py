@@ -28,8 +28,8 @@ def test_unknown_cell_is_refused(capsys):
 
 def test_commands_not_built_yet_say_so(capsys):
     print("checking that a command of a later issue exits with its pending row")
-    assert cli.main(["margins", "p10t", "--pdk", "sky130A"]) == 2
-    assert "scavolt:margins" in capsys.readouterr().err
+    assert cli.main(["views", "p10t", "--pdk", "sky130A"]) == 2
+    assert "scavolt:views:lef" in capsys.readouterr().err
 
 
 def test_missing_sizes_file_fails(project):

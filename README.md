@@ -36,9 +36,37 @@ sky130A is built through sign-off for both cells. SG13G2 is built on the schemat
 | `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
 | `scavolt agree CELL[,CELL] --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run of each cell and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
 | `scavolt size CELL --pdk P --vdd V [--spec FILE] [--sizes FILE] [--out DIR] [--cores N]` | sizes the cell on the equations with an Optuna search, checks the best candidates with `signoff sim`, and writes `cells/sizes/P/CELL.toml` (see Sizing) |
-| `scavolt margins`, `views` | not built yet, and each exits with the pending row that lists it |
+| `scavolt margins CELL --pdk P [--mc N] [--seed S] [--extracted] [--cores N] [--plots] [--beside-ci] [--out FILE]` | every figure at tt and its two worst corners, then a Monte Carlo at tt, and `build/P/margins/CELL.json` (see Margins) |
+| `scavolt views` | not built yet, and exits with the pending row that lists it |
 
 CELL is `p10t`, `6t` or `8t`, and the peers' files are named `sram6t` and `sram8t`. `make agreement-page` runs the schematic benches of every cell with 40 samples and writes the page Agreement of the equations (`doc/agreement.rst`). A kit name that is not installed is refused before any run. A missing or garbled input stops a command with a message that names the file and the key, and a non-zero exit.
+
+## Margins
+
+`scavolt margins` is the everyday view of a cell. It runs the four benches through `signoff sim` at the five corners, on the schematic netlist or, with `--extracted`, on the netlist that `signoff` extracts from the layout. It then runs N mismatch samples at tt (`--mc N`, 40 unless you say otherwise, 0 for none) with the seed that you give (`--seed S`, 1 by default), in which every sample is a fresh ngspice process with the kit's mismatch models. For example:
+
+    scavolt margins p10t --pdk ihp-sg13g2 --mc 40 --seed 7
+
+prints the runs as they go and then this table (run M1 of 26 December 2026, 13 s on six cores):
+
+    figure   unit         tt   worst              second
+    hsnm     mV        389.7   362.8 (ff)         368.8 (fs)
+    rsnm     mV        389.7   362.8 (ff)         368.8 (fs)
+    wm       mV        431.6   393.6 (fs)         411.6 (ff)
+    power0   pW        12.05   163.8 (ff)         29.89 (fs)
+    power1   pW          6.1   87.97 (ff)         13.91 (fs)
+    iread    uA        18.71   12.28 (ss)         15.25 (sf)
+
+    40 samples at tt, seed 7
+    figure   unit      mean    sigma   mean-3s   mean-4s     worst  sample
+    hsnm     mV      378.02     9.12    350.66    341.55    358.24  70024
+    wm       mV      431.05    13.68    390.01    376.33    404.63  70038
+
+Each figure is given at tt and at its two worst corners: the least for a margin and the read current, the greatest for the standby power, equal values in the order tt, ss, ff, sf, fs. `power0` and `power1` are the standby power holding 0 and holding 1. The samples give the hold margin and the write margin, whose benches carry the sampled rows, with their mean, sigma (over N - 1), mean less three and four sigma, and the worst sample by its number, which is the name of its run folder (`tt_sample_70024`). The command holds these statistics to the 3-sigma band that `signoff sim` writes for the same samples, within 0.01 of the figure's unit.
+
+Every figure, corner and sample goes into `build/P/margins/CELL.json` (`CELL_extracted.json` with `--extracted`, or the file that `--out` names), which is written whole or not at all. A run that fails, a figure missing at a corner or from a sample, and a `values.csv` that can't be read each stop the command with the corner or sample named, and nothing is written. `--plots` also draws the histograms of the two sampled figures as PNG images beside the JSON file, with KLayout's layout view, and `--beside-ci` prints the 40 samples of the last `make schematic` beside the new ones.
+
+`make mc-long` runs 500 samples of the P10T cell at tt on each kit with both options, into `build/P/margins/p10t_mc500.json` and its two PNG images, `p10t_mc500_hsnm.png` and `p10t_mc500_wm.png`.
 
 ## Device fits
 
