@@ -59,7 +59,7 @@ pytest: netlists
 
 # Judge every row of the specification on the schematic; the peers at the five corners without samples
 schematic: netlists
-	signoff sim $(CONFIG) hold read write standby --schematic --out build/schematic/p10t/sky130A
+	signoff sim $(CONFIG) hold read write standby pattern --schematic --out build/schematic/p10t/sky130A
 	mkdir -p build/figures/p10t/sky130A
 	cp build/schematic/p10t/sky130A/spec/values.csv build/schematic/p10t/sky130A/spec/table.md build/figures/p10t/sky130A/
 	signoff sim $(CONFIG_SG13G2) hold read write standby --schematic --out build/schematic/p10t/ihp-sg13g2

@@ -55,8 +55,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R7
      - A pattern test that writes each cell in one direction only can pass a cell that cannot be written the other way.
      - high
-     - The pattern bench of the 8x8 array is to follow the 16-cycle definition of the plan.
-     - Not built yet: the 8x8 array and its pattern test.
+     - The pattern bench of the 8x8 array follows the 16-cycle definition of the plan: cycles 0 to 7 write the inverse of the checkerboard, read, write the checkerboard and read, and cycles 8 to 15 read the held checkerboard, write the inverse and read. Only the array's ports are driven, and no inner net gets an initial condition.
+     - ``test_every_cell_is_written_both_ways_and_read_in_both_states``, ``test_held_checkerboard_is_read_after_every_other_row_was_written`` and ``test_deck_judges_256_reads_against_half_vdd``, and the pattern row at the five corners on the schematic array in ``make schematic`` and on the extracted array in ``make signoff`` (runs A2 and A3 of the P10T on SKY130 page, no wrong bit).
    * - R8
      - A sweep that ends at WL = VDD finds no crossing for a cell that cannot be written, so the run is void and no figure is printed.
      - high
@@ -70,8 +70,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R10
      - CI can run past its time on a 2-core machine once the extracted array runs at five corners twice.
      - medium
-     - CI is timed once on 8 cores and once under ``taskset -c 0,1`` whenever simulation runs are added, and the README gives both times. The array period and the measured array run time T are not built yet.
-     - The CI timings in the README. The array part is not built yet: the 8x8 array and its pattern test.
+     - CI is timed once on 8 cores and once under ``taskset -c 0,1`` whenever simulation runs are added, and the README gives both times. The pattern runs save only RBL, the precharge gate and the 64 nodes Q, and solve with KLU. T, one extracted array transient at fs, is 172 s, against the 100 s that the plan allows, so the README gives the CI time with the array as measured.
+     - The CI timings in the README, and run A4 of the P10T on SKY130 page.
    * - R11
      - A sized candidate sits exactly on its limit, so the equations' error and the Monte Carlo draw can move it below.
      - high
@@ -85,8 +85,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - C1
      - ``signoff run`` judges only the extracted netlists, so a row missed on the schematic and met after extraction would pass, and the schematic array is never simulated.
      - high
-     - Fixed for the bitcell. ``make test`` runs ``signoff sim`` on the schematic for every bench, which judges every locked row at its corners and the two 40-sample statistics, and fails on a miss. The schematic run of the array's pattern row is to come with the array, and the ``scavolt:array:8x8`` row says so.
-     - ``make schematic`` in CI (run S1 of the P10T on SKY130 page). The array part is not built yet: the 8x8 array and its pattern test.
+     - ``make test`` runs ``signoff sim`` on the schematic for every bench, which judges every locked row at its corners and the two 40-sample statistics, and fails on a miss. On SKY130 that includes the pattern row on the schematic array.
+     - ``make schematic`` in CI (run S1 of the P10T on SKY130 page), which runs the pattern bench on the schematic array at the five corners (run A3 there).
    * - C2
      - The KLayout LVS that the specification asks for on SG13G2 would be dropped with only a README note, and the pending list could empty without it.
      - high
@@ -110,8 +110,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - S3
      - A pattern period set at ss is too short at fs, where the read stack is slower.
      - medium
-     - The period is to come from the slowest corner measured with parasitics after every change of size. The sized read stack gives 3.66 uA at ss and 2.09 uA at fs on the schematic (run S1 of the P10T on SKY130 page).
-     - Not built yet: the 8x8 array and its pattern test.
+     - The slot of the pattern test comes from the slowest read and write of the extracted array over the five corners: the slowest read is 3.08 ns at fs and the slowest write 0.87 ns at sf, so the slot of 9.25 ns gives the read window 50 % slack. The bench prints both delays at every corner, so a change of size that slows a corner shows in the next run.
+     - Runs A1 and A2 of the P10T on SKY130 page, and ``test_delays_against_a_hand_calculation`` for the delays of the post script.
    * - S5
      - Checking three candidates at five corners and 40 samples each would take the sizer past 10 minutes.
      - medium

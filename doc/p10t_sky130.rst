@@ -278,6 +278,18 @@ Every figure below comes from one of these runs, made on 25 December 2026 at 0.9
    * - P1, P2
      - the SKY130 step of ``make schematic``, and ``signoff run signoff/p10t_sky130.toml --only spec``, on a clone of commit 05f4412 with the sizes that run Z1 replaced
      - schematic, and extracted
+   * - A1
+     - ``signoff sim signoff/p10t_sky130.toml pattern_timing --corner tt,ss,ff,sf,fs -j 5`` with a slot of 10 ns, on 26 December 2026
+     - extracted array with resistance and capacitance
+   * - A2
+     - the same with the slot of 9.25 ns
+     - extracted array
+   * - A3
+     - the same with ``--schematic``
+     - schematic array
+   * - A4
+     - ``signoff sim signoff/p10t_sky130.toml pattern --corner fs -j 1`` on one core, with another run on a second core, for T
+     - extracted array
 
 Results on the schematic
 ------------------------
@@ -616,6 +628,95 @@ The table compares the worst figure of each row at these sizes with the sizes th
      - no row
 
 The area falls by 2.5 %. The margins do not move, because the read port loads the cell only through the gate of MN1. The price is read current: 23 % less at tt and 36 % less at fs, where it falls to 2.09 uA. No row bounds the read current at fs, but it is the slowest read of the five corners, so it will set the period of the array's pattern test (design review S3).
+
+The 8x8 array
+-------------
+
+``scavolt layout p10t --pdk sky130A`` also draws ``build/sky130A/gds/p10t_8x8.gds``, the cell tiled 8 by 8 by ``scavolt/layout/array.py``. The tile ``p10t_tile`` is the bitcell as its generator draws it, less its port labels and pins, so a change of size or a fault in the bitcell reaches every cell of the array. Every other row is mirrored about the edge that it shares with the row below: rows 0 and 1 meet at their n-well edge and share one n-well with both rows' well ties in it, and rows 1 and 2 meet at their VSS edge, where their VSS rails merge. The columns are tiled by translation, because the cell keeps half of every spacing from its left and right edges and mirroring them would share nothing. The row lines run in met1 and BL and RBL in met2 through the whole array. The top cell labels ``BL0`` to ``BL7`` and ``RBL0`` to ``RBL7`` on met2, ``WL0`` to ``WL7``, ``WLB0`` to ``WLB7``, ``WLPU0`` to ``WLPU7``, ``WLPD0`` to ``WLPD7`` and ``RWL0`` to ``RWL7`` on met1, with row 0 at the bottom and column 0 at the left, and every VDD rail (8 pieces) and VSS rail (5 pieces). The level above joins the rails, which the sign-off configuration states with ``joined = ["VDD", "VSS"]``, because a strap would not fit between the met1 tracks. The array measures 20.72 by 34.32 um, 711.110 um2, which is 64 cells of 11.111 um2.
+
+``cells/p10t_8x8.py`` writes the array's netlist, ``cells/p10t_8x8.spice``, with one instance of ``p10t`` for each cell and no multiplier.
+
+Pattern test
+~~~~~~~~~~~~
+
+The bench is the template ``benches/pattern.sp.j2``, which ``make`` renders for the P10T cell with the schedule of ``scavolt/pattern.py``. It drives only the array's ports: a source for each row line of each row and for each BL, and a kit pfet of 2 by 0.15 um on each RBL (``benches/precharge_sky130.sp``), whose gate pc is low at the start of every read. No net inside the array gets an initial condition, so the cells start from the state in which ngspice finds them. The test takes 16 cycles of four slots each. Cycles 0 to 7 take row r = c, write the inverse of the checkerboard (bit (r + column) mod 2), read it, write the checkerboard and read it. Cycles 8 to 15 take row r = c - 8, read the checkerboard that the row has held since, write the inverse, read it and rest. Every cell is thus written in both directions and read holding 0 and holding 1, and ``errors`` counts the wrong bits among the 256 reads, each judged by RBL against VDD/2 at the end of its read window. The write driver raises WLPU and lowers WLPD before it opens the write gate and restores them after it closes it.
+
+.. list-table:: Slot of the pattern test, in fractions of the slot
+   :header-rows: 1
+
+   * - Event
+     - Write slot
+     - Read slot
+   * - BL at the data
+     - 0.005 to 0.9
+     - stays at VDD
+   * - WLPU raised, WLPD lowered
+     - 0.05 to 0.8
+     - 
+   * - WL raised, WLB lowered
+     - 0.1 to 0.75
+     - 
+   * - precharge gate pc low
+     - 
+     - 0.005 to 0.3
+   * - RWL raised
+     - 
+     - 0.35 to 0.9
+   * - RBL judged against VDD/2
+     - 
+     - 0.85
+
+The post script ``benches/pattern_delays.py`` turns the times that the deck measures into ``read_ns``, the slowest delay from RWL at VDD/2 to RBL at VDD/2 over the 128 reads of a 0. The bench ``pattern_timing`` (``benches/pattern_timing.sp.j2``) is the same test, which also saves the 64 nodes Q and gives ``write_ns``, the slowest delay from WL at VDD/2 to Q at VDD/2 over the 128 writes that flip a cell. It carries no row and serves to set the slot. The pattern bench itself saves only RBL and pc, because under a layout fault such as ``q_qb_short_pattern`` the nets inside the cells can't be probed.
+
+The slot follows from the slowest corner of the extracted array (design review S3). With a slot of 10 ns (run A1) the slowest read took 3.08 ns at fs and the slowest write 0.87 ns at sf. The read window, from RWL rising to the judgement, is half a slot, so a slot of 9.25 ns gives the slowest read 50 % slack, and the write window of 0.65 slot leaves the slowest write 6.9 times its delay. The test at 9.25 ns a slot takes 592 ns. The pattern bench lets ngspice step by up to 2 ns, and the timing bench by up to 0.5 ns, because it interpolates its crossings; at 2 ns the slowest read at fs moves from 3.081 to 3.118 ns. One transient of the extracted array at fs, T, took 172 s on one core with the pattern bench (run A4) and 202 s with the timing bench, against the 100 s that the plan allows for the CI budget.
+
+.. list-table:: Pattern test of the 8x8 array, delays in ns
+   :header-rows: 1
+
+   * - Corner
+     - Errors, schematic (A3)
+     - Errors, extracted (A2)
+     - Slowest read, schematic
+     - Slowest read, extracted
+     - Slowest write, schematic
+     - Slowest write, extracted
+   * - tt
+     - 0
+     - 0
+     - 0.420
+     - 1.012
+     - 0.309
+     - 0.348
+   * - ss
+     - 0
+     - 0
+     - 0.723
+     - 1.712
+     - 0.640
+     - 0.709
+   * - ff
+     - 0
+     - 0
+     - 0.277
+     - 0.700
+     - 0.172
+     - 0.196
+   * - sf
+     - 0
+     - 0
+     - 0.192
+     - 0.469
+     - 0.779
+     - 0.873
+   * - fs
+     - 0
+     - 0
+     - 1.327
+     - 3.081
+     - 0.332
+     - 0.366
+
+Both netlists give no wrong bit at any corner. With the 384.6 fF of wiring that extraction adds to the whole array, the extracted array reads 2.3 to 2.5 times slower than the schematic one and writes 10 to 14 % slower.
 
 Margins
 -------

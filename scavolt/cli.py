@@ -39,8 +39,8 @@ def command_layout(args):
 
     for pdk in pdks(args.pdk):
         find_kit(pdk)
-        path, area = layout.draw(args.cell, pdk, cells.ROOT)
-        print(f"layout {args.cell} on {pdk}: {Path(path).relative_to(cells.ROOT)}, area {area:.3f} um2")
+        for path, area in layout.drawings(args.cell, pdk, cells.ROOT):
+            print(f"layout {Path(path).stem} on {pdk}: {Path(path).relative_to(cells.ROOT)}, area {area:.3f} um2")
     return 0
 
 

@@ -57,7 +57,7 @@ def test_gds_is_written_with_top_cell_p10t(project, drawn):
     path, _, found = drawn
     assert path == project / "build" / "sky130A" / "gds" / "p10t.gds"
     assert [cell.name for cell in found.top_cells()] == ["p10t"]
-    assert not [spare.name for spare in path.parent.iterdir() if spare != path]
+    assert not [spare.name for spare in path.parent.iterdir() if spare not in (path, path.with_name("p10t_8x8.gds"))]
 
 
 def test_area_is_the_boundary(drawn):
@@ -363,3 +363,139 @@ def test_8t_size_past_a_kit_limit_fails(project, device, key, value, message):
     with pytest.raises(InputError, match=message):
         layout.draw("sram8t", "sky130A", project)
     assert not (project / "build").exists()
+
+
+# P10T 8x8 array
+ARRAY_SIZE = 8
+ROW_LINES = ("WL", "WLB", "WLPU", "WLPD", "RWL")
+COLUMN_LINES = ("BL", "RBL")
+PINS_ARRAY = {f"{line}{index}": PINS[line] for line in (*COLUMN_LINES, *ROW_LINES) for index in range(ARRAY_SIZE)} | {"VDD": "met1", "VSS": "met1"}
+
+
+def all_texts(found, metal):
+    shapes = found.top_cell().shapes(found.layer(*SKY130A_LAYERS[f"{metal}.label"]))
+    return [(shape.text_string, db.Point(shape.text_pos.x, shape.text_pos.y)) for shape in shapes.each(db.Shapes.STexts)]
+
+
+def under(found, metal, point):
+    """The merged shapes of a metal, over the whole hierarchy, that touch a point."""
+    return region(found, metal).merged().interacting(db.Region(db.Box(point, point).enlarged(1)))
+
+
+@pytest.fixture
+def drawn_array(project):
+    (path, area), (array_path, array_area) = layout.drawings("p10t", "sky130A", project)
+    print(f"drew {path.name}: {area:.3f} um2 and {array_path.name}: {array_area:.3f} um2")
+    bitcell = read(path)
+    return bitcell, region(bitcell, "boundary").bbox(), array_path, array_area, read(array_path)
+
+
+def tracks(bitcell, metal):
+    """The box of each labelled line of the bitcell on a metal."""
+    return {name: under(bitcell, metal, point).bbox() for name, point in texts(bitcell, metal).items()}
+
+
+def in_row(cell, track, row):
+    """Bottom and top of a bitcell's track in a row of the array, where odd rows are mirrored."""
+    if row % 2:
+        edge = (row + 1) * cell.height()
+        return edge - track.top, edge - track.bottom
+    return row * cell.height() + track.bottom, row * cell.height() + track.top
+
+
+def test_array_gds_tiles_the_bitcell_8_by_8(project, drawn_array):
+    print("checking the array's top cell and its 64 instances, odd rows mirrored")
+    _, cell, path, _, found = drawn_array
+    assert path == project / "build" / "sky130A" / "gds" / "p10t_8x8.gds"
+    assert [top.name for top in found.top_cells()] == ["p10t_8x8"]
+    instances = list(found.top_cell().each_inst())
+    assert len(instances) == ARRAY_SIZE ** 2
+    assert {instance.cell.name for instance in instances} == {"p10t_tile"}
+    placed = sorted((instance.trans.disp.x, instance.trans.disp.y, instance.trans.is_mirror(), instance.trans.angle) for instance in instances)
+    wanted = sorted((column * cell.width(), (row + row % 2) * cell.height(), bool(row % 2), 0)
+                    for row in range(ARRAY_SIZE) for column in range(ARRAY_SIZE))
+    assert placed == wanted
+
+
+def test_array_bounding_box_is_8_cells_each_way(drawn_array):
+    print("checking the array's bounding box and area against the bitcell's")
+    _, cell, _, area, found = drawn_array
+    assert found.top_cell().bbox() == db.Box(0, 0, ARRAY_SIZE * cell.width(), ARRAY_SIZE * cell.height())
+    assert region(found, "boundary").merged().bbox() == found.top_cell().bbox()
+    assert area == pytest.approx(ARRAY_SIZE ** 2 * cell.width() * cell.height() / 1e6)
+
+
+@pytest.mark.parametrize("name", PINS_ARRAY)
+def test_array_label_lies_on_metal_with_a_pin(drawn_array, name):
+    print(f"checking the array label {name}")
+    found = drawn_array[4]
+    metal = PINS_ARRAY[name]
+    points = [point for text, point in all_texts(found, metal) if text == name]
+    assert points, f"no {name} label on {metal} in the top cell"
+    pins = db.Region(found.top_cell().shapes(found.layer(*SKY130A_LAYERS[f"{metal}.pin"])))
+    for point in points:
+        assert under(found, metal, point).count() == 1
+        assert not pins.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+
+
+def test_array_row_labels_sit_on_their_rows(drawn_array):
+    print("checking that each row line's label lies on that row's track, which crosses the array")
+    bitcell, cell, _, _, found = drawn_array
+    labels = dict(all_texts(found, "met1"))
+    for line, track in tracks(bitcell, "met1").items():
+        if line in ("VDD", "VSS"):
+            continue
+        for row in range(ARRAY_SIZE):
+            shape = under(found, "met1", labels[f"{line}{row}"]).bbox()
+            assert (shape.bottom, shape.top) == in_row(cell, track, row), f"{line}{row}"
+            assert (shape.left, shape.right) == (0, ARRAY_SIZE * cell.width()), f"{line}{row}"
+
+
+def test_array_column_labels_sit_on_their_columns(drawn_array):
+    print("checking that each column line's label lies on that column's track, which runs the array's height")
+    bitcell, cell, _, _, found = drawn_array
+    labels = dict(all_texts(found, "met2"))
+    for line, track in tracks(bitcell, "met2").items():
+        for column in range(ARRAY_SIZE):
+            shape = under(found, "met2", labels[f"{line}{column}"]).bbox()
+            assert (shape.left, shape.right) == (column * cell.width() + track.left, column * cell.width() + track.right), f"{line}{column}"
+            assert (shape.bottom, shape.top) == (0, ARRAY_SIZE * cell.height()), f"{line}{column}"
+
+
+def test_array_supplies_label_every_rail(drawn_array):
+    print("checking that every VDD and VSS rail of the array carries its label")
+    bitcell, cell, _, _, found = drawn_array
+    metal = region(found, "met1").merged()
+    for supply, pieces in (("VDD", ARRAY_SIZE), ("VSS", ARRAY_SIZE // 2 + 1)):
+        track = tracks(bitcell, "met1")[supply]
+        spans = [in_row(cell, track, row) for row in range(ARRAY_SIZE)]
+        rails = metal.interacting(db.Region([db.Box(0, bottom, cell.width(), top) for bottom, top in spans]))
+        labelled = metal.interacting(db.Region([db.Box(point, point).enlarged(1) for text, point in all_texts(found, "met1") if text == supply]))
+        assert rails.count() == pieces, supply
+        assert (rails ^ labelled).is_empty(), supply
+
+
+def test_array_tile_is_the_bitcell_without_its_ports(drawn_array):
+    print("checking that the bitcell keeps its labels and that the array's tile is it without its port labels and pins")
+    bitcell, _, _, _, found = drawn_array
+    assert [cell.name for cell in bitcell.each_cell()] == ["p10t"]
+    assert sorted(texts(bitcell, "met1")) == sorted(name for name, metal in PINS.items() if metal == "met1")
+    tile = found.cell("p10t_tile")
+    for name, layer in SKY130A_LAYERS.items():
+        theirs = db.Region(tile.shapes(found.layer(*layer)))
+        ours = db.Region(bitcell.top_cell().shapes(bitcell.layer(*layer)))
+        if name.endswith(".pin"):
+            assert theirs.is_empty(), name
+        else:
+            assert (theirs ^ ours).is_empty(), name
+    words = {metal: sorted(shape.text_string for shape in tile.shapes(found.layer(*SKY130A_LAYERS[f"{metal}.label"])).each(db.Shapes.STexts))
+             for metal in ("li", "met1", "met2")}
+    assert words == {"li": ["Q", "QB"], "met1": [], "met2": []}
+
+
+@pytest.mark.parametrize("cell", ["sram6t", "sram8t"])
+def test_peers_draw_no_array(project, cell):
+    print(f"checking that drawing {cell} writes its own GDS alone")
+    drawn = layout.drawings(cell, "sky130A", project)
+    assert [path.name for path, _ in drawn] == [f"{cell}.gds"]
+    assert sorted(path.name for path in drawn[0][0].parent.iterdir()) == [f"{cell}.gds"]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import cells
 from ..errors import InputError
-from . import p10t, sram6t, sram8t
+from . import array, p10t, sram6t, sram8t
 from .rules import SKY130A, SKY130A_LAYERS
 
 KITS = {"sky130A": (SKY130A, SKY130A_LAYERS)}
@@ -12,9 +12,17 @@ LATER = {"ihp-sg13g2": "layouts are not drawn yet on this kit, which signoff/pen
                        "scavolt:layout:{cell}:ihp-sg13g2; only sky130A has layout generators"}
 GENERATORS = {"p10t": p10t, "sram6t": sram6t, "sram8t": sram8t}
 
+# Arrays drawn with their bitcell: name, rows and columns
+ARRAYS = {"p10t": [("p10t_8x8", 8, 8)]}
+
 
 def draw(cell, pdk, root=cells.ROOT):
-    """Draw CELL on PDK into build/PDK/gds/CELL.gds: the GDS path and the cell's area in um2."""
+    """Draw CELL on PDK into build/PDK/gds/CELL.gds, with its arrays beside it: the cell's GDS path and area in um2."""
+    return drawings(cell, pdk, root)[0]
+
+
+def drawings(cell, pdk, root=cells.ROOT):
+    """Draw CELL on PDK and every array tiled from it into build/PDK/gds: [(GDS path, area in um2)], the cell's first."""
     if pdk in LATER:
         raise InputError(f"--pdk {pdk}: {LATER[pdk].format(cell=cell)}")
     if pdk not in KITS:
@@ -28,5 +36,11 @@ def draw(cell, pdk, root=cells.ROOT):
     sizes = cells.sizes(cell, pdk, generator.DEVICES, root)
     rules, layers = KITS[pdk]
     drawing, area = generator.draw(sizes, rules, layers)
-    path = drawing.write(Path(root) / "build" / pdk / "gds" / f"{cell}.gds")
-    return path, area
+    folder = Path(root) / "build" / pdk / "gds"
+    drawn = [(drawing.write(folder / f"{cell}.gds"), area)]
+
+    # Tile the arrays from the cell just drawn
+    for name, rows, columns in ARRAYS.get(cell, []):
+        tiled, tiled_area = array.draw(name, drawing, rows, columns)
+        drawn.append((tiled.write(folder / f"{name}.gds"), tiled_area))
+    return drawn

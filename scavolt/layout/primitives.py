@@ -28,10 +28,11 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*self.layers[name])).insert(db.Box(*edges))
         return edges
 
-    def label(self, metal, text, box, pin=True):
-        """Text at the middle of a shape, and a pin shape over all of it unless the text only names a net."""
+    def label(self, metal, text, box, pin=True, at=None):
+        """Text at a point of a shape (its middle unless given), and a pin shape over all of it unless the text only names a net."""
         left, bottom, right, top = box
-        where = db.Trans(self.snap((left + right) // 2), self.snap((bottom + top) // 2))
+        x, y = at or ((left + right) // 2, (bottom + top) // 2)
+        where = db.Trans(self.snap(x), self.snap(y))
         self.cell.shapes(self.layout.layer(*self.layers[f"{metal}.label"])).insert(db.Text(text, where))
         if pin:
             self.cell.shapes(self.layout.layer(*self.layers[f"{metal}.pin"])).insert(db.Box(*box))

@@ -31,7 +31,7 @@ sky130A is built through sign-off for both cells. SG13G2 is built on the schemat
 |---|---|
 | `scavolt benches CELL` | renders the bench decks of the cell from `benches/*.sp.j2` into `build/benches/CELL/`, all or none |
 | `scavolt netlist CELL --pdk P` | netlists `cells/CELL.sch` with xschem and writes `build/P/netlist/CELL.spice` |
-| `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area |
+| `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area, and for `p10t` also the 8x8 array `build/P/gds/p10t_8x8.gds` |
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
 | `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
 | `scavolt agree CELL[,CELL] --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run of each cell and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
@@ -96,7 +96,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. `signoff run` ends with SIGNOFF OPEN, because the array's pattern row and the `write_assist_sizes` fault stay in `signoff/pending`. On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2 the P10T draws the least holding 1 at four corners of five and the most holding 0 at all five. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. So is its 8x8 array, `p10t_8x8` (711.110 um2), whose pattern test of 256 reads gives no wrong bit at any of the five corners on the schematic and after extraction, and which the planted fault `q_qb_short_pattern` fails. `signoff run` ends with SIGNOFF OPEN, because the `write_assist_sizes` fault stays in `signoff/pending`. The P10T on SKY130 page, section The 8x8 array, gives the slot of the test (9.25 ns), the delays that set it and the time of one extracted array transient (172 s). On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2 the P10T draws the least holding 1 at four corners of five and the most holding 0 at all five. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Equations
 
@@ -124,4 +124,4 @@ The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.
 
 ## CI time
 
-`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. At commit 311ff36, with the sizer's sizes committed, it took 12 min 55 s on 8 cores, of which pytest took 7 min 41 s (301 passed, 9 expected failures). The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI. With Debian's Python 3.13 building the environment, the leakage balance and the Monte Carlo sigma judged, it took 11 min 19 s on 8 cores at commit d5fc178, of which pytest took 6 min 46 s (319 passed, 9 expected failures). With the bench templates and their typed-deck comparison added, it took 14 min 59 s under `taskset -c 0,1` at commit f08370c, of which pytest took 6 min 48 s (337 passed, 9 expected failures). With the generic evaluator, whose speed shortens the sizer's tests, it took 5 min 55 s on 8 cores at commit 1c26743, of which pytest took 3 min 31 s (353 passed, 9 expected failures). With the junctions at the body, the grid widths inside the kit's bins and their tests, it took 6 min 18 s on 8 cores at commit 97a11a9, of which pytest took 3 min 51 s (364 passed, 9 expected failures). Under `taskset -c 0,1` it took 10 min 0 s at commit da8236a, of which pytest took 3 min 54 s (368 passed, 9 expected failures). With the 6T peer, whose schematics are judged at the five corners without samples and whose two configurations run `signoff run` whole, and with the sky130A pfet swept to 1.0 um, it took 10 min 13 s on 8 cores at commit 19b7044, of which pytest took 7 min 4 s (403 passed, 9 expected failures), while the runs of another layout on four of the cores shared the machine. Under `taskset -c 0,1` it took 15 min 8 s at commit 6840d19, of which pytest took 7 min 10 s (402 passed, 9 expected failures). The refit of the sky130A tt fit in `test_refit_of_one_corner_matches_the_committed_file` takes about 4 min of that, because the 70 pfet geometries are fitted one after another in one process.
+`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. At commit 311ff36, with the sizer's sizes committed, it took 12 min 55 s on 8 cores, of which pytest took 7 min 41 s (301 passed, 9 expected failures). The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI. With Debian's Python 3.13 building the environment, the leakage balance and the Monte Carlo sigma judged, it took 11 min 19 s on 8 cores at commit d5fc178, of which pytest took 6 min 46 s (319 passed, 9 expected failures). With the bench templates and their typed-deck comparison added, it took 14 min 59 s under `taskset -c 0,1` at commit f08370c, of which pytest took 6 min 48 s (337 passed, 9 expected failures). With the generic evaluator, whose speed shortens the sizer's tests, it took 5 min 55 s on 8 cores at commit 1c26743, of which pytest took 3 min 31 s (353 passed, 9 expected failures). With the junctions at the body, the grid widths inside the kit's bins and their tests, it took 6 min 18 s on 8 cores at commit 97a11a9, of which pytest took 3 min 51 s (364 passed, 9 expected failures). Under `taskset -c 0,1` it took 10 min 0 s at commit da8236a, of which pytest took 3 min 54 s (368 passed, 9 expected failures). With the 6T peer, whose schematics are judged at the five corners without samples and whose two configurations run `signoff run` whole, and with the sky130A pfet swept to 1.0 um, it took 10 min 13 s on 8 cores at commit 19b7044, of which pytest took 7 min 4 s (403 passed, 9 expected failures), while the runs of another layout on four of the cores shared the machine. Under `taskset -c 0,1` it took 15 min 8 s at commit 6840d19, of which pytest took 7 min 10 s (402 passed, 9 expected failures). The refit of the sky130A tt fit in `test_refit_of_one_corner_matches_the_committed_file` takes about 4 min of that, because the 70 pfet geometries are fitted one after another in one process. With the 8T peer added, it took 10 min 47 s on 8 cores at commit 5e57522, of which pytest took 7 min 13 s (425 passed, 9 expected failures), and 17 min 57 s under `taskset -c 0,1` at the same commit, of which pytest took 7 min 44 s, while the runs of `scavolt margins` used four of the other cores.
