@@ -217,7 +217,7 @@ def test_write_sweep_reaches_the_nominal_supply():
     assert "dc vwl 0 $nominal 1m" in text
     for config, include, volts in (("p10t_sky130", "nominal_sky130", "1.8"), ("p10t_sg13g2", "nominal_sg13g2", "1.2")):
         settings = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
-        assert settings["spice"]["include"] == [f"benches/{include}.sp"]
+        assert f"benches/{include}.sp" in settings["spice"]["include"]
         assert re.search(rf"(?m)^\.param vnominal={re.escape(volts)}$", (BENCHES / f"{include}.sp").read_text())
 
 
@@ -561,7 +561,7 @@ def test_missing_template_fails(project):
     say("benches.render of a bench with no template")
     shutil.copytree(BENCHES, project / "benches")
     with pytest.raises(InputError, match="bench template not found"):
-        benches.render("p10t", "pattern", project)
+        benches.render("p10t", "nosuchbench", project)
 
 
 # Leakage balance

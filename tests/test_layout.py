@@ -177,83 +177,92 @@ def test_failed_draw_keeps_the_last_gds(project, drawn):
     assert path.read_bytes() == before
 
 
-# 6T bitcell
-PINS_6T = {"BL": "met2", "BLB": "met2", "WL": "met1", "VDD": "met1", "VSS": "met1"}
-CORNERS_6T = {
-    "smallest": {device: (0.42, 0.15) for device in sram6t.DEVICES},
-    "largest": {"PU1": (1.26, 1.0), "PU2": (1.26, 1.0), "PD1": (2.0, 0.15), "PD2": (2.0, 0.15), "PG1": (2.0, 0.15), "PG2": (2.0, 0.15)},
-    "asymmetric": {"PU1": (0.42, 0.5), "PU2": (0.84, 0.3), "PD1": (1.26, 0.15), "PD2": (0.63, 0.15), "PG1": (0.84, 0.15), "PG2": (1.5, 0.15)},
+# Peer bitcells
+PEERS = {
+    "sram6t": (sram6t, {"BL": "met2", "BLB": "met2", "WL": "met1", "VDD": "met1", "VSS": "met1"}, {
+        "smallest": {device: (0.42, 0.15) for device in sram6t.DEVICES},
+        "largest": {"PU1": (1.26, 1.0), "PU2": (1.26, 1.0)} | {device: (2.0, 0.15) for device in ("PD1", "PD2", "PG1", "PG2")},
+        "asymmetric": {"PU1": (0.42, 0.5), "PU2": (0.84, 0.3), "PD1": (1.26, 0.15), "PD2": (0.63, 0.15),
+                       "PG1": (0.84, 0.15), "PG2": (1.5, 0.15)}}),
+    "sram8t": (sram8t, {"BL": "met2", "BLB": "met2", "RBL": "met2", "WL": "met1", "RWL": "met1", "VDD": "met1", "VSS": "met1"}, {
+        "smallest": {device: (0.42, 0.15) for device in sram8t.DEVICES},
+        "largest": {"PU1": (1.26, 1.0), "PU2": (1.26, 1.0)} | {device: (2.0, 0.15) for device in ("PD1", "PD2", "PG1", "PG2", "RPG", "RPD")},
+        "asymmetric": {"PU1": (0.42, 0.5), "PU2": (0.84, 0.3), "PD1": (1.26, 0.15), "PD2": (0.63, 0.15), "PG1": (0.84, 0.15),
+                       "PG2": (1.5, 0.15), "RPG": (0.42, 0.15), "RPD": (2.0, 0.15)}}),
 }
 
 # Spacings of which every shape keeps half from the cell edge, for a mirrored neighbour
-SPACINGS_6T = {"diff": SKY130A.diff_space, "tap": SKY130A.diff_space, "poly": SKY130A.poly_space, "licon": SKY130A.licon_space,
-               "npc": SKY130A.npc_space, "li": SKY130A.li_space, "mcon": SKY130A.mcon_space}
+SPACINGS = {"diff": SKY130A.diff_space, "tap": SKY130A.diff_space, "poly": SKY130A.poly_space, "licon": SKY130A.licon_space,
+            "npc": SKY130A.npc_space, "li": SKY130A.li_space, "mcon": SKY130A.mcon_space}
 
 
-@pytest.fixture
-def drawn_6t(project):
-    path, area = layout.draw("sram6t", "sky130A", project)
+@pytest.fixture(params=list(PEERS))
+def drawn_peer(project, request):
+    path, area = layout.draw(request.param, "sky130A", project)
     print(f"drew {path.name}: {area:.3f} um2")
-    return path, area, read(path)
+    return request.param, path, area, read(path)
 
 
-def test_6t_gds_is_written_with_top_cell_sram6t(project, drawn_6t):
-    print("checking the 6T GDS, its top cell and its area")
-    path, area, found = drawn_6t
-    assert path == project / "build" / "sky130A" / "gds" / "sram6t.gds"
-    assert [cell.name for cell in found.top_cells()] == ["sram6t"]
+def test_peer_gds_is_written_with_its_top_cell(project, drawn_peer):
+    name, path, area, found = drawn_peer
+    print(f"checking the {name} GDS, its top cell and its area")
+    assert path == project / "build" / "sky130A" / "gds" / f"{name}.gds"
+    assert [cell.name for cell in found.top_cells()] == [name]
     boundary = region(found, "boundary").bbox()
     assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
     assert found.top_cell().bbox() == boundary
 
 
-@pytest.mark.parametrize("name", [*PINS_6T, "Q", "QB"])
-def test_6t_label_lies_on_metal(drawn_6t, name):
-    print(f"checking the 6T label {name}")
-    found = drawn_6t[2]
-    metal = PINS_6T.get(name, "li")
-    point = texts(found, metal).get(name)
-    assert point is not None, f"no {name} label on {metal}"
-    assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
-    if name in PINS_6T:
-        assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+def test_peer_labels_lie_on_metal(drawn_peer):
+    name, _, _, found = drawn_peer
+    pins = PEERS[name][1]
+    for label in [*pins, "Q", "QB"]:
+        print(f"checking the {name} label {label}")
+        metal = pins.get(label, "li")
+        point = texts(found, metal).get(label)
+        assert point is not None, f"no {label} label on {metal}"
+        assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
+        if label in pins:
+            assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
 
 
-def test_6t_rows_and_columns_span_the_cell(drawn_6t):
-    print("checking that the 6T rows cross the cell and its bitlines run its height")
-    found = drawn_6t[2]
+def test_peer_rows_and_columns_span_the_cell(drawn_peer):
+    name, _, _, found = drawn_peer
+    print(f"checking that the {name} rows cross the cell and its bitlines run its height")
     boundary = region(found, "boundary").bbox()
-    for name, metal in PINS_6T.items():
-        point = texts(found, metal)[name]
+    for label, metal in PEERS[name][1].items():
+        point = texts(found, metal)[label]
         shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
         if metal == "met2":
-            assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), name
+            assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), label
         else:
-            assert (shape.left, shape.right) == (boundary.left, boundary.right), name
+            assert (shape.left, shape.right) == (boundary.left, boundary.right), label
 
 
-def test_6t_gates_follow_the_sizes(drawn_6t):
-    print("checking that each drawn 6T gate has its device's width and length")
-    assert gates(drawn_6t[2]) == sorted(cells.sizes("sram6t", "sky130A", list(sram6t.DEVICES)).values())
+def test_peer_gates_follow_the_sizes(drawn_peer):
+    name, _, _, found = drawn_peer
+    print(f"checking that each drawn {name} gate has its device's width and length")
+    assert gates(found) == sorted(cells.sizes(name, "sky130A", list(PEERS[name][0].DEVICES)).values())
 
 
-@pytest.mark.parametrize("corner", CORNERS_6T)
-def test_6t_draws_at_the_corners(tmp_path, corner):
-    sizes = CORNERS_6T[corner]
-    drawing, area = sram6t.draw(sizes, SKY130A, SKY130A_LAYERS)
-    print(f"drew the {corner} 6T: {area:.3f} um2")
-    found = read(drawing.write(tmp_path / "sram6t.gds"))
+@pytest.mark.parametrize("name, corner", [(name, corner) for name in PEERS for corner in PEERS[name][2]])
+def test_peer_draws_at_the_corners(tmp_path, name, corner):
+    generator, _, corners = PEERS[name]
+    sizes = corners[corner]
+    drawing, area = generator.draw(sizes, SKY130A, SKY130A_LAYERS)
+    print(f"drew the {corner} {name}: {area:.3f} um2")
+    found = read(drawing.write(tmp_path / f"{name}.gds"))
     assert gates(found) == sorted(sizes.values())
     boundary = region(found, "boundary").bbox()
     assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
-    for name, space in SPACINGS_6T.items():
+    for layer, space in SPACINGS.items():
         inside = db.Region(boundary.enlarged(-5 * math.ceil(space / 10)))
-        assert (region(found, name) - inside).is_empty(), f"{name} comes nearer the edge than half its spacing"
+        assert (region(found, layer) - inside).is_empty(), f"{layer} comes nearer the edge than half its spacing"
 
 
-def test_6t_area_grows_with_pull_up_length(project, drawn_6t):
+def test_6t_area_grows_with_pull_up_length(project):
     print("checking that longer pull-ups give a larger 6T")
-    area = drawn_6t[1]
+    _, area = layout.draw("sram6t", "sky130A", project)
     for device in ("PU1", "PU2"):
         resize(project, device, "l", 1.0, "sram6t")
     _, longer = layout.draw("sram6t", "sky130A", project)
@@ -261,90 +270,9 @@ def test_6t_area_grows_with_pull_up_length(project, drawn_6t):
     assert longer > area
 
 
-@pytest.mark.parametrize("device, key, value, message", [("PG1", "w", 0.415, "PG1 w = 0.415 um is below the kit's transistor width of 0.42 um"),
-                                                         ("PU2", "l", 0.145, "PU2 l = 0.145 um is below the kit's poly width of 0.15 um")])
-def test_6t_size_past_a_kit_limit_fails(project, device, key, value, message):
-    print(f"checking 6T {device} {key} = {value}")
-    resize(project, device, key, value, "sram6t")
-    with pytest.raises(InputError, match=message):
-        layout.draw("sram6t", "sky130A", project)
-    assert not (project / "build").exists()
-
-
-# 8T bitcell
-PINS_8T = {"BL": "met2", "BLB": "met2", "RBL": "met2", "WL": "met1", "RWL": "met1", "VDD": "met1", "VSS": "met1"}
-CORNERS_8T = {
-    "smallest": {device: (0.42, 0.15) for device in sram8t.DEVICES},
-    "largest": {"PU1": (1.26, 1.0), "PU2": (1.26, 1.0)} | {device: (2.0, 0.15) for device in ("PD1", "PD2", "PG1", "PG2", "RPG", "RPD")},
-    "asymmetric": {"PU1": (0.42, 0.5), "PU2": (0.84, 0.3), "PD1": (1.26, 0.15), "PD2": (0.63, 0.15), "PG1": (0.84, 0.15),
-                   "PG2": (1.5, 0.15), "RPG": (0.42, 0.15), "RPD": (2.0, 0.15)},
-}
-
-
-@pytest.fixture
-def drawn_8t(project):
-    path, area = layout.draw("sram8t", "sky130A", project)
-    print(f"drew {path.name}: {area:.3f} um2")
-    return path, area, read(path)
-
-
-def test_8t_gds_is_written_with_top_cell_sram8t(project, drawn_8t):
-    print("checking the 8T GDS, its top cell and its area")
-    path, area, found = drawn_8t
-    assert path == project / "build" / "sky130A" / "gds" / "sram8t.gds"
-    assert [cell.name for cell in found.top_cells()] == ["sram8t"]
-    boundary = region(found, "boundary").bbox()
-    assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
-    assert found.top_cell().bbox() == boundary
-
-
-@pytest.mark.parametrize("name", [*PINS_8T, "Q", "QB"])
-def test_8t_label_lies_on_metal(drawn_8t, name):
-    print(f"checking the 8T label {name}")
-    found = drawn_8t[2]
-    metal = PINS_8T.get(name, "li")
-    point = texts(found, metal).get(name)
-    assert point is not None, f"no {name} label on {metal}"
-    assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
-    if name in PINS_8T:
-        assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
-
-
-def test_8t_rows_and_columns_span_the_cell(drawn_8t):
-    print("checking that the 8T rows cross the cell and its bitlines run its height")
-    found = drawn_8t[2]
-    boundary = region(found, "boundary").bbox()
-    for name, metal in PINS_8T.items():
-        point = texts(found, metal)[name]
-        shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
-        if metal == "met2":
-            assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), name
-        else:
-            assert (shape.left, shape.right) == (boundary.left, boundary.right), name
-
-
-def test_8t_gates_follow_the_sizes(drawn_8t):
-    print("checking that each drawn 8T gate has its device's width and length")
-    assert gates(drawn_8t[2]) == sorted(cells.sizes("sram8t", "sky130A", list(sram8t.DEVICES)).values())
-
-
-@pytest.mark.parametrize("corner", CORNERS_8T)
-def test_8t_draws_at_the_corners(tmp_path, corner):
-    sizes = CORNERS_8T[corner]
-    drawing, area = sram8t.draw(sizes, SKY130A, SKY130A_LAYERS)
-    print(f"drew the {corner} 8T: {area:.3f} um2")
-    found = read(drawing.write(tmp_path / "sram8t.gds"))
-    assert gates(found) == sorted(sizes.values())
-    boundary = region(found, "boundary").bbox()
-    assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
-    for name, space in SPACINGS_6T.items():
-        inside = db.Region(boundary.enlarged(-5 * math.ceil(space / 10)))
-        assert (region(found, name) - inside).is_empty(), f"{name} comes nearer the edge than half its spacing"
-
-
-def test_8t_read_devices_take_their_own_widths(project, drawn_8t):
+def test_8t_read_devices_take_their_own_widths(project):
     print("checking that RPG and RPD take their own widths")
-    area = drawn_8t[1]
+    _, area = layout.draw("sram8t", "sky130A", project)
     resize(project, "RPD", "w", 0.84, "sram8t")
     path, wider = layout.draw("sram8t", "sky130A", project)
     print(f"redrew with RPD at 0.84 um: {wider:.3f} um2")
@@ -354,14 +282,17 @@ def test_8t_read_devices_take_their_own_widths(project, drawn_8t):
     assert wider > area
 
 
-@pytest.mark.parametrize("device, key, value, message", [("RPD", "w", 0.415, "RPD w = 0.415 um is below the kit's transistor width of 0.42 um"),
-                                                         ("RPG", "l", 0.145, "RPG l = 0.145 um is below the kit's poly width of 0.15 um"),
-                                                         ("PU1", "l", 0.145, "PU1 l = 0.145 um is below the kit's poly width of 0.15 um")])
-def test_8t_size_past_a_kit_limit_fails(project, device, key, value, message):
-    print(f"checking 8T {device} {key} = {value}")
-    resize(project, device, key, value, "sram8t")
+@pytest.mark.parametrize("name, device, key, value, message", [
+    ("sram6t", "PG1", "w", 0.415, "PG1 w = 0.415 um is below the kit's transistor width of 0.42 um"),
+    ("sram6t", "PU2", "l", 0.145, "PU2 l = 0.145 um is below the kit's poly width of 0.15 um"),
+    ("sram8t", "RPD", "w", 0.415, "RPD w = 0.415 um is below the kit's transistor width of 0.42 um"),
+    ("sram8t", "RPG", "l", 0.145, "RPG l = 0.145 um is below the kit's poly width of 0.15 um"),
+    ("sram8t", "PU1", "l", 0.145, "PU1 l = 0.145 um is below the kit's poly width of 0.15 um")])
+def test_peer_size_past_a_kit_limit_fails(project, name, device, key, value, message):
+    print(f"checking {name} {device} {key} = {value}")
+    resize(project, device, key, value, name)
     with pytest.raises(InputError, match=message):
-        layout.draw("sram8t", "sky130A", project)
+        layout.draw(name, "sky130A", project)
     assert not (project / "build").exists()
 
 
