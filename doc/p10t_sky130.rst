@@ -716,7 +716,7 @@ The slot follows from the slowest corner of the extracted array (design review S
      - 0.332
      - 0.366
 
-Both netlists give no wrong bit at any corner. With the 384.6 fF of wiring that extraction adds to the whole array, the extracted array reads 2.3 to 2.5 times slower than the schematic one and writes 10 to 14 % slower.
+Both netlists give no wrong bit at any corner, and so does the pattern row of ``signoff run signoff/p10t_sky130.toml`` in CI at commit beab735, whose slowest read at fs is 3.118 ns with the 2 ns step. There the fault ``q_qb_short_pattern``, the met1 bar of ``q_qb_short_lvs`` joining Q to QB in every cell, gives 128 wrong bits at each of the five corners, every read of one of the two values, and fails the row as it must. With the 384.6 fF of wiring that extraction adds to the whole array, the extracted array reads 2.3 to 2.5 times slower than the schematic one and writes 10 to 14 % slower.
 
 Margins
 -------
