@@ -226,19 +226,10 @@ def shapes(d, width, length, x, y):
 
     # Draw the substrate tie
     ptap = (d.half(r.diff_space), x["rwl_contact"] - r.poly_licon_pdiff_space)
-    d.box("tap", ptap[0], y["ptap"], ptap[1], y["ptap_top"])
-    cuts = d.cuts(licon, r.licon_space, ptap[0] + r.tap_enclose_licon_one, ptap[1] - r.tap_enclose_licon_one)
-    for left, right in cuts:
-        d.box("licon", left, y["ptap_licon"], right, y["ptap_licon"] + licon)
-    ptap_li = d.box("li", cuts[0][0] - reach, y["ptap_licon"], cuts[-1][1] + reach, y["ptap_licon"] + licon)
-    for left, right in d.cuts(r.mcon_size, r.mcon_space, ptap_li[0], ptap_li[2]):
-        d.box("mcon", left, y["ptap_licon"], right, y["ptap_licon"] + r.mcon_size)
+    d.strap(d.tie(ptap[0], ptap[1], y["ptap"], y["ptap_top"], y["ptap_licon"]), y["ptap_licon"])
 
     # Draw the well tie
-    d.box("tap", x["ntap"], y["ntap"], x["ntap_right"], y["ntap_top"])
-    cuts = d.cuts(licon, r.licon_space, x["ntap"] + r.tap_enclose_licon_one, x["ntap_right"] - r.tap_enclose_licon_one)
-    for left, right in cuts:
-        d.box("licon", left, y["ntap_licon"], right, y["ntap_licon"] + licon)
+    cuts = d.tie(x["ntap"], x["ntap_right"], y["ntap"], y["ntap_top"], y["ntap_licon"])
     d.box("li", min(x["supply"], cuts[0][0] - reach), y["ntap_licon"], cuts[-1][1] + reach, y["ntap_licon"] + licon)
 
     # Join the strips

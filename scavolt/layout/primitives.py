@@ -47,6 +47,25 @@ class Drawing:
         """Half a spacing on the grid, kept from an edge shared with a mirrored neighbour."""
         return self.snap_up(math.ceil(space / 2))
 
+    def tie(self, left, right, bottom, top, contact):
+        """Draw a tap with a row of licons whose bottom is at contact, and return the licons' left and right."""
+        rules = self.rules
+        self.box("tap", left, bottom, right, top)
+        cuts = self.cuts(rules.licon_size, rules.licon_space, left + rules.tap_enclose_licon_one,
+                         right - rules.tap_enclose_licon_one)
+        for start, end in cuts:
+            self.box("licon", start, contact, end, contact + rules.licon_size)
+        return cuts
+
+    def strap(self, cuts, contact):
+        """Draw li1 over a row of licons and as many mcons on it as fit, and return the li1 box."""
+        rules = self.rules
+        reach = rules.li_enclose_licon_one
+        strap = self.box("li", cuts[0][0] - reach, contact, cuts[-1][1] + reach, contact + rules.licon_size)
+        for start, end in self.cuts(rules.mcon_size, rules.mcon_space, strap[0], strap[2]):
+            self.box("mcon", start, contact, end, contact + rules.mcon_size)
+        return strap
+
     def cuts(self, size, space, low, high):
         """Bottom and top (or left and right) of as many cuts as fit between low and high, centred."""
         count = max(1, (high - low + space) // (size + space))

@@ -188,7 +188,8 @@ def shapes(d, width, length, x, y):
 
     # Draw the core over the substrate tie and strap its VSS down to it
     bitline_cuts = core(d, width, length, x, y)
-    ground_tie(d, y, (d.half(r.diff_space), x["width"] - d.half(r.diff_space)))
+    d.strap(d.tie(d.half(r.diff_space), x["width"] - d.half(r.diff_space), y["ptap"], y["ptap_top"], y["ptap_licon"]),
+            y["ptap_licon"])
     d.box("li", x["supply"], y["ptap_licon"], x["supply"] + r.licon_size, bitline_cuts["supply"][-1][1])
 
     # Draw the met1 rows and the bitlines
@@ -250,13 +251,7 @@ def core(d, width, length, x, y):
 
     # Draw the well tie and the VDD strap
     ntap = (r.nwell_enclose_ntap, x["width"] - r.nwell_enclose_ntap)
-    d.box("tap", ntap[0], y["ntap"], ntap[1], y["ntap_top"])
-    cuts = d.cuts(licon, r.licon_space, ntap[0] + r.tap_enclose_licon_one, ntap[1] - r.tap_enclose_licon_one)
-    for left, right in cuts:
-        d.box("licon", left, y["ntap_licon"], right, y["ntap_licon"] + licon)
-    ntap_li = d.box("li", cuts[0][0] - reach, y["ntap_licon"], cuts[-1][1] + reach, y["ntap_licon"] + licon)
-    for left, right in d.cuts(r.mcon_size, r.mcon_space, ntap_li[0], ntap_li[2]):
-        d.box("mcon", left, y["ntap_licon"], right, y["ntap_licon"] + r.mcon_size)
+    d.strap(d.tie(ntap[0], ntap[1], y["ntap"], y["ntap_top"], y["ntap_licon"]), y["ntap_licon"])
     d.box("li", x["supply"], upper_cuts[0][0], x["supply"] + licon, y["ntap_licon"] + licon)
 
     # Cross-couple Q through its straps and the track along row A
@@ -281,19 +276,6 @@ def core(d, width, length, x, y):
     for left, bottom in ((wl1[0], wl1[1]), (wl2[0], wl2[1])):
         d.box("mcon", left, bottom, left + r.mcon_size, bottom + r.mcon_size)
     return lower_cuts
-
-
-def ground_tie(d, y, span):
-    """Draw the substrate tie between the given left and right, with its li1 and the mcons under VSS."""
-    r = d.rules
-    licon, reach = r.licon_size, r.li_enclose_licon_one
-    d.box("tap", span[0], y["ptap"], span[1], y["ptap_top"])
-    cuts = d.cuts(licon, r.licon_space, span[0] + r.tap_enclose_licon_one, span[1] - r.tap_enclose_licon_one)
-    for left, right in cuts:
-        d.box("licon", left, y["ptap_licon"], right, y["ptap_licon"] + licon)
-    ptap_li = d.box("li", cuts[0][0] - reach, y["ptap_licon"], cuts[-1][1] + reach, y["ptap_licon"] + licon)
-    for left, right in d.cuts(r.mcon_size, r.mcon_space, ptap_li[0], ptap_li[2]):
-        d.box("mcon", left, y["ptap_licon"], right, y["ptap_licon"] + r.mcon_size)
 
 
 def word_rows(d, y):
