@@ -34,7 +34,6 @@ def array_context(name, root=cells.ROOT):
     ports += [table["supply"], table["ground"]]
     sources = {line: [(round(time * slot, 6), level) for time, level in points]
                for line, points in pattern.waveforms(table, operations).items()}
-    read_line = next(port for port in table["rows"] if table["control"]["read"][port] != table["control"]["hold"][port])
     reads = [(number, row, column, bit, round((slot_number + pattern.JUDGE) * slot, 6),
               round((slot_number + pattern.READ_ON) * slot, 6)) for number, row, column, bit, slot_number
              in pattern.reads(operations)]
@@ -42,7 +41,7 @@ def array_context(name, root=cells.ROOT):
              for number, row, column, bit, slot_number in pattern.flips(operations)]
     return {"name": name, "title": table.get("title", name), "ports": ports, "ground": table["ground"],
             "supply": table["supply"], "read_bitline": table["read_bitline"], "read_node": table["read_node"],
-            "read_line": read_line, "sources": sources, "reads": reads, "flips": flips, "slot": slot,
+            "sources": sources, "reads": reads, "flips": flips, "slot": slot,
             "stop": round(len(operations) * slot, 6), "step": pattern.STEP_NS, "timing_step": pattern.TIMING_STEP_NS,
             "columns": pattern.COLUMNS}
 

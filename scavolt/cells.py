@@ -29,6 +29,15 @@ def spelled(name):
     return {value: key for key, value in SPELLED.items()}.get(name, name)
 
 
+def relative(path, root=ROOT):
+    """A path as it is named from the project's root, or whole where it lies outside."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(Path(root).resolve()))
+    except ValueError:
+        return str(path)
+
+
 def read_toml(path):
     path = Path(path)
     if not path.is_file():

@@ -99,10 +99,10 @@ def command_margins(args):
         find_kit(pdk)
     if args.cores is not None and args.cores < 1:
         raise InputError("--cores must be 1 or more")
+    if args.out and len(kits) != 1:
+        raise InputError("--out names the file of one kit")
     cores = args.cores or len(os.sched_getaffinity(0))
     for pdk in kits:
-        if args.out and len(kits) != 1:
-            raise InputError("--out names the file of one kit")
         margins.run(args.cell, pdk, args.mc, args.seed, args.extracted, cores, plots=args.plots, out=args.out,
                     beside=args.beside_ci)
     return 0

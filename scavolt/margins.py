@@ -240,16 +240,9 @@ def run(cell, pdk, draws=40, seed=1, extracted=False, cores=None, root=cells.ROO
             path = target.with_name(f"{target.stem}_{name}.png")
             histogram.draw(sampled[name], stats[name], f"{cells.description(cell, root)['title']} on {pdk}, "
                            f"{FIGURES[name][5]}, {draws} samples at tt", FIGURES[name][4], path)
-            say(f"wrote {_shown(path, root)}")
-    say(f"wrote {_shown(written, root)} in {time.monotonic() - began:.0f} s")
+            say(f"wrote {cells.relative(path, root)}")
+    say(f"wrote {cells.relative(written, root)} in {time.monotonic() - began:.0f} s")
     return written
-
-
-def _shown(path, root):
-    try:
-        return Path(path).resolve().relative_to(Path(root).resolve())
-    except ValueError:
-        return path
 
 
 def ci_statistics(cell, pdk, root=cells.ROOT):

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import agree, cells, evaluate, netlist
 from ..kits import kit as find_kit
 from . import check as checking, search as search_module
-from .check import (Check, _relative, benches, lock_words, rows_not_met, read_status, retarget, seen_errors,
+from .check import (Check, benches, lock_words, rows_not_met, read_status, retarget, seen_errors,
                     sigma_step, ratio, simulate)
 from .search import Evaluator, Trial, _work, assess, corner_goals, describe, key, search, start
 from .spec import (CORNERS, PREDICTED, SAMPLED, SPEC, SizeError, Spec, Target, goal, load)
@@ -110,7 +110,7 @@ def run(cell, pdk, vdd, spec_path=None, sizes_path=None, out=None, cores=None, r
                 if not short:
                     why = reasons(evaluator, check.trial, guards, sigmas)
                     written = write_sizes(sizes_path, cell, pdk, spec, check.trial, why, command,
-                                          _relative(spec.path, root), root)
+                                          cells.relative(spec.path, root), root)
                     report(say, spec, check, why, written, round_number, evaluator.count, time.monotonic() - began,
                            out, command)
                     return 0

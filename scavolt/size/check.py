@@ -36,8 +36,8 @@ def simulate(check_folder, config, netlist_path, bench_names, samples, corner, c
     """One signoff sim run on a candidate's netlist; the folder of its spec tables."""
     out = check_folder
     command = ["signoff", "sim", str(Path(config).relative_to(root)), *bench_names, "--schematic",
-               "--samples", str(samples), "-D", f"netlist={_relative(netlist_path, root)}",
-               "--out", _relative(out, root), "-j", str(cores)]
+               "--samples", str(samples), "-D", f"netlist={cells.relative(netlist_path, root)}",
+               "--out", cells.relative(out, root), "-j", str(cores)]
     if corner:
         command += ["--corner", corner]
     say(" ".join(command))
@@ -47,14 +47,6 @@ def simulate(check_folder, config, netlist_path, bench_names, samples, corner, c
         raise SizeError(f"signoff sim on {netlist_path} wrote no table (exit {done.returncode}): "
                         f"{(done.stdout + done.stderr).strip()[-600:]}")
     return Path(out) / "spec"
-
-
-def _relative(path, root):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(Path(root).resolve()))
-    except ValueError:
-        return str(path)
 
 
 def lock_words(cell, pdk, root):
