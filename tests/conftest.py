@@ -2,6 +2,7 @@
 
 import csv
 import dataclasses
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,14 @@ from scavolt import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/p10t_sky130.toml"
+
+
+def load_script(path):
+    """A script of the project, such as a bench's post script, loaded as a module."""
+    found = importlib.util.spec_from_file_location(Path(path).stem, path)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
 
 
 def say(text):

@@ -1,7 +1,6 @@
 """P10T benches and their second opinions"""
 
 import concurrent.futures
-import importlib.util
 import math
 import re
 import shutil
@@ -10,7 +9,7 @@ from bisect import bisect_left
 
 import pytest
 
-from conftest import ROOT, say, signoff_sim
+from conftest import ROOT, load_script, say, signoff_sim
 from scavolt import benches, cells, netlist, spice
 from scavolt.errors import InputError
 
@@ -20,14 +19,7 @@ CASES = ROOT / "tests" / "cases"
 VDD = 0.9
 
 
-def load_snm():
-    found = importlib.util.spec_from_file_location("snm", BENCHES / "snm.py")
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-snm = load_snm()
+snm = load_script(BENCHES / "snm.py")
 
 
 @pytest.fixture(scope="module", autouse=True)

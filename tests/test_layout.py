@@ -69,29 +69,37 @@ def test_area_is_the_boundary(drawn):
     assert 5 < area < 20
 
 
-@pytest.mark.parametrize("name", [*PINS, "Q", "QB"])
-def test_label_lies_on_metal(drawn, name):
-    print(f"checking the label {name}")
-    found = drawn[2]
-    metal = PINS.get(name, "li")
+def check_label(found, name, pins):
+    """A label lies on one shape of its metal, and a port's label on its pin too; Q and QB are on li1."""
+    metal = pins.get(name, "li")
     point = texts(found, metal).get(name)
     assert point is not None, f"no {name} label on {metal}"
     assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
-    if name in PINS:
+    if name in pins:
         assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
 
 
-def test_rows_and_columns_span_the_cell(drawn):
-    print("checking that row lines cross the cell and column lines run its height")
-    found = drawn[2]
+def check_spans(found, pins):
+    """Row lines on met1 cross the cell, and column lines on met2 run its height."""
     boundary = region(found, "boundary").bbox()
-    for name, metal in PINS.items():
+    for name, metal in pins.items():
         point = texts(found, metal)[name]
         shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
         if metal == "met2":
             assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), name
         else:
             assert (shape.left, shape.right) == (boundary.left, boundary.right), name
+
+
+@pytest.mark.parametrize("name", [*PINS, "Q", "QB"])
+def test_label_lies_on_metal(drawn, name):
+    print(f"checking the label {name}")
+    check_label(drawn[2], name, PINS)
+
+
+def test_rows_and_columns_span_the_cell(drawn):
+    print("checking that row lines cross the cell and column lines run its height")
+    check_spans(drawn[2], PINS)
 
 
 def test_gates_follow_the_sizes(drawn):
@@ -218,25 +226,13 @@ def test_peer_labels_lie_on_metal(drawn_peer):
     pins = PEERS[name][1]
     for label in [*pins, "Q", "QB"]:
         print(f"checking the {name} label {label}")
-        metal = pins.get(label, "li")
-        point = texts(found, metal).get(label)
-        assert point is not None, f"no {label} label on {metal}"
-        assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
-        if label in pins:
-            assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+        check_label(found, label, pins)
 
 
 def test_peer_rows_and_columns_span_the_cell(drawn_peer):
     name, _, _, found = drawn_peer
     print(f"checking that the {name} rows cross the cell and its bitlines run its height")
-    boundary = region(found, "boundary").bbox()
-    for label, metal in PEERS[name][1].items():
-        point = texts(found, metal)[label]
-        shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
-        if metal == "met2":
-            assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), label
-        else:
-            assert (shape.left, shape.right) == (boundary.left, boundary.right), label
+    check_spans(found, PEERS[name][1])
 
 
 def test_peer_gates_follow_the_sizes(drawn_peer):

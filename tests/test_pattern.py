@@ -1,24 +1,16 @@
 """The array's pattern test"""
 
-import importlib.util
 import re
 
 import pytest
 
-from conftest import ROOT, say
+from conftest import ROOT, load_script, say
 from scavolt import benches, cells, pattern
 
 BENCHES = ROOT / "benches"
 
 
-def load_delays():
-    found = importlib.util.spec_from_file_location("pattern_delays", BENCHES / "pattern_delays.py")
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-delays = load_delays()
+delays = load_script(BENCHES / "pattern_delays.py")
 
 
 # The schedule
@@ -128,9 +120,7 @@ def test_missing_log_fails(tmp_path, monkeypatch, capsys):
 
 def test_committed_array_netlist_is_its_writer_output():
     say("cells/p10t_8x8.spice against what cells/p10t_8x8.py writes")
-    found = importlib.util.spec_from_file_location("p10t_8x8", ROOT / "cells" / "p10t_8x8.py")
-    writer = importlib.util.module_from_spec(found)
-    found.loader.exec_module(writer)
+    writer = load_script(ROOT / "cells" / "p10t_8x8.py")
     text = (ROOT / "cells" / "p10t_8x8.spice").read_text()
     assert text == writer.netlist()
     assert len(re.findall(r"(?m)^X\d_\d ", text)) == 64 and " m=" not in text.lower()
