@@ -47,6 +47,7 @@ netlists: benches
 # Draw the layouts
 layout: netlists
 	$(SCAVOLT) layout p10t --pdk $(PDK)
+	$(SCAVOLT) layout p10t --pdk ihp-sg13g2
 	for cell in $(PEERS); do $(SCAVOLT) layout $$cell --pdk $(PDK) || exit 1; done
 
 # Build and sign off the P10T cell

@@ -26,7 +26,9 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
        3. Run R1-C, the five corners on SG13G2, whose PM3 is also at the minimum. The write-0 margin falls by 21 to 37 mV at every corner, but the worst margin is writing 1 at fs, which PM3 does not touch, and stays at 393.62 mV.
 
        Beyond the fault, run R1-D widens PM3 16 and 64 times on SKY130, which brings the worst margin at fs to 299.67 and 264.64 mV. Going on at the last step's rate of 35 mV for each fourfold width, PM3 would have to be about 800 times as wide to reach 200 mV. The fault stays open with its best figure, 318.68 mV at fs.
-     - ``[[fault]] write_assist_sizes`` in the SKY130 sign-off configuration, runs R1-A, R1-B and R1-D of the P10T on SKY130 page and R1-C of the P10T on SG13G2 page, and the pending rows ``p10t_sky130:faults:write_assist_sizes`` and ``scavolt:fault:write_assist_sizes``.
+
+       Once the SG13G2 cell was drawn, the fault was planted there too, PM3 at 0.6 um. After extraction the worst margin stays 393.62 mV at fs (run F1 of the P10T on SG13G2 page), and that entry stays open as well.
+     - ``[[fault]] write_assist_sizes`` in both P10T sign-off configurations, runs R1-A, R1-B and R1-D of the P10T on SKY130 page and R1-C and F1 of the P10T on SG13G2 page, and the pending rows ``p10t_sky130:faults:write_assist_sizes``, ``p10t_sg13g2:faults:write_assist_sizes`` and ``scavolt:fault:write_assist_sizes``.
    * - R2
      - Without corner lists, the sizer's ``worst()`` would take leakage at the fs corner and reject cells that meet the specification.
      - high

@@ -1013,7 +1013,7 @@ The project's own decks, the transient write and the gap deck, run through ``sca
 Layout
 ------
 
-``scavolt layout p10t --pdk sky130A`` draws the cell with the project's own ``klayout.db`` primitives into ``build/sky130A/gds/p10t.gds``. No PCell or kit cell is used. Every rule value sits in one table (``scavolt/layout/rules.py``) with the name of its rule, and every position is computed from those rules and the sizes, so a change of size redraws the cell.
+``scavolt layout p10t --pdk sky130A`` draws the cell with the project's own ``klayout.db`` primitives into ``build/sky130A/gds/p10t.gds``. No PCell or kit cell is used. Every rule value sits in the kit's table (``scavolt/layout/rules.py``, one table for each kit) with the name of its rule, and every position is computed from those rules and the sizes, so a change of size redraws the cell. The same generator draws the SG13G2 cell from that kit's table (the P10T on SG13G2 page, section Layout).
 
 The cell has three diffusion strips. The pull-ups sit in the n-well in the order BL, PM4, Q, PM1, NPU, PM3, VDD, PM2, QB, the pull-downs share their gate columns below, and the read stack (MN1 on the QB gate column, then MN6) sits below the pull-downs. Q and QB cross over on two li1 tracks between the pull-up and pull-down strips. The substrate tie lies on the bottom edge under the VSS rail, and the well tie at the top right.
 
@@ -1043,7 +1043,7 @@ The cell has three diffusion strips. The pull-ups sit in the n-well in the order
      - li1
      - labelled, no pin
 
-Every port carries a label and a pin shape on its metal in the top cell. The cell measures 2.59 um by 4.29 um, so its area is 11.111 um2. That misses the 10 um2 stretch row of the specification, which gates nothing. Reaching it would take another floorplan. The substrate and well ties sit just inside the cell's edges and are not shared with a mirrored neighbour yet. No run in the repository checks the cell in a tile of its neighbours yet, and the 8x8 array will.
+Every port carries a label and a pin shape on its metal in the top cell. The cell measures 2.59 um by 4.29 um, so its area is 11.111 um2. That misses the 10 um2 stretch row of the specification, which gates nothing. Reaching it would take another floorplan. The cell abuts its neighbour and its mirror, as in the 8x8 array (section The 8x8 array), and ``test_p10t_keeps_half_a_spacing_from_its_edges`` holds its diffusion, poly, contacts, li1 and mcons half a spacing from every edge on both kits.
 
 Sign-off
 --------

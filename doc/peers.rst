@@ -182,7 +182,7 @@ Widths and lengths are in um.
 
 On sky130A the sizes come from ``scavolt size 6t --pdk sky130A --vdd 0.9``. Its search space in ``spec/bitcell.toml`` lets the pull-ups' length run from 0.15 to 1.0 um and the widths of PD and PG up to 2.0 um, because with minimum lengths no 6T reaches the write margin at fs (design review P1). The device fits of sky130A take the pfet to lengths of 0.5, 0.995 and 1.0 um for this reason. The write margin at fs binds. At the kit's minimum length the pull-ups hold the write margin at fs to 85 mV on the equations, against a guarded target of 201.2 mV. The start lengthened them step by step to 0.55 um, where the layout begins to grow (0.1 um2 more than at 0.5 um), and then widened PG to 0.62 um. The cell ratio PD/PG is 0.68, and RSNM at sf is still 100.38 mV against 60 mV. ``scavolt size 8t --pdk sky130A --vdd 0.9`` searches the 6T's space and the widths of RPG and RPD from 0.42 to 2.0 um. It arrives at the 6T's core, because the 8T writes as the 6T does and its read margin never binds, and it leaves the read stack at the minimum. The read current then meets its row at tt (5.07 uA) and the stretch row at ss (2.09 uA against 2 uA), and a wider read stack would cost area.
 
-On ihp-sg13g2 the sizer has no layout generator to give the area, so ``scavolt size 6t --pdk ihp-sg13g2`` and ``scavolt size 8t --pdk ihp-sg13g2`` stop with exit status 2 and ``signoff/pending`` lists ``scavolt:size:6t:ihp-sg13g2`` and ``scavolt:size:8t:ihp-sg13g2``. The sizes there were chosen by reasoning on the equations and checked in runs G6 and G8. The lv nfet of that kit carries more current for its width at 0.15 um than at 0.22 um, so a wider PG writes worse, not better. Every device therefore stays at the minimum width, and the pull-ups are lengthened to 0.3 um, which raises the write margin from 171 mV at sf to 246 mV at ss on the equations (249.60 mV in run G6). The 8T takes the same core. Its read stack stays at the minimum, because the lv nfet leaks more as its channel grows (the leakage holding 0 at ff would rise from 133.3 to 211.3 pA on the equations with RPG at 0.2 um) and carries less current for its width when it is wider.
+On ihp-sg13g2 the layout generator draws no 6T or 8T yet to give the area, so ``scavolt size 6t --pdk ihp-sg13g2`` and ``scavolt size 8t --pdk ihp-sg13g2`` stop with exit status 2 and ``signoff/pending`` lists ``scavolt:size:6t:ihp-sg13g2`` and ``scavolt:size:8t:ihp-sg13g2``. The sizes there were chosen by reasoning on the equations and checked in runs G6 and G8. The lv nfet of that kit carries more current for its width at 0.15 um than at 0.22 um, so a wider PG writes worse, not better. Every device therefore stays at the minimum width, and the pull-ups are lengthened to 0.3 um, which raises the write margin from 171 mV at sf to 246 mV at ss on the equations (249.60 mV in run G6). The 8T takes the same core. Its read stack stays at the minimum, because the lv nfet leaks more as its channel grows (the leakage holding 0 at ff would rise from 133.3 to 211.3 pA on the equations with RPG at 0.2 um) and carries less current for its width when it is wider.
 
 Layout on sky130A
 -----------------

@@ -1,15 +1,21 @@
 """Bitcell layout"""
 
-import klayout.db as db
+import json
 import math
+import os
 import re
+from pathlib import Path
+
+import klayout.db as db
 
 import pytest
 
-from scavolt import cells, layout
-from scavolt.layout import p10t, sram6t, sram8t
+from scavolt import cells, cli, layout
+from scavolt.layout import p10t, rules, sram6t, sram8t
 from scavolt.errors import InputError
-from scavolt.layout.rules import SKY130A, SKY130A_LAYERS
+from scavolt.layout.rules import SG13G2, SG13G2_LAYERS, SKY130A, SKY130A_LAYERS
+
+LAYERS = {"sky130A": SKY130A_LAYERS, "ihp-sg13g2": SG13G2_LAYERS}
 
 PINS = {"BL": "met2", "RBL": "met2", "WL": "met1", "WLB": "met1", "WLPU": "met1", "WLPD": "met1", "RWL": "met1",
         "VDD": "met1", "VSS": "met1"}
@@ -21,23 +27,23 @@ def read(path):
     return found
 
 
-def region(found, name):
-    return db.Region(found.top_cell().begin_shapes_rec(found.layer(*SKY130A_LAYERS[name])))
+def region(found, name, layers=SKY130A_LAYERS):
+    return db.Region(found.top_cell().begin_shapes_rec(found.layer(*layers[name])))
 
 
-def texts(found, metal):
-    shapes = found.top_cell().shapes(found.layer(*SKY130A_LAYERS[f"{metal}.label"]))
+def texts(found, metal, layers=SKY130A_LAYERS):
+    shapes = found.top_cell().shapes(found.layer(*layers[f"{metal}.label"]))
     return {shape.text_string: db.Point(shape.text_pos.x, shape.text_pos.y) for shape in shapes.each(db.Shapes.STexts)}
 
 
-def gates(found):
+def gates(found, layers=SKY130A_LAYERS):
     """Width and length in um of each transistor channel, from poly over diffusion."""
-    channels = region(found, "poly") & region(found, "diff")
+    channels = region(found, "poly", layers) & region(found, "diff", layers)
     return sorted((round(box.height() / 1000, 3), round(box.width() / 1000, 3)) for box in (polygon.bbox() for polygon in channels.each()))
 
 
-def resize(project, device, key, value, cell="p10t"):
-    path = project / "cells" / "sizes" / "sky130A" / f"{cell}.toml"
+def resize(project, device, key, value, cell="p10t", pdk="sky130A"):
+    path = project / "cells" / "sizes" / pdk / f"{cell}.toml"
     text = path.read_text()
     start = text.index(f"[{device}]")
     line = text.index(f"{key} = ", start)
@@ -45,46 +51,46 @@ def resize(project, device, key, value, cell="p10t"):
     path.write_text(text[:line] + f"{key} = {value}" + text[end:])
 
 
-@pytest.fixture
-def drawn(project):
-    path, area = layout.draw("p10t", "sky130A", project)
-    print(f"drew {path.name}: {area:.3f} um2")
-    return path, area, read(path)
+@pytest.fixture(params=list(LAYERS))
+def drawn(project, request):
+    path, area = layout.draw("p10t", request.param, project)
+    print(f"drew {path.name} on {request.param}: {area:.3f} um2")
+    return path, area, read(path), request.param
 
 
 def test_gds_is_written_with_top_cell_p10t(project, drawn):
     print("checking the GDS and its top cell")
-    path, _, found = drawn
-    assert path == project / "build" / "sky130A" / "gds" / "p10t.gds"
+    path, _, found, pdk = drawn
+    assert path == project / "build" / pdk / "gds" / "p10t.gds"
     assert [cell.name for cell in found.top_cells()] == ["p10t"]
     assert not [spare.name for spare in path.parent.iterdir() if spare not in (path, path.with_name("p10t_8x8.gds"))]
 
 
 def test_area_is_the_boundary(drawn):
     print("checking the area against the cell boundary")
-    _, area, found = drawn
-    boundary = region(found, "boundary").bbox()
+    _, area, found, pdk = drawn
+    boundary = region(found, "boundary", LAYERS[pdk]).bbox()
     assert area == pytest.approx(boundary.width() * boundary.height() / 1e6)
     assert found.top_cell().bbox() == boundary
     assert 5 < area < 20
 
 
-def check_label(found, name, pins):
+def check_label(found, name, pins, layers=SKY130A_LAYERS):
     """A label lies on one shape of its metal, and a port's label on its pin too; Q and QB are on li1."""
     metal = pins.get(name, "li")
-    point = texts(found, metal).get(name)
+    point = texts(found, metal, layers).get(name)
     assert point is not None, f"no {name} label on {metal}"
-    assert region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
+    assert region(found, metal, layers).merged().interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
     if name in pins:
-        assert not region(found, f"{metal}.pin").interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+        assert not region(found, f"{metal}.pin", layers).interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
 
 
-def check_spans(found, pins):
+def check_spans(found, pins, layers=SKY130A_LAYERS):
     """Row lines on met1 cross the cell, and column lines on met2 run its height."""
-    boundary = region(found, "boundary").bbox()
+    boundary = region(found, "boundary", layers).bbox()
     for name, metal in pins.items():
-        point = texts(found, metal)[name]
-        shape = region(found, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
+        point = texts(found, metal, layers)[name]
+        shape = region(found, metal, layers).merged().interacting(db.Region(db.Box(point, point).enlarged(1))).bbox()
         if metal == "met2":
             assert (shape.bottom, shape.top) == (boundary.bottom, boundary.top), name
         else:
@@ -94,40 +100,56 @@ def check_spans(found, pins):
 @pytest.mark.parametrize("name", [*PINS, "Q", "QB"])
 def test_label_lies_on_metal(drawn, name):
     print(f"checking the label {name}")
-    check_label(drawn[2], name, PINS)
+    check_label(drawn[2], name, PINS, LAYERS[drawn[3]])
 
 
 def test_rows_and_columns_span_the_cell(drawn):
     print("checking that row lines cross the cell and column lines run its height")
-    check_spans(drawn[2], PINS)
+    check_spans(drawn[2], PINS, LAYERS[drawn[3]])
 
 
 def test_gates_follow_the_sizes(drawn):
     print("checking that each drawn gate has its device's width and length")
-    assert gates(drawn[2]) == sorted(cells.sizes("p10t", "sky130A", list(p10t.DEVICES)).values())
+    _, _, found, pdk = drawn
+    assert gates(found, LAYERS[pdk]) == sorted(cells.sizes("p10t", pdk, list(p10t.DEVICES)).values())
 
 
-def test_size_change_redraws(project, drawn):
-    print("checking that a wider MN6 gives another layout")
-    path, area, _ = drawn
+@pytest.mark.parametrize("pdk, wider", [("sky130A", (0.84, 0.15)), ("ihp-sg13g2", (1.0, 0.13))])
+def test_size_change_redraws(project, pdk, wider):
+    print(f"checking that a wider MN6 gives another layout on {pdk}")
+    path, area = layout.draw("p10t", pdk, project)
     before = path.read_bytes()
-    resize(project, "MN6", "w", 0.84)
-    path, wider = layout.draw("p10t", "sky130A", project)
-    print(f"redrew with MN6 at 0.84 um: {wider:.3f} um2")
+    resize(project, "MN6", "w", wider[0], pdk=pdk)
+    path, larger = layout.draw("p10t", pdk, project)
+    print(f"redrew with MN6 at {wider[0]} um: {larger:.3f} um2 against {area:.3f} um2")
     assert path.read_bytes() != before
-    sizes = cells.sizes("p10t", "sky130A", list(p10t.DEVICES)) | {"MN6": (0.84, 0.15)}
-    assert gates(read(path)) == sorted(sizes.values())
-    assert wider > area
+    sizes = cells.sizes("p10t", pdk, list(p10t.DEVICES)) | {"MN6": wider}
+    assert gates(read(path), LAYERS[pdk]) == sorted(sizes.values())
+    assert larger > area
+
+
+# Layers of which every shape of the P10T keeps half its spacing from the cell edge, for a mirrored neighbour
+EDGE_SPACINGS = {pdk: {"diff": rules.diff_space, "poly": rules.poly_space, "licon": rules.licon_space, "li": rules.li_space,
+                       "mcon": rules.mcon_space} for pdk, rules in (("sky130A", SKY130A), ("ihp-sg13g2", SG13G2))}
+
+
+def test_p10t_keeps_half_a_spacing_from_its_edges(drawn):
+    _, _, found, pdk = drawn
+    boundary = region(found, "boundary", LAYERS[pdk]).bbox()
+    for layer, space in EDGE_SPACINGS[pdk].items():
+        print(f"checking that {layer} on {pdk} keeps {space / 2:g} nm from the edges")
+        inside = db.Region(boundary.enlarged(-5 * math.ceil(space / 10)))
+        assert (region(found, layer, LAYERS[pdk]) - inside).is_empty(), f"{layer} comes nearer the edge than half its spacing"
 
 
 def test_unknown_kit_is_refused(project):
-    print("checking that nokit and a kit without a generator are refused")
+    print("checking that nokit and a cell not drawn on a kit are refused")
     with pytest.raises(InputError, match="nokit: unknown kit"):
         layout.draw("p10t", "nokit", project)
-    with pytest.raises(InputError, match="not drawn yet on this kit, which signoff/pending lists as scavolt:layout:p10t:ihp-sg13g2"):
-        layout.draw("p10t", "ihp-sg13g2", project)
-    with pytest.raises(InputError, match="lists as scavolt:layout:sram6t:ihp-sg13g2"):
+    with pytest.raises(InputError, match="sram6t is not drawn yet on ihp-sg13g2, which signoff/pending lists as scavolt:layout:sram6t:ihp-sg13g2"):
         layout.draw("sram6t", "ihp-sg13g2", project)
+    with pytest.raises(InputError, match="lists as scavolt:layout:sram8t:ihp-sg13g2"):
+        layout.draw("sram8t", "ihp-sg13g2", project)
     assert not (project / "build").exists()
 
 
@@ -157,32 +179,73 @@ def test_garbled_sizes_fail(project):
     assert not (project / "build").exists()
 
 
-@pytest.mark.parametrize("key, value, message", [("w", 0.415, "below the kit's transistor width"),
-                                                  ("l", 0.145, "below the kit's poly width"),
-                                                  ("w", 0.423, "off the kit's 0.005 um manufacturing grid")])
-def test_size_past_a_kit_limit_fails(project, key, value, message):
-    print(f"checking MN4 {key} = {value}")
-    resize(project, "MN4", key, value)
+@pytest.mark.parametrize("pdk, key, value, message", [
+    ("sky130A", "w", 0.415, r"below the kit's transistor width of 0.42 um \(difftap.2\)"),
+    ("sky130A", "l", 0.145, r"below the kit's poly width of 0.15 um \(poly.1a\)"),
+    ("sky130A", "w", 0.423, "off the kit's 0.005 um manufacturing grid"),
+    ("ihp-sg13g2", "w", 0.145, r"below the kit's transistor width of 0.15 um \(Act.a\)"),
+    ("ihp-sg13g2", "l", 0.125, r"below the kit's poly width of 0.13 um \(Gat.a\)"),
+    ("ihp-sg13g2", "l", 0.132, "off the kit's 0.005 um manufacturing grid")])
+def test_size_past_a_kit_limit_fails(project, pdk, key, value, message):
+    print(f"checking MN4 {key} = {value} on {pdk}")
+    resize(project, "MN4", key, value, pdk=pdk)
     with pytest.raises(InputError, match=message):
-        layout.draw("p10t", "sky130A", project)
+        layout.draw("p10t", pdk, project)
 
 
-def test_size_at_the_kit_limit_draws(project):
-    print("checking MN4 at exactly the kit's minimum width and length")
-    resize(project, "MN4", "w", 0.42)
-    resize(project, "MN4", "l", 0.15)
-    path, _ = layout.draw("p10t", "sky130A", project)
-    assert path.is_file()
+@pytest.mark.parametrize("pdk, least", [("sky130A", (0.42, 0.15)), ("ihp-sg13g2", (0.15, 0.13))])
+def test_size_at_the_kit_limit_draws(project, pdk, least):
+    print(f"checking MN4 at exactly the minimum width and length of {pdk}")
+    resize(project, "MN4", "w", least[0], pdk=pdk)
+    resize(project, "MN4", "l", least[1], pdk=pdk)
+    path, _ = layout.draw("p10t", pdk, project)
+    assert sorted(gates(read(path), LAYERS[pdk])).count(least) >= 1
 
 
 def test_failed_draw_keeps_the_last_gds(project, drawn):
     print("checking that a refused redraw leaves the last GDS as it was")
-    path = drawn[0]
+    path, _, _, pdk = drawn
     before = path.read_bytes()
-    resize(project, "MN6", "w", 0.415)
+    resize(project, "MN6", "w", {"sky130A": 0.415, "ihp-sg13g2": 0.145}[pdk], pdk=pdk)
     with pytest.raises(InputError):
-        layout.draw("p10t", "sky130A", project)
+        layout.draw("p10t", pdk, project)
     assert path.read_bytes() == before
+
+
+# The deck's table of SG13G2 rule values, and the values it lacks, read from the SG13G2 Layout Rules (5.17 Metal(n))
+DECK_VALUES = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+DOCUMENT_VALUES = {"Mn_c1": 0.05}
+
+
+def cited_rules(source):
+    """Each SG13G2 field with its value in nm and the rule that its comment cites."""
+    table = source[source.index("SG13G2 = Rules("):]
+    table = table[:table.index("\n)\n")]
+    found = re.findall(r"(?m)^\s+(\w+)=(\d+),\s+# ([A-Za-z]+[0-9]?\.[a-z][0-9]?)( line width)?$", table)
+    return [(field, int(value), rule + ("_w" if width else "")) for field, value, rule, width in found]
+
+
+def deck_key(rule):
+    return re.sub(r"^V[2-4]\.", "Vn.", re.sub(r"^M[2-5]\.", "Mn.", rule)).replace(".", "_")
+
+
+def test_sg13g2_rules_match_the_kits_deck():
+    print(f"reading {DECK_VALUES}")
+    deck = json.loads(DECK_VALUES.read_text())["drc_rules"] | DOCUMENT_VALUES
+    cited = cited_rules(Path(rules.__file__).read_text())
+    assert len(cited) >= 40
+    for field, value, rule in cited:
+        print(f"checking {field} = {value} nm against {rule}")
+        assert round(deck[deck_key(rule)] * 1000) == value, f"{field} = {value} nm, {rule} says {deck[deck_key(rule)]} um"
+    assert round(deck["grid"] * 1000) == SG13G2.grid
+
+
+def test_a_mistyped_rule_value_is_found(tmp_path):
+    print("checking that a table with M1.b typed as 0.17 um is caught")
+    source = Path(rules.__file__).read_text().replace("li_space=180,", "li_space=170,")
+    deck = json.loads(DECK_VALUES.read_text())["drc_rules"] | DOCUMENT_VALUES
+    wrong = [field for field, value, rule in cited_rules(source) if round(deck[deck_key(rule)] * 1000) != value]
+    assert wrong == ["li_space"]
 
 
 # Peer bitcells
@@ -426,3 +489,10 @@ def test_peers_draw_no_array(project, cell):
     drawn = layout.drawings(cell, "sky130A", project)
     assert [path.name for path, _ in drawn] == [f"{cell}.gds"]
     assert sorted(path.name for path in drawn[0][0].parent.iterdir()) == [f"{cell}.gds"]
+
+
+def test_layout_on_a_kit_not_installed_stops_with_status_2(monkeypatch, tmp_path, capsys):
+    print("checking scavolt layout p10t --pdk ihp-sg13g2 with PDK_ROOT at an empty folder")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert cli.main(["layout", "p10t", "--pdk", "ihp-sg13g2"]) == 2
+    assert "the kit is not installed" in capsys.readouterr().err

@@ -192,12 +192,12 @@ def test_unknown_kit_is_refused_before_any_run(monkeypatch, capsys):
     assert "nokit: unknown kit" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("words, message", [(["--mc", "1"], "--mc 1"), (["--seed", "0"], "--seed 0"),
-                                            (["--pdk", "ihp-sg13g2", "--extracted"], "names no layout")])
-def test_bad_requests_are_refused(monkeypatch, capsys, words, message):
-    say(f"scavolt margins p10t {' '.join(words)}")
+@pytest.mark.parametrize("cell, words, message", [("p10t", ["--mc", "1"], "--mc 1"), ("p10t", ["--seed", "0"], "--seed 0"),
+                                                  ("6t", ["--pdk", "ihp-sg13g2", "--extracted"], "names no layout")])
+def test_bad_requests_are_refused(monkeypatch, capsys, cell, words, message):
+    say(f"scavolt margins {cell} {' '.join(words)}")
     monkeypatch.setattr(margins.subprocess, "Popen", Failed)
-    arguments = ["margins", "p10t"] + (words if "--pdk" in words else ["--pdk", "sky130A", *words])
+    arguments = ["margins", cell] + (words if "--pdk" in words else ["--pdk", "sky130A", *words])
     assert cli.main(arguments) == 2
     assert message in capsys.readouterr().err
 

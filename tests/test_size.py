@@ -358,11 +358,17 @@ def test_error_seen_is_signed_by_the_unsafe_side(bound, predicted, simulated, sh
 
 # The command
 
-def test_sizer_refuses_a_kit_without_a_layout_generator(capsys):
-    say("scavolt size p10t --pdk ihp-sg13g2 says that the kit has no layout generator yet")
-    assert cli.main(["size", "p10t", "--pdk", "ihp-sg13g2", "--vdd", "0.9"]) == 2
+def test_sizer_refuses_a_cell_that_the_kit_does_not_draw(capsys):
+    say("scavolt size 6t --pdk ihp-sg13g2 says that the kit's generator draws no 6T yet")
+    assert cli.main(["size", "6t", "--pdk", "ihp-sg13g2", "--vdd", "0.9"]) == 2
     error = capsys.readouterr().err
-    assert "has none yet" in error and "scavolt:size:p10t:ihp-sg13g2" in error
+    assert "draws no sram6t on ihp-sg13g2 yet" in error and "scavolt:size:6t:ihp-sg13g2" in error
+
+
+def test_sizer_refuses_a_kit_without_a_search_space(capsys):
+    say("scavolt size p10t --pdk ihp-sg13g2 says that spec/bitcell.toml has no search space for it")
+    assert cli.main(["size", "p10t", "--pdk", "ihp-sg13g2", "--vdd", "0.9"]) == 2
+    assert "space.p10t.ihp-sg13g2: missing" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("words, message", [

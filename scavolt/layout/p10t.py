@@ -1,6 +1,7 @@
 """P10T bitcell layout"""
 
-from .primitives import Drawing, Strip, bitline_half, device_sizes, lone_reach, poly_contact, track_width
+from .primitives import (Drawing, Strip, bitline_half, contact_gate_space, device_sizes, lone_reach, overhang, poly_contact,
+                         strip_height, track_width)
 
 DEVICES = ("PM3", "PM1", "MN3", "MN2", "PM2", "MN5", "MN4", "PM4", "MN6", "MN1")
 PORTS = ("BL", "RBL", "WL", "WLB", "WLPU", "WLPD", "RWL", "VDD", "VSS")
@@ -31,7 +32,8 @@ def draw(sizes, rules, layers):
 def columns(d, width, length):
     """Column places and the cell width, in nm from the left edge."""
     r = d.rules
-    licon, gate_space, li_space, enclose = r.licon_size, r.licon_gate_space, r.li_space, r.poly_enclose_licon
+    licon, li_space, enclose = r.licon_size, r.li_space, r.poly_enclose_licon
+    gate_space = contact_gate_space(r, min(width.values()))
     column = {name: max(length[device] for device in GATE if GATE[device] == name) for name in set(GATE.values())}
 
     def junction(*pairs):
@@ -49,7 +51,8 @@ def columns(d, width, length):
     assist_right = x["assist_gate"] + column["assist_gate"]
     x["assist_contact"] = max(qb_right + r.poly_space + enclose, x["assist_gate"] - licon - enclose, x["q"] + licon + li_space)
     x["assist_pad"] = max(x["assist_contact"] + licon + enclose, assist_right)
-    x["supply"] = max(assist_right + gate_space, x["assist_contact"] + licon + li_space)
+    side, rail_side = overhang(r, licon, r.li_enclose_mcon), overhang(r, r.li_width, r.li_enclose_mcon)
+    x["supply"] = max(assist_right + gate_space, x["assist_contact"] + licon + 2 * side + li_space)
     x["q_gate"] = max(x["supply"] + licon + gate_space, assist_right + junction(("PM3", "PM2"), ("MN2", "MN5")))
     x["q_contact"] = max(assist_right + r.poly_space + enclose, x["q_gate"] - licon - enclose)
     x["qb"] = max(x["q_gate"] + column["q_gate"] + gate_space, x["q_contact"] + licon + li_space)
@@ -62,8 +65,8 @@ def columns(d, width, length):
                          qb_right + r.poly_space + enclose + li_space + licon - column["read_gate"] - gate_space)
     x["rbl"] = x["read_gate"] + column["read_gate"] + gate_space
     x["read_right"] = max(x["rbl"] + licon + r.diff_enclose_licon, x["read_gate"] + column["read_gate"] + r.diff_extension)
-    x["rwl_contact"] = x["rbl"] - li_space - licon
-    x["vss_strap"] = x["rbl"] + licon + li_space
+    x["rwl_contact"] = x["rbl"] - li_space - licon - 2 * side
+    x["vss_strap"] = x["rbl"] + licon + side + li_space + rail_side
 
     # Shift for the mirrored neighbour
     bitline = bitline_half(r)
@@ -74,7 +77,7 @@ def columns(d, width, length):
 
     # Find the right edge
     right = max(x["strip_right"] + r.nwell_enclose_pdiff, x["read_right"] + d.half(r.diff_space),
-                x["vss_strap"] + r.li_width + d.half(li_space), x["vss_strap"] + r.mcon_size + d.half(r.mcon_space),
+                x["vss_strap"] + r.li_width + rail_side + d.half(li_space), x["vss_strap"] + r.mcon_size + d.half(r.mcon_space),
                 x["rbl"] + licon // 2 + bitline + d.half(r.m2_space))
 
     # Place the well tie
@@ -98,14 +101,18 @@ def rows(d, width, length, x):
     y = {"ptap": d.half(r.diff_space)}
     y["ptap_licon"] = y["ptap"] + r.diff_enclose_licon
     y["ptap_top"] = y["ptap_licon"] + licon + r.diff_enclose_licon
-    y["vss_top"] = y["ptap_licon"] + licon + r.m1_enclose_mcon
-    y["rwl"] = y["vss_top"] + r.m1_space
+    y["vss_top"] = y["ptap_licon"] + (licon + r.mcon_size) // 2 + r.m1_enclose_mcon
+    # Space RWL for the VSS rail that the mirrored neighbour doubles
+    y["rwl"] = y["vss_top"] + (r.m1_wide_space if 2 * y["vss_top"] > r.m1_wide_width else r.m1_space)
 
     # Place the read stack
     lowest = max(d.half(r.poly_space) + r.poly_enclose_licon_one, d.half(li_space) + reach,
                  d.half(r.npc_space) + r.npc_enclose_poly_licon)
-    y["read_bottom"] = max(y["ptap_top"] + r.diff_space, lowest + licon + r.poly_licon_diff_space)
-    y["read_top"] = y["read_bottom"] + max(width[device] for device in READ)
+    tap_implant = y["ptap_top"] + r.implant_enclose_tap
+    read_height = strip_height(r, [width[device] for device in READ])
+    y["read_bottom"] = max(y["ptap_top"] + r.diff_space, lowest + licon + r.poly_licon_diff_space, tap_implant + r.implant_space_diff,
+                           tap_implant + r.implant_space_gate + max(width[device] for device in READ) - read_height)
+    y["read_top"] = y["read_bottom"] + read_height
     y["rwl_contact"] = y["read_bottom"] - r.poly_licon_diff_space - licon
     y["rbl_via"] = y["rwl"] + track + r.m1_space + pad // 2
     read = Strip(d, y["read_top"], -1, 0, 0, gates(x, width, length, READ))
@@ -119,26 +126,31 @@ def rows(d, width, length, x):
 
     # Place the pull-downs
     pull_down = Strip(d, 0, -1, 0, 0, gates(x, width, length, PULL_DOWN))
-    y["jog"] = max(read.reach(2)[1], y["rbl_via"] + licon // 2) + li_space
-    y["pull_down"] = max(word_top + r.poly_licon_diff_space + max(width[device] for device in PULL_DOWN),
+    end = overhang(r, licon, r.li_enclose_mcon_one)
+    y["jog"] = max(read.reach(2)[1], y["rbl_via"] + licon // 2 + end) + li_space
+    y["pull_down"] = max(word_top + r.poly_licon_diff_space + strip_height(r, [width[device] for device in PULL_DOWN]),
                          *(word_top + li_space - pull_down.reach(junction)[0] for junction in (0, 1)),
                          y["jog"] + r.li_width + li_space - pull_down.reach(4)[0])
 
     # Place the cross-couple contacts
-    y["qb_contact"] = max(y["pull_down"] + r.poly_licon_diff_space, y["pull_down"] + pull_down.reach(3)[1] + li_space)
+    y["qb_contact"] = max(y["pull_down"] + r.poly_licon_diff_space, y["pull_down"] + pull_down.reach(3)[1] + li_space,
+                          y["wlpd"] + (track + r.mcon_size) // 2 + r.li_enclose_mcon_one + li_space)
     y["q_contact"] = y["qb_contact"] + licon + reach + li_space
 
     # Place the pull-ups
     pull_up = Strip(d, 0, +1, 0, 0, gates(x, width, length, PULL_UP))
     y["pull_up"] = max(y["q_contact"] + licon + r.poly_licon_pdiff_space,
                        y["pull_down"] + r.nwell_space_ndiff + r.nwell_enclose_pdiff,
+                       y["pull_down"] + r.implant_space_gate + implant_reach(r), y["pull_down"] + r.implant_space_diff + implant_reach(r),
                        y["q_contact"] + licon + reach + li_space - pull_up.reach(3)[0])
-    y["pull_up_top"] = y["pull_up"] + max(width[device] for device in PULL_UP)
+    y["pull_up_top"] = y["pull_up"] + strip_height(r, [width[device] for device in PULL_UP])
+    y["pull_up_implant"] = max(y["pull_up_top"] + r.implant_enclose_diff,
+                               y["pull_up"] + max(width[device] for device in PULL_UP) + r.implant_enclose_gate)
 
     # Place WLB, VDD and WLPU
     y["top_contact"] = max(y["pull_up_top"] + r.poly_licon_pdiff_space,
                            *(y["pull_up"] + pull_up.reach(junction)[1] + li_space + lone for junction in (0, 1)),
-                           y["q_contact"] + licon + li_space - r.m1_enclose_mcon + 2 * pitch + track // 2 - licon // 2,
+                           y["q_contact"] + licon + li_space + r.li_enclose_mcon_one - r.m1_enclose_mcon + 2 * pitch + track // 2 - licon // 2,
                            y["pull_up"] + pull_up.reach(3)[0] - r.m1_enclose_mcon + pitch + track // 2 - licon // 2)
     y["wlb"] = y["top_contact"] + licon // 2 - track // 2
     y["vdd"] = y["wlb"] - pitch
@@ -150,7 +162,8 @@ def rows(d, width, length, x):
         raise ValueError("p10t: no room for the BL via between the WLPD and WLPU tracks")
 
     # Place the well tie
-    y["ntap"] = max(y["pull_up_top"] + r.diff_space, y["pull_up"] + pull_up.reach(4)[1] + li_space - r.diff_enclose_licon)
+    y["ntap"] = max(y["pull_up_top"] + r.diff_space, y["pull_up"] + pull_up.reach(4)[1] + li_space - r.diff_enclose_licon,
+                    y["pull_up_implant"] + r.implant_space_tap)
     y["ntap_licon"] = y["ntap"] + r.diff_enclose_licon
     y["ntap_top"] = y["ntap_licon"] + licon + r.diff_enclose_licon
 
@@ -164,6 +177,11 @@ def rows(d, width, length, x):
     # Place the nwell edge midway
     y["nwell"] = d.snap((y["pull_down"] + r.nwell_space_ndiff + y["pull_up"] - r.nwell_enclose_pdiff) // 2)
     return y
+
+
+def implant_reach(rules):
+    """Reach of the pull-ups' implant below their strip, past the diffusion and the gates."""
+    return max(rules.implant_enclose_diff, rules.implant_enclose_gate)
 
 
 def shapes(d, width, length, x, y):
@@ -266,12 +284,14 @@ def shapes(d, width, length, x, y):
     d.box("li", x["rbl"], min(read_rbl[0], rbl_mcon), x["rbl"] + licon, max(read_rbl[1], rbl_mcon + r.mcon_size))
 
     # Draw the mcons
-    places = [(x["vss_strap"], y["ptap_licon"]), (x["rwl_contact"], y["rwl"] + r.m1_enclose_mcon),
-              (x["word_contact"], y["word_contact"]), (x["assist_contact"], y["wlpd"] + r.m1_enclose_mcon),
-              (x["assist_contact"], y["wlpu"] + r.m1_enclose_mcon), (x["supply"], y["vdd"] + r.m1_enclose_mcon),
-              (x["word_contact"], y["top_contact"]), (x["rbl"], rbl_mcon), (x["bl"], y["bl_via"] - r.mcon_size // 2)]
-    for left, bottom in places:
-        d.box("mcon", left, bottom, left + r.mcon_size, bottom + r.mcon_size)
+    middle = licon // 2
+    places = [(x["vss_strap"] + r.li_width // 2, y["ptap_licon"] + middle, "y"), (x["rwl_contact"] + middle, y["rwl"] + track // 2, "y"),
+              (x["word_contact"] + middle, y["word_contact"] + middle, "x"), (x["assist_contact"] + middle, y["wlpd"] + track // 2, "y"),
+              (x["assist_contact"] + middle, y["wlpu"] + track // 2, "y"), (x["supply"] + middle, y["vdd"] + track // 2, "y"),
+              (x["word_contact"] + middle, y["top_contact"] + middle, "y"), (x["rbl"] + middle, y["rbl_via"], "y"),
+              (x["bl"] + middle, y["bl_via"], "y")]
+    for centre_x, centre_y, along in places:
+        d.mcon(centre_x, centre_y, along)
 
     # Draw the met1 rows
     rows = {"VSS": (0, y["vss_top"]), "RWL": (y["rwl"], y["rwl"] + track), "WL": (y["wl"], y["wl"] + track),
@@ -289,10 +309,10 @@ def shapes(d, width, length, x, y):
         d.label("met2", name, d.box("met2", centre - bitline_half(r), 0, centre + bitline_half(r), y["height"]))
 
     # Draw implants, well and boundary
-    implant = r.implant_enclose_diff
-    d.box("psdm", 0, 0, ptap[1] + implant, y["ptap_top"] + implant)
+    implant, tap = r.implant_enclose_diff, r.implant_enclose_tap
+    d.box("psdm", 0, 0, ptap[1] + tap, y["ptap_top"] + tap)
     d.box("nsdm", 0, y["read_bottom"] - implant, x["width"], y["pull_down"] + implant)
-    d.box("psdm", 0, y["pull_up"] - implant, x["width"], y["pull_up_top"] + implant)
-    d.box("nsdm", x["ntap"] - implant, y["ntap"] - implant, x["width"], y["height"])
+    d.box("psdm", 0, y["pull_up"] - implant_reach(r), x["width"], y["pull_up_implant"])
+    d.box("nsdm", x["ntap"] - tap, y["ntap"] - tap, x["width"], y["height"])
     d.box("nwell", 0, y["nwell"], x["width"], y["height"])
     d.box("boundary", 0, 0, x["width"], y["height"])

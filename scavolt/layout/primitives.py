@@ -25,7 +25,8 @@ class Drawing:
         edges = (left, bottom, right, top)
         if any(edge % self.rules.grid for edge in edges) or left >= right or bottom >= top:
             raise ValueError(f"{self.cell.name}: {name} box {edges} is empty or off the {self.rules.grid} nm grid")
-        self.cell.shapes(self.layout.layer(*self.layers[name])).insert(db.Box(*edges))
+        if self.layers[name] is not None:
+            self.cell.shapes(self.layout.layer(*self.layers[name])).insert(db.Box(*edges))
         return edges
 
     def label(self, metal, text, box, pin=True, at=None):
@@ -60,11 +61,20 @@ class Drawing:
     def strap(self, cuts, contact):
         """Draw li1 over a row of licons and as many mcons on it as fit, and return the li1 box."""
         rules = self.rules
-        reach = rules.li_enclose_licon_one
-        strap = self.box("li", cuts[0][0] - reach, contact, cuts[-1][1] + reach, contact + rules.licon_size)
-        for start, end in self.cuts(rules.mcon_size, rules.mcon_space, strap[0], strap[2]):
-            self.box("mcon", start, contact, end, contact + rules.mcon_size)
+        reach, side = rules.li_enclose_licon_one, overhang(rules, rules.licon_size, rules.li_enclose_mcon)
+        strap = self.box("li", cuts[0][0] - reach, contact - side, cuts[-1][1] + reach, contact + rules.licon_size + side)
+        end = rules.li_enclose_mcon_one
+        for start, stop in self.cuts(rules.mcon_size, rules.mcon_space, strap[0] + end, strap[2] - end):
+            self.mcon((start + stop) // 2, contact + rules.licon_size // 2, "x")
         return strap
+
+    def mcon(self, x, y, along):
+        """Draw an mcon centred at (x, y) on an li1 landing that reaches its end enclosure along x or y, and return the mcon box."""
+        rules = self.rules
+        half, side, end = rules.mcon_size // 2, rules.li_enclose_mcon, rules.li_enclose_mcon_one
+        reach_x, reach_y = (end, side) if along == "x" else (side, end)
+        self.box("li", x - half - reach_x, y - half - reach_y, x + half + reach_x, y + half + reach_y)
+        return self.box("mcon", x - half, y - half, x + half, y + half)
 
     def cuts(self, size, space, low, high):
         """Bottom and top (or left and right) of as many cuts as fit between low and high, centred."""
@@ -76,11 +86,11 @@ class Drawing:
         return [(start + index * (size + space), start + index * (size + space) + size) for index in range(count)]
 
     def via_pad(self):
-        """Width and height of a met1 pad under one via and its mcon, with the end enclosures and m1.6's area."""
+        """Width and height of a met1 pad under one via and its mcon, with the end enclosures above and below, widened for m1.6's area."""
         rules = self.rules
-        width = rules.via_size + 2 * rules.m1_enclose_via
-        height = max(rules.via_size + 2 * rules.m1_enclose_via_one, rules.mcon_size + 2 * rules.m1_enclose_mcon_one,
-                     self.snap_up(math.ceil(rules.m1_area * 1e6 / width)))
+        height = max(rules.via_size + 2 * rules.m1_enclose_via_one, rules.mcon_size + 2 * rules.m1_enclose_mcon_one)
+        width = max(rules.via_size + 2 * rules.m1_enclose_via, rules.mcon_size + 2 * rules.m1_enclose_mcon,
+                    2 * self.snap_up(math.ceil(rules.m1_area * 1e6 / height / 2)))
         return width, height
 
     def write(self, path):
@@ -117,9 +127,9 @@ def device_sizes(sizes, devices, rules):
         width[device] = nanometres(w, f"{device} w", rules.grid)
         length[device] = nanometres(l, f"{device} l", rules.grid)
         if width[device] < rules.gate_width:
-            raise InputError(f"{device} w = {w:g} um is below the kit's transistor width of {rules.gate_width / 1000:g} um (difftap.2)")
+            raise InputError(f"{device} w = {w:g} um is below the kit's transistor width of {rules.gate_width / 1000:g} um ({rules.width_rule})")
         if length[device] < rules.poly_width:
-            raise InputError(f"{device} l = {l:g} um is below the kit's poly width of {rules.poly_width / 1000:g} um (poly.1a)")
+            raise InputError(f"{device} l = {l:g} um is below the kit's poly width of {rules.poly_width / 1000:g} um ({rules.length_rule})")
     return width, length
 
 
@@ -134,9 +144,9 @@ class Strip:
         return (self.base, self.base + width) if self.sign > 0 else (self.base - width, self.base)
 
     def width(self, junction):
-        """Contact width of a junction, counted from 0 at the left end."""
+        """Contact width of a junction, counted from 0 at the left end, widened where a narrow gate can't hold a licon."""
         sides = self.gates[max(junction - 1, 0):junction + 1]
-        return min(width for _, _, width in sides)
+        return max(min(width for _, _, width in sides), contact_width(self.drawing.rules))
 
     def draw(self):
         """Draw the diffusion, stepping back by poly.4 where two widths meet."""
@@ -166,10 +176,37 @@ class Strip:
         return cuts[0][0] - reach, cuts[-1][1] + reach
 
     def contact(self, junction, left):
-        """Draw a junction's licons and return the bottom and top of their li1."""
+        """Draw a junction's licons, and the diffusion round them where the gates beside are narrower, and return the bottom and top of their li1."""
+        rules = self.drawing.rules
+        sides = self.gates[max(junction - 1, 0):junction + 1]
+        if min(width for _, _, width in sides) < contact_width(rules):
+            low, high = self.span(contact_width(rules))
+            self.drawing.box("diff", left - rules.diff_enclose_licon, low, left + rules.licon_size + rules.diff_enclose_licon, high)
         for bottom, top in self.cuts(junction):
-            self.drawing.box("licon", left, bottom, left + self.drawing.rules.licon_size, top)
+            self.drawing.box("licon", left, bottom, left + rules.licon_size, top)
         return self.reach(junction)
+
+
+def overhang(rules, width, enclosure):
+    """How far an mcon's li1 landing reaches past each side of li1 of the given width, with the given enclosure of the mcon."""
+    return max(0, -(-(rules.mcon_size + 2 * enclosure - width) // 2))
+
+
+def contact_width(rules):
+    """Least diffusion width round a licon."""
+    return rules.licon_size + 2 * rules.diff_enclose_licon_one
+
+
+def contact_gate_space(rules, narrowest):
+    """Space from a gate to a diffusion licon, with room for the widened diffusion beside a gate too narrow to hold one."""
+    if narrowest >= contact_width(rules):
+        return rules.licon_gate_space
+    return max(rules.licon_gate_space, rules.poly_diff_space + rules.diff_enclose_licon)
+
+
+def strip_height(rules, widths):
+    """Height of a diffusion strip from its base, with its widened contacts."""
+    return max(max(widths), contact_width(rules))
 
 
 def poly_contact(drawing, left, bottom, column):

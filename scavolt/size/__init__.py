@@ -24,9 +24,9 @@ def run(cell, pdk, vdd, spec_path=None, sizes_path=None, out=None, cores=None, r
     began = time.monotonic()
     find_kit(pdk)
     cells.description(cell, root)
-    if pdk in layout.LATER or pdk not in layout.KITS:
+    if not layout.drawable(cell, pdk):
         raise SizeError(f"--pdk {pdk}: the sizer minimises the area that the kit's layout generator computes, "
-                        f"and {pdk} has none yet; signoff/pending lists scavolt:size:{cells.spelled(cell)}:{pdk}")
+                        f"and it draws no {cell} on {pdk} yet; signoff/pending lists scavolt:size:{cells.spelled(cell)}:{pdk}")
     spec = load(cell, pdk, spec_path, root)
     if abs(vdd - spec.vdd) > 1e-9:
         raise SizeError(f"--vdd {vdd:g}: the targets of {spec.path} are at {spec.vdd:g} V")

@@ -8,7 +8,7 @@ Two commands do the whole set-up and the work.
 
 | command | what it does |
 |---|---|
-| `make run` | renders the P10T netlists of both kits, draws the layout on sky130A, judges the schematics with `signoff sim` (whose figures the `max_aggregation` fault reads) and runs `scavolt signoff p10t --pdk sky130A`, so that its output ends with the verdict of `signoff run` |
+| `make run` | renders the P10T netlists of both kits, draws the layouts, judges the schematics with `signoff sim` (whose figures the `max_aggregation` fault reads) and runs `scavolt signoff p10t --pdk sky130A`, so that its output ends with the verdict of `signoff run` |
 | `make test` | builds every netlist and layout from source, runs pytest, judges every row of the specification on the schematics of both kits with `signoff sim` (the peers at the five corners without samples), compares the equations with those runs (`scavolt agree`), and runs `signoff run` whole for the 6T, the 8T and the P10T on both kits, the P10T on SKY130 last |
 
 Each builds the virtual environment `.venv` from PyPI with Debian's Python, `/usr/bin/python3` (3.13 on a fresh machine), when it is missing or older than `pyproject.toml`, and runs everything in it, the post scripts of `signoff` too. Another Python of 3.11 or newer can be named with `make test HOST_PYTHON=PATH` once `.venv` is removed. CI runs `.ci/run`, which installs the Debian packages, `python3` and `python3-venv` among them, prints `signoff/pending` and then calls `make test`.
@@ -19,11 +19,11 @@ scavolt needs these tools on `PATH`: ngspice, xschem, Magic, Netgen, KLayout and
 
 `signoff` is the project's sign-off, and the project needs it. It runs the kit's DRC deck (and Magic's full rules on SKY130), LVS with Magic and netgen, extraction with Magic, every specification row on the extracted netlists at the five corners, the 40-sample Monte Carlo rows at tt, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met or not built yet. No release is cut while that list holds a row. The bench decks, rendered into `build/benches/CELL/`, run only through `signoff sim` and `signoff run`, in the tests too. The project's own runner, `scavolt.spice`, serves only its own decks, such as the transient second opinion of the tests.
 
-LVS on both kits is Magic and netgen through `signoff`. The specification asks for the KLayout LVS deck on SG13G2, and that deck is not run by `signoff`. The item stays open as a `tool:` row of `signoff/pending` until the kit's KLayout deck runs on the SG13G2 layouts as the stand-in check.
+LVS on both kits is Magic and netgen through `signoff`. The specification asks for the KLayout LVS deck on SG13G2, and that deck is not run by `signoff`. The item stays open as a `tool:` row of `signoff/pending`, and the kit's KLayout deck is to run on the SG13G2 cell as the stand-in check.
 
 ## Kits
 
-sky130A is built through sign-off for both cells. SG13G2 is built on the schematic: each cell has sizes (`cells/sizes/ihp-sg13g2/CELL.toml`), a sign-off configuration (`signoff/CELL_sg13g2.toml`) and the kit's device fits, and `make schematic` judges every row of the specification on its schematic netlist. SG13G2 has no layout generator yet, so `scavolt layout p10t --pdk ihp-sg13g2` stops with a message and exit status 2, and the pages P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Peer cells (`doc/peers.rst`) give the schematic figures. The write sweep ends at each kit's nominal device supply, which each configuration takes from its `[spice]` include (`benches/nominal_sky130.sp` and `benches/nominal_sg13g2.sp`).
+sky130A is built through sign-off for every cell and the P10T 8x8 array. On SG13G2 the P10T cell is drawn and signed off after extraction, and its array is not drawn yet. The 6T and 8T are built there on the schematic: each has sizes (`cells/sizes/ihp-sg13g2/CELL.toml`), a sign-off configuration (`signoff/CELL_sg13g2.toml`) and the kit's device fits, and `make schematic` judges every row of the specification on its schematic netlist. The layout generator draws only the P10T on SG13G2, so `scavolt layout 6t --pdk ihp-sg13g2` stops with a message naming the pending row and exit status 2, and the pages P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Peer cells (`doc/peers.rst`) give the figures. Each kit's rule values sit in their own table in `scavolt/layout/rules.py`, cited by rule name. The write sweep ends at each kit's nominal device supply, which each configuration takes from its `[spice]` include (`benches/nominal_sky130.sp` and `benches/nominal_sg13g2.sp`).
 
 ## Commands
 
@@ -31,7 +31,7 @@ sky130A is built through sign-off for both cells. SG13G2 is built on the schemat
 |---|---|
 | `scavolt benches CELL` | renders the bench decks of the cell from `benches/*.sp.j2` into `build/benches/CELL/`, all or none |
 | `scavolt netlist CELL --pdk P` | netlists `cells/CELL.sch` with xschem and writes `build/P/netlist/CELL.spice` |
-| `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area, and for `p10t` also the 8x8 array `build/P/gds/p10t_8x8.gds` |
+| `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area, and for `p10t` on sky130A also the 8x8 array `build/P/gds/p10t_8x8.gds`; a kit that is not installed or a cell not drawn on the kit exits with status 2 |
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
 | `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
 | `scavolt agree CELL[,CELL] --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run of each cell and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
@@ -96,7 +96,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. So is its 8x8 array, `p10t_8x8` (711.110 um2), whose pattern test of 256 reads gives no wrong bit at any of the five corners on the schematic and after extraction, and which the planted fault `q_qb_short_pattern` fails. `signoff run` ends with SIGNOFF OPEN, because the `write_assist_sizes` fault stays in `signoff/pending`. The P10T on SKY130 page, section The 8x8 array, gives the slot of the test (9.25 ns), the delays that set it and the time of one extracted array transient (172 s). On ihp-sg13g2 every binding row is met on the schematic, and `signoff run signoff/p10t_sg13g2.toml` ends with SIGNOFF OPEN, because the cell has no layout yet. The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2 the P10T draws the least holding 1 at four corners of five and the most holding 0 at all five. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. So is its 8x8 array, `p10t_8x8` (711.110 um2), whose pattern test of 256 reads gives no wrong bit at any of the five corners on the schematic and after extraction, and which the planted fault `q_qb_short_pattern` fails. `signoff run` ends with SIGNOFF OPEN, because the `write_assist_sizes` fault stays in `signoff/pending`. The P10T on SKY130 page, section The 8x8 array, gives the slot of the test (9.25 ns), the delays that set it and the time of one extracted array transient (172 s). On ihp-sg13g2 the P10T cell is DRC and LVS clean in `signoff run signoff/p10t_sg13g2.toml`, at 14.57 um2, and every binding row of the bitcell is met on the schematic and after extraction. That run ends with SIGNOFF OPEN, because the kit's 8x8 array and its pattern row are not built yet and the `write_assist_sizes` fault is not caught there either (the P10T on SG13G2 page, sections Layout and Sign-off). The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2 the P10T draws the least holding 1 at four corners of five and the most holding 0 at all five. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Equations
 
@@ -114,13 +114,13 @@ The sizer works in three steps.
 2. Optuna's TPE sampler, with the file's seed and after the file's count of random start-up trials, searches the widths (and the lengths that the file lets vary) on the kit's 5 nm grid, in batches whose trials run on a pool of worker processes. The start is the first trial. The first objective is the area that the layout generator computes for the sizes, and the second is the least margin over the predicted rows, so stretch rows weigh only where areas are equal and never reject a trial. A trial must meet every binding target at its worst corner, found by `worst()` over the row's own corners, and its equations' Monte Carlo must meet the sigma target.
 3. The best three candidates are rendered into `build/size/PDK/CELL/roundR/candidateK/` and simulated with `signoff sim ... --schematic --samples 0` at the five corners. The best one that signoff reports as meeting every binding row then runs the 40 samples at tt, where its mean less three sigma must also reach 0.75 sigma. That candidate is written to the sizes file, whole, with a reason for each device from the equations one step either side of its size. Where none passes, the targets move by the errors just seen and the search runs again, at most three times. The sizer then prints the best candidate and its misses, writes nothing and exits with status 1.
 
-The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 the area needs that kit's layout generator, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
+The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 `spec/bitcell.toml` holds no search space for any cell yet, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
 
 The sizer reads the devices of any cell from its schematic netlist and the search space from `spec/bitcell.toml`, so the 6T needs no code of its own. A target can name the cells that it applies to (`cells = ["p10t"]` for the pattern row of the array), and the area target's figure `cell.area_um2` stands for the area of the cell being sized. The measured errors are kept for each cell and kit (`[error.CELL.PDK]`). In the search space a device may take the size of another (`PU2 = { same = "PU1" }`), so a symmetric cell stays symmetric, and a length given as a range is searched and stepped by the start as a width is. The package `scavolt/size/` holds the targets and their lock check (`spec.py`), the trials and the Optuna search (`search.py`), the ngspice check (`check.py`) and the writer (`write.py`).
 
 The committed sizes of the P10T cell on sky130A come from `scavolt size p10t --pdk sky130A --vdd 0.9` on 25 December 2026, run on the equations whose junctions conduct to the body and whose grid takes 0.545 and 0.995 um. It took 1 min 45 s on the machine's 8 cores (run Z3 of the page P10T on SKY130), with 96 trials in one round and 157 evaluations of the equations, and widened MN6 from 0.47 to 0.52 um at no cost in area. Once the guard bands had been measured again on the new agreement page, the same command wrote the same file, byte for byte, in 1 min 54 s (run Z4). The sizes before, with MN6 at 0.47 um, came from runs Z1 (6 min 21 s) and Z2 (5 min 43 s on a clean clone of commit 311ff36) of the same command on the earlier equations and evaluator. That page compares the result with the sizes that run Z1 replaced.
 
-The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.9`. The write margin at fs binds: the pull-ups are lengthened to 0.55 um, just past where the layout begins to grow, and the access devices are widened to 0.62 um, for 8.448 um2 and 210.53 mV at fs in ngspice. The last run of the command took 75 s on 8 cores, with 96 trials in one round and 153 evaluations of the equations, and wrote the same file as the run before it (runs Z6-1 to Z6-4 of the Peer cells page). `scavolt size 8t --pdk sky130A --vdd 0.9` arrives at the 6T's core and a minimum read stack, 9.511 um2, in 81 s on 8 cores with 96 trials and 181 evaluations (run Z8-3). The SG13G2 sizes of both peers were chosen by reasoning on the equations, because that kit has no layout generator yet, and each device's reason is in its sizes file.
+The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.9`. The write margin at fs binds: the pull-ups are lengthened to 0.55 um, just past where the layout begins to grow, and the access devices are widened to 0.62 um, for 8.448 um2 and 210.53 mV at fs in ngspice. The last run of the command took 75 s on 8 cores, with 96 trials in one round and 153 evaluations of the equations, and wrote the same file as the run before it (runs Z6-1 to Z6-4 of the Peer cells page). `scavolt size 8t --pdk sky130A --vdd 0.9` arrives at the 6T's core and a minimum read stack, 9.511 um2, in 81 s on 8 cores with 96 trials and 181 evaluations (run Z8-3). The SG13G2 sizes of both peers were chosen by reasoning on the equations, because that kit's generator draws the P10T only, and each device's reason is in its sizes file.
 
 ## CI time
 
