@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)
 PYTHON = $(CURDIR)/$(VENV)/bin/python
 SCAVOLT = $(PYTHON) -m scavolt
 
-.PHONY: all run test venv benches netlists layout pytest schematic agreement agreement-page signoff mc-long pending
+.PHONY: all run test venv benches netlists layout pytest klayout-lvs sg13g2-rules schematic agreement agreement-page signoff mc-long pending
 
 comma := ,
 space := $(subst ,, )
@@ -54,6 +54,18 @@ layout: netlists
 run: layout schematic
 	$(SCAVOLT) signoff p10t --pdk $(PDK)
 
+# LVS of the SG13G2 bitcell and array with the kit's KLayout deck, which signoff does not run
+SG13G2_CELLS = p10t p10t_8x8
+klayout-lvs: layout
+	for cell in $(SG13G2_CELLS); do $(PYTHON) -m scavolt.lvs $$cell --pdk ihp-sg13g2 || exit 1; done
+
+# The project's own measurements of LU.b and of the space beside wide metal on the SG13G2 bitcell and array
+sg13g2-rules: layout
+	for cell in $(SG13G2_CELLS); do \
+	  $(PYTHON) -m scavolt.drc.lu_b build/ihp-sg13g2/gds/$$cell.gds || exit 1; \
+	  $(PYTHON) -m scavolt.drc.wide_metal build/ihp-sg13g2/gds/$$cell.gds || exit 1; \
+	done
+
 # Run the project's own tests
 pytest: netlists
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -63,7 +75,7 @@ schematic: netlists
 	signoff sim $(CONFIG) hold read write standby pattern --schematic --out build/schematic/p10t/sky130A
 	mkdir -p build/figures/p10t/sky130A
 	cp build/schematic/p10t/sky130A/spec/values.csv build/schematic/p10t/sky130A/spec/table.md build/figures/p10t/sky130A/
-	signoff sim $(CONFIG_SG13G2) hold read write standby --schematic --out build/schematic/p10t/ihp-sg13g2
+	signoff sim $(CONFIG_SG13G2) hold read write standby pattern --schematic --out build/schematic/p10t/ihp-sg13g2
 	mkdir -p build/figures/p10t/ihp-sg13g2
 	cp build/schematic/p10t/ihp-sg13g2/spec/values.csv build/schematic/p10t/ihp-sg13g2/spec/table.md build/figures/p10t/ihp-sg13g2/
 	for cell in $(PEERS); do for kit in sky130:sky130A sg13g2:ihp-sg13g2; do \
@@ -89,11 +101,15 @@ agreement-page: schematic
 	done; done
 	$(SCAVOLT) agree p10t,$(subst sram,,$(subst $(space),$(comma),$(PEERS))) --pdk both --samples 1000 --doc doc/agreement.rst
 
-# Sign off both kits, SKY130 last so that its verdict ends the output
+# Sign off both kits. The two P10T runs go together, because each one's pattern fault runs its array
+# transients one after another; the SKY130 run writes to a log that is printed last, so that its verdict ends the output.
 signoff: layout schematic
 	for cell in $(PEERS); do signoff run signoff/$${cell}_sg13g2.toml || exit 1; signoff run signoff/$${cell}_sky130.toml || exit 1; done
-	signoff run $(CONFIG_SG13G2)
-	signoff run $(CONFIG)
+	mkdir -p build
+	signoff run $(CONFIG) > build/signoff_sky130.txt 2>&1 & sky130=$$!; \
+	signoff run $(CONFIG_SG13G2); sg13g2=$$?; \
+	wait $$sky130; status=$$?; cat build/signoff_sky130.txt; \
+	test $$sg13g2 -eq 0 && test $$status -eq 0
 
 # 500 samples of the P10T cell at tt on each kit, with the histograms and CI's 40 samples beside them
 mc-long: schematic
@@ -104,4 +120,4 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: layout pytest schematic agreement signoff
+test: layout pytest klayout-lvs sg13g2-rules schematic agreement signoff

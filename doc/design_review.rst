@@ -27,8 +27,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
 
        Beyond the fault, run R1-D widens PM3 16 and 64 times on SKY130, which brings the worst margin at fs to 299.67 and 264.64 mV. Going on at the last step's rate of 35 mV for each fourfold width, PM3 would have to be about 800 times as wide to reach 200 mV. The fault stays open with its best figure, 318.68 mV at fs.
 
-       Once the SG13G2 cell was drawn, the fault was planted there too, PM3 at 0.6 um. After extraction the worst margin stays 393.62 mV at fs (run F1 of the P10T on SG13G2 page), and that entry stays open as well.
-     - ``[[fault]] write_assist_sizes`` in both P10T sign-off configurations, runs R1-A, R1-B and R1-D of the P10T on SKY130 page and R1-C and F1 of the P10T on SG13G2 page, and the pending rows ``p10t_sky130:faults:write_assist_sizes``, ``p10t_sg13g2:faults:write_assist_sizes`` and ``scavolt:fault:write_assist_sizes``.
+       Once the SG13G2 cell was drawn and sized, the fault was planted there too: PM3 at 0.6 um, and MN2 cut from the 0.2 um that the sizer gave it to 0.15 um. The worst margin falls from 408.62 mV at fs to 391.64 mV at sf, on the schematic and after extraction alike (runs R1-E and F1 of the P10T on SG13G2 page), and that entry stays open as well.
+     - ``[[fault]] write_assist_sizes`` in both P10T sign-off configurations, runs R1-A, R1-B and R1-D of the P10T on SKY130 page and R1-C, R1-E and F1 of the P10T on SG13G2 page, and the pending rows ``p10t_sky130:faults:write_assist_sizes``, ``p10t_sg13g2:faults:write_assist_sizes`` and ``scavolt:fault:write_assist_sizes``.
    * - R2
      - Without corner lists, the sizer's ``worst()`` would take leakage at the fs corner and reject cells that meet the specification.
      - high
@@ -58,7 +58,7 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
      - A pattern test that writes each cell in one direction only can pass a cell that cannot be written the other way.
      - high
      - The pattern bench of the 8x8 array follows the 16-cycle definition of the plan: cycles 0 to 7 write the inverse of the checkerboard, read, write the checkerboard and read, and cycles 8 to 15 read the held checkerboard, write the inverse and read. Only the array's ports are driven, and no inner net gets an initial condition.
-     - ``test_every_cell_is_written_both_ways_and_read_in_both_states``, ``test_held_checkerboard_is_read_after_every_other_row_was_written`` and ``test_deck_judges_256_reads_against_half_vdd``, and the pattern row at the five corners on the schematic array in ``make schematic`` and on the extracted array in ``make signoff`` (runs A2 and A3 of the P10T on SKY130 page, no wrong bit).
+     - ``test_every_cell_is_written_both_ways_and_read_in_both_states``, ``test_held_checkerboard_is_read_after_every_other_row_was_written`` and ``test_deck_judges_256_reads_against_half_vdd``, and the pattern row at the five corners on the schematic array in ``make schematic`` and on the extracted array in ``make signoff`` (runs A2 and A3 of the P10T on SKY130 page and S3 and E1 of the P10T on SG13G2 page, no wrong bit).
    * - R8
      - A sweep that ends at WL = VDD finds no crossing for a cell that cannot be written, so the run is void and no figure is printed.
      - high
@@ -72,8 +72,8 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - R10
      - CI can run past its time on a 2-core machine once the extracted array runs at five corners twice.
      - medium
-     - CI is timed once on 8 cores and once under ``taskset -c 0,1`` whenever simulation runs are added, and the README gives both times. The pattern runs save only RBL, the precharge gate and the 64 nodes Q, and solve with KLU. T, one extracted array transient at fs, is 172 s, against the 100 s that the plan allows, so the README gives the CI time with the array as measured.
-     - The CI timings in the README, and run A4 of the P10T on SKY130 page.
+     - CI is timed once on 8 cores and once under ``taskset -c 0,1`` whenever simulation runs are added, and the README gives both times. The pattern runs save only RBL, the precharge gate and the 64 nodes Q, and solve with KLU. T, one extracted array transient at fs, is 172 s on SKY130 and about 305 s on SG13G2 with the timing bench, against the 100 s that the plan allows, so the README gives the CI time with both arrays as measured. ``make signoff`` runs the two P10T configurations together, as the review asked. The SG13G2 pattern fault, planted once in run E1 of the P10T on SG13G2 page, is no CI entry, because its five transients would take CI on two cores past 60 minutes, and ``signoff/pending`` lists it.
+     - The CI timings in the README, run A4 of the P10T on SKY130 page and run P2 of the P10T on SG13G2 page.
    * - R11
      - A sized candidate sits exactly on its limit, so the equations' error and the Monte Carlo draw can move it below.
      - high

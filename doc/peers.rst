@@ -399,7 +399,7 @@ The 8T's margins are the 6T's, because its core is the same and its read stack h
 Comparison with the P10T
 ------------------------
 
-The tables set the three cells side by side on each kit. On sky130A the figures are those after extraction, from run E1 of the P10T on SKY130 page and runs E6 and E8, and the schematic figures of the same rows are in the Results tables above and on that page (run S1 there, run P1 here). On ihp-sg13g2 no cell has a layout yet, so the figures are those of the schematic, from runs P2, G6 and G8. The margins are in mV, the read current in uA, the leakage in pA and the area in um2. The Monte Carlo rows give mean less three sigma over 40 samples at tt, with sigma in brackets.
+The tables set the three cells side by side on each kit. On sky130A the figures are those after extraction, from run E1 of the P10T on SKY130 page and runs E6 and E8, and the schematic figures of the same rows are in the Results tables above and on that page (run S1 there, run P1 here). On ihp-sg13g2 only the P10T has a layout, so the figures are those of the schematic, from runs G6 and G8 and from run S3 of the P10T on SG13G2 page for the P10T at the sizes that ``scavolt size`` chose there. Runs P2 and W on ihp-sg13g2 had the P10T's earlier sizes, every device at the minimum but PM4's length. The margins are in mV, the read current in uA, the leakage in pA and the area in um2. The Monte Carlo rows give mean less three sigma over 40 samples at tt, with sigma in brackets.
 
 .. list-table:: sky130A, extracted
    :header-rows: 1
@@ -463,60 +463,60 @@ The tables set the three cells side by side on each kit. On sky130A the figures 
    :widths: 28 24 24 24
 
    * - Figure
-     - P10T (P2)
+     - P10T (S3)
      - 6T (G6)
      - 8T (G8)
    * - leakage holding 0, tt
-     - 13.39
+     - 15.24
      - 8.57
      - 11.64
    * - leakage holding 1, tt
-     - 6.78
+     - 14.58
      - 8.57
      - 9.59
    * - leakage holding 0, ff
-     - 182.02
+     - 167.24
      - 99.66
      - 136.40
    * - leakage holding 1, ff
-     - 97.74
+     - 170.69
      - 99.66
      - 111.98
    * - HSNM, worst
-     - 362.82 at ff
+     - 363.15 at ff
      - 360.60 at ff
      - 360.60 at ff
    * - RSNM, worst
-     - 362.82 at ff
+     - 363.15 at ff
      - 145.66 at ff
      - 360.60 at ff
    * - write margin, worst
-     - 393.62 at fs
+     - 408.62 at fs
      - 249.60 at ss
      - 249.60 at ss
    * - read current, tt
-     - 18.71
+     - 16.37
      - 18.71
      - 18.71
    * - read current, ss
-     - 12.28
+     - 11.01
      - 12.28
      - 12.28
    * - hsnm_mc
-     - 348.29 (9.95)
+     - 354.76 (7.44)
      - 348.87 (9.39)
      - 348.87 (9.39)
    * - wm_mc
-     - 381.34 (15.81)
+     - 401.09 (12.81)
      - 221.55 (23.86)
      - 221.55 (23.86)
 
-The P10T does what its design promises for stability. Its read goes through a separate stack, so its read margin equals its hold margin, 2.6 times the 6T's on sky130A and 2.5 times on ihp-sg13g2. The 8T gets the same from its own read stack. The P10T's write assist cuts the inverter that drives Q off the rails, so its write margin is 105 mV above the 6T's and 8T's on sky130A and 144 mV above on ihp-sg13g2, where the two peers have to lengthen their pull-ups to reach the limit at all. The hold margins of the three cells lie within 2.1 % of each other on both kits.
+The P10T does what its design promises for stability. Its read goes through a separate stack, so its read margin equals its hold margin, 2.6 times the 6T's on sky130A and 2.5 times on ihp-sg13g2. The 8T gets the same from its own read stack. The P10T's write assist cuts the inverter that drives Q off the rails, so its write margin is 105 mV above the 6T's and 8T's on sky130A and 159 mV above on ihp-sg13g2, where the two peers have to lengthen their pull-ups to reach the limit at all. The hold margins of the three cells lie within 2.1 % of each other on both kits.
 
 Standby power
 ~~~~~~~~~~~~~
 
-The P10T paper's headline is the standby power holding 0 and holding 1 over the five corners (its Section 4.1 and Figure 3). The tables give it for the three cells at their committed sizes, from runs W on the schematic. It is the leakage that the sources at VDD deliver times 0.9 V, so it follows the leakage rows above. The last column names the cell with the least power at that corner and state.
+The P10T paper's headline is the standby power holding 0 and holding 1 over the five corners (its Section 4.1 and Figure 3). The tables give it for the three cells at their committed sizes, from runs W on the schematic, and for the P10T on ihp-sg13g2 from runs S3 and S4 of the P10T on SG13G2 page. It is the leakage that the sources at VDD deliver times 0.9 V, so it follows the leakage rows above. The last column names the cell with the least power at that corner and state.
 
 .. list-table:: Standby power in pW on sky130A, schematic
    :header-rows: 1
@@ -599,65 +599,65 @@ The P10T paper's headline is the standby power holding 0 and holding 1 over the 
      - Lowest
    * - tt
      - holding 0
-     - 12.05
+     - 13.71
      - 7.716
      - 10.47
      - 6T
    * - tt
      - holding 1
-     - 6.100
+     - 13.12
      - 7.716
      - 8.628
-     - P10T
+     - 6T
    * - ss
      - holding 0
-     - 0.768
+     - 1.187
      - 0.586
      - 0.709
      - 6T
    * - ss
      - holding 1
-     - 0.477
+     - 0.890
      - 0.586
      - 0.624
-     - P10T
+     - 6T
    * - ff
      - holding 0
-     - 163.81
+     - 150.51
      - 89.70
      - 122.76
      - 6T
    * - ff
      - holding 1
-     - 87.97
+     - 153.62
      - 89.70
      - 100.78
-     - P10T
+     - 6T
    * - sf
      - holding 0
-     - 16.92
+     - 18.34
      - 8.190
      - 8.745
      - 6T
    * - sf
      - holding 1
-     - 10.12
+     - 32.15
      - 8.190
      - 8.369
      - 6T
    * - fs
      - holding 0
-     - 29.89
+     - 29.81
      - 19.97
      - 29.55
      - 6T
    * - fs
      - holding 1
-     - 13.91
+     - 16.44
      - 19.97
      - 23.16
      - P10T
 
-The P10T's standby power is not the lowest. On sky130A the 6T draws the least at every corner and state but one, sf holding 1, where the P10T draws 4.510 pW against the 6T's 4.707 pW. There the P10T draws the most of the three at tt, ff and fs in both states, 3.3 times the 6T's power holding 0 at tt and 80 times at fs (323.2 against 4.06 pW). Its short pfets leak at the corners where the sky130A pfet is fast (ff and fs, whose fits carry 1.63 and 1.68 times the pfet's on-current at tt). Holding 0, the equations put 170 pA at fs through each of PM4, the p side of the transmission gate from BL, and PM1, the pull-up of Q, both 0.42 by 0.15 um, while the peers' only pfets are their pull-ups, lengthened to 0.55 um. On ihp-sg13g2 the P10T draws the least holding 1 at tt, ss, ff and fs, 21 % less than the 6T at tt and 30 % less at fs, which is what its stacked PM3 and MN2 are for. Holding 0 it draws the most of the three at every corner, and the 6T draws the least in that state at every corner and holding 1 at sf.
+The P10T's standby power is not the lowest. On sky130A the 6T draws the least at every corner and state but one, sf holding 1, where the P10T draws 4.510 pW against the 6T's 4.707 pW. There the P10T draws the most of the three at tt, ff and fs in both states, 3.3 times the 6T's power holding 0 at tt and 80 times at fs (323.2 against 4.06 pW). Its short pfets leak at the corners where the sky130A pfet is fast (ff and fs, whose fits carry 1.63 and 1.68 times the pfet's on-current at tt). Holding 0, the equations put 170 pA at fs through each of PM4, the p side of the transmission gate from BL, and PM1, the pull-up of Q, both 0.42 by 0.15 um, while the peers' only pfets are their pull-ups, lengthened to 0.55 um. On ihp-sg13g2, at the sizes that ``scavolt size`` chose, the P10T draws the most of the three at every corner and state but fs holding 1, where it draws the least, 16.44 against the 6T's 19.97 pW. With its earlier sizes, every device at the minimum but PM4's length, it drew the least holding 1 at tt, ss, ff and fs, 21 % less than the 6T at tt (run W). The sizer widened PM2, MN3 and the others at no cost in area to raise the least margin of the predicted rows, which the stretch rows of leakage at ff set, and that doubled the leakage holding 1 at tt (the P10T on SG13G2 page, section Sizes). No row bounds the standby power at tt beyond the 200 pA that both sizes meet many times over.
 
-The P10T paper compares the P10T's standby power with the 8T, 8TG and 9T cells, and gives no figure for the 6T. It reports that the P10T draws 4.91 % less than the 8T holding 1 at ff (its Section 4.1). Here the P10T draws 12.7 % less than the 8T holding 1 at ff on ihp-sg13g2 (87.97 against 100.78 pW), and 10.2 times as much on sky130A (53.67 against 5.27 pW). Of the 6T the paper says that the P10T's hold condition replicates the 6T's back-to-back inverters and that the P10T's HSNM rises slightly at every corner but SF (its Section 4.2), and that the 6T's write margin is held back by the sizing of its access, pull-down and pull-up devices (its Section 4.4). These are context from another process node and never a pass mark.
+The P10T paper compares the P10T's standby power with the 8T, 8TG and 9T cells, and gives no figure for the 6T. It reports that the P10T draws 4.91 % less than the 8T holding 1 at ff (its Section 4.1). Here the P10T draws 52 % more than the 8T holding 1 at ff on ihp-sg13g2 at its sized widths (153.62 against 100.78 pW), 12.7 % less at its earlier sizes (87.97 pW), and 10.2 times as much on sky130A (53.67 against 5.27 pW). Of the 6T the paper says that the P10T's hold condition replicates the 6T's back-to-back inverters and that the P10T's HSNM rises slightly at every corner but SF (its Section 4.2), and that the 6T's write margin is held back by the sizing of its access, pull-down and pull-up devices (its Section 4.4). These are context from another process node and never a pass mark.

@@ -37,7 +37,7 @@ def test_netlist_devices_are_read():
     assert (found["PM3"].kind, found["PM3"].drain, found["PM3"].gate, found["PM3"].source) == ("pfet", "NPU", "WLPU", "VDD")
     assert (found["MN1"].drain, found["MN1"].gate, found["MN1"].w, found["MN1"].l) == ("NRD", "QB", 0.52, 0.15)
     found = {device.name: device for device in evaluate.devices("p10t", "ihp-sg13g2")}
-    assert (found["PM4"].w, found["PM4"].l) == (0.15, 0.3)
+    assert (found["PM4"].w, found["PM4"].l) == (0.2, 0.3)
 
 
 @pytest.mark.parametrize("pdk, damage, message", [
@@ -45,7 +45,7 @@ def test_netlist_devices_are_read():
     ("sky130A", lambda line: line.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5"), "names no model"),
     ("sky130A", lambda line: line.replace(" NRD VSS ", " VSS ", 1), "needs drain, gate, source and body"),
     ("sky130A", lambda line: line.replace(" L=0.15", ""), "gives no L"),
-    ("ihp-sg13g2", lambda line: line.replace("W=0.15u", "W=u"), "W=u is no length"),
+    ("ihp-sg13g2", lambda line: line.replace("W=0.2u", "W=u"), "W=u is no length"),
 ])
 def test_unreadable_netlist_line_names_file_and_line(tmp_path, pdk, damage, message):
     say(f"read_netlist on {pdk}: a damaged XMN6 line fails with {message!r}, its file and its line")

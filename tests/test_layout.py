@@ -27,16 +27,23 @@ def read(path):
     return found
 
 
-def region(found, name, layers=SKY130A_LAYERS):
+def kit_layers(found):
+    """The layer table of the kit that a layout was drawn on, known by its boundary layer."""
+    return SG13G2_LAYERS if found.find_layer(*SG13G2_LAYERS["boundary"]) is not None else SKY130A_LAYERS
+
+
+def region(found, name, layers=None):
+    layers = layers or kit_layers(found)
     return db.Region(found.top_cell().begin_shapes_rec(found.layer(*layers[name])))
 
 
-def texts(found, metal, layers=SKY130A_LAYERS):
+def texts(found, metal, layers=None):
+    layers = layers or kit_layers(found)
     shapes = found.top_cell().shapes(found.layer(*layers[f"{metal}.label"]))
     return {shape.text_string: db.Point(shape.text_pos.x, shape.text_pos.y) for shape in shapes.each(db.Shapes.STexts)}
 
 
-def gates(found, layers=SKY130A_LAYERS):
+def gates(found, layers=None):
     """Width and length in um of each transistor channel, from poly over diffusion."""
     channels = region(found, "poly", layers) & region(found, "diff", layers)
     return sorted((round(box.height() / 1000, 3), round(box.width() / 1000, 3)) for box in (polygon.bbox() for polygon in channels.each()))
@@ -75,7 +82,7 @@ def test_area_is_the_boundary(drawn):
     assert 5 < area < 20
 
 
-def check_label(found, name, pins, layers=SKY130A_LAYERS):
+def check_label(found, name, pins, layers=None):
     """A label lies on one shape of its metal, and a port's label on its pin too; Q and QB are on li1."""
     metal = pins.get(name, "li")
     point = texts(found, metal, layers).get(name)
@@ -85,7 +92,7 @@ def check_label(found, name, pins, layers=SKY130A_LAYERS):
         assert not region(found, f"{metal}.pin", layers).interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
 
 
-def check_spans(found, pins, layers=SKY130A_LAYERS):
+def check_spans(found, pins, layers=None):
     """Row lines on met1 cross the cell, and column lines on met2 run its height."""
     boundary = region(found, "boundary", layers).bbox()
     for name, metal in pins.items():
@@ -363,7 +370,7 @@ PINS_ARRAY = {f"{line}{index}": PINS[line] for line in (*COLUMN_LINES, *ROW_LINE
 
 
 def all_texts(found, metal):
-    shapes = found.top_cell().shapes(found.layer(*SKY130A_LAYERS[f"{metal}.label"]))
+    shapes = found.top_cell().shapes(found.layer(*kit_layers(found)[f"{metal}.label"]))
     return [(shape.text_string, db.Point(shape.text_pos.x, shape.text_pos.y)) for shape in shapes.each(db.Shapes.STexts)]
 
 
@@ -372,10 +379,10 @@ def under(found, metal, point):
     return region(found, metal).merged().interacting(db.Region(db.Box(point, point).enlarged(1)))
 
 
-@pytest.fixture
-def drawn_array(project):
-    (path, area), (array_path, array_area) = layout.drawings("p10t", "sky130A", project)
-    print(f"drew {path.name}: {area:.3f} um2 and {array_path.name}: {array_area:.3f} um2")
+@pytest.fixture(params=list(LAYERS))
+def drawn_array(project, request):
+    (path, area), (array_path, array_area) = layout.drawings("p10t", request.param, project)
+    print(f"drew {path.name} on {request.param}: {area:.3f} um2 and {array_path.name}: {array_area:.3f} um2")
     bitcell = read(path)
     return bitcell, region(bitcell, "boundary").bbox(), array_path, array_area, read(array_path)
 
@@ -396,7 +403,7 @@ def in_row(cell, track, row):
 def test_array_gds_tiles_the_bitcell_8_by_8(project, drawn_array):
     print("checking the array's top cell and its 64 instances, odd rows mirrored")
     _, cell, path, _, found = drawn_array
-    assert path == project / "build" / "sky130A" / "gds" / "p10t_8x8.gds"
+    assert path in [project / "build" / pdk / "gds" / "p10t_8x8.gds" for pdk in LAYERS]
     assert [top.name for top in found.top_cells()] == ["p10t_8x8"]
     instances = list(found.top_cell().each_inst())
     assert len(instances) == ARRAY_SIZE ** 2
@@ -422,7 +429,7 @@ def test_array_label_lies_on_metal_with_a_pin(drawn_array, name):
     metal = PINS_ARRAY[name]
     points = [point for text, point in all_texts(found, metal) if text == name]
     assert points, f"no {name} label on {metal} in the top cell"
-    pins = db.Region(found.top_cell().shapes(found.layer(*SKY130A_LAYERS[f"{metal}.pin"])))
+    pins = db.Region(found.top_cell().shapes(found.layer(*kit_layers(found)[f"{metal}.pin"])))
     for point in points:
         assert under(found, metal, point).count() == 1
         assert not pins.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
@@ -471,14 +478,16 @@ def test_array_tile_is_the_bitcell_without_its_ports(drawn_array):
     assert [cell.name for cell in bitcell.each_cell()] == ["p10t"]
     assert sorted(texts(bitcell, "met1")) == sorted(name for name, metal in PINS.items() if metal == "met1")
     tile = found.cell("p10t_tile")
-    for name, layer in SKY130A_LAYERS.items():
+    for name, layer in kit_layers(found).items():
+        if layer is None:
+            continue
         theirs = db.Region(tile.shapes(found.layer(*layer)))
         ours = db.Region(bitcell.top_cell().shapes(bitcell.layer(*layer)))
         if name.endswith(".pin"):
             assert theirs.is_empty(), name
         else:
             assert (theirs ^ ours).is_empty(), name
-    words = {metal: sorted(shape.text_string for shape in tile.shapes(found.layer(*SKY130A_LAYERS[f"{metal}.label"])).each(db.Shapes.STexts))
+    words = {metal: sorted(shape.text_string for shape in tile.shapes(found.layer(*kit_layers(found)[f"{metal}.label"])).each(db.Shapes.STexts))
              for metal in ("li", "met1", "met2")}
     assert words == {"li": ["Q", "QB"], "met1": [], "met2": []}
 
@@ -496,3 +505,17 @@ def test_layout_on_a_kit_not_installed_stops_with_status_2(monkeypatch, tmp_path
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert cli.main(["layout", "p10t", "--pdk", "ihp-sg13g2"]) == 2
     assert "the kit is not installed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pdk, columns", [("sky130A", 2), ("ihp-sg13g2", 4)])
+def test_supply_straps_run_down_the_cell_where_the_kit_asks(project, pdk, columns):
+    print(f"checking the full-height column metal of the P10T on {pdk}")
+    found = read(layout.draw("p10t", pdk, project)[0])
+    boundary = region(found, "boundary").bbox()
+    full = [box for box in (polygon.bbox() for polygon in region(found, "met2").merged().each())
+            if (box.bottom, box.top) == (boundary.bottom, boundary.top)]
+    assert len(full) == columns
+    if columns == 4:
+        rails = region(found, "met1").merged().interacting(region(found, "via"))
+        named = {name for name, point in texts(found, "met1").items() if not rails.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()}
+        assert {"VDD", "VSS"} <= named

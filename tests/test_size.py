@@ -365,9 +365,13 @@ def test_sizer_refuses_a_cell_that_the_kit_does_not_draw(capsys):
     assert "draws no sram6t on ihp-sg13g2 yet" in error and "scavolt:size:6t:ihp-sg13g2" in error
 
 
-def test_sizer_refuses_a_kit_without_a_search_space(capsys):
-    say("scavolt size p10t --pdk ihp-sg13g2 says that spec/bitcell.toml has no search space for it")
-    assert cli.main(["size", "p10t", "--pdk", "ihp-sg13g2", "--vdd", "0.9"]) == 2
+def test_sizer_refuses_a_kit_without_a_search_space(capsys, tmp_path):
+    say("scavolt size p10t --pdk ihp-sg13g2 with a spec file that holds no search space for it")
+    text = (ROOT / "spec" / "bitcell.toml").read_text()
+    start = text.index("[space.p10t.ihp-sg13g2]")
+    spec_file = tmp_path / "bitcell.toml"
+    spec_file.write_text(text[:start] + text[text.index("\n\n", start):])
+    assert cli.main(["size", "p10t", "--pdk", "ihp-sg13g2", "--vdd", "0.9", "--spec", str(spec_file)]) == 2
     assert "space.p10t.ihp-sg13g2: missing" in capsys.readouterr().err
 
 

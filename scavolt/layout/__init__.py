@@ -15,7 +15,7 @@ DRAWN = {"sky130A": set(GENERATORS), "ihp-sg13g2": {"p10t"}}
 LATER = "{cell} is not drawn yet on {pdk}, which signoff/pending lists as scavolt:layout:{cell}:{pdk}"
 
 # Arrays drawn with their bitcell: name, rows and columns
-ARRAYS = {("p10t", "sky130A"): [("p10t_8x8", 8, 8)]}
+ARRAYS = {("p10t", "sky130A"): [("p10t_8x8", 8, 8)], ("p10t", "ihp-sg13g2"): [("p10t_8x8", 8, 8)]}
 
 
 def drawable(cell, pdk):

@@ -80,6 +80,13 @@ def columns(d, width, length):
                 x["vss_strap"] + r.li_width + rail_side + d.half(li_space), x["vss_strap"] + r.mcon_size + d.half(r.mcon_space),
                 x["rbl"] + licon // 2 + bitline + d.half(r.m2_space))
 
+    # Place the supply straps between the bitlines
+    if r.supply_straps:
+        x["vss_column"] = x["bl"] + licon // 2 + 2 * bitline + r.m2_space
+        x["vdd_column"] = x["vss_column"] + 2 * bitline + r.m2_space
+        if x["vdd_column"] + 2 * bitline + r.m2_space > x["rbl"] + licon // 2:
+            raise ValueError("p10t: no room for the supply straps between BL and RBL")
+
     # Place the well tie
     x["ntap"] = max(x["assist_contact"] + licon + r.poly_licon_diff_space, x["assist_pad"] + r.poly_tap_space)
     right = max(right, x["ntap"] + licon + 2 * r.tap_enclose_licon_one + r.nwell_enclose_ntap)
@@ -307,6 +314,18 @@ def shapes(d, width, length, x, y):
         d.box("via", centre - via, middle - via, centre + via, middle + via)
         d.box("met1", centre - pad_width // 2, middle - pad_height // 2, centre + pad_width // 2, middle + pad_height // 2)
         d.label("met2", name, d.box("met2", centre - bitline_half(r), 0, centre + bitline_half(r), y["height"]))
+
+    # Strap VDD and VSS down the cell, so that the rails of an array's rows meet
+    if r.supply_straps:
+        via = r.via_size // 2
+
+        # Keep the VSS via clear of its mirror in the row below
+        vss_via = max(d.snap(y["vss_top"] // 2), d.half(r.via_space) + via)
+        if vss_via + via + r.m1_enclose_via > y["vss_top"]:
+            raise ValueError("p10t: no room for the VSS strap's via on the VSS rail")
+        for column, middle in ((x["vss_column"], vss_via), (x["vdd_column"], y["vdd"] + track // 2)):
+            d.box("via", column - via, middle - via, column + via, middle + via)
+            d.box("met2", column - bitline_half(r), 0, column + bitline_half(r), y["height"])
 
     # Draw implants, well and boundary
     implant, tap = r.implant_enclose_diff, r.implant_enclose_tap

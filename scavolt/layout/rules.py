@@ -5,6 +5,8 @@ import dataclasses
 
 # Field and layer names follow the SKY130 stack. On SG13G2 diff and tap are Activ, poly is GatPoly, licon is Cont,
 # li is Metal1, mcon is Via1, met1 is Metal2, via is Via2 and met2 is Metal3; npc and nsdm have no layer there.
+# supply_straps runs VDD and VSS down the column metal of each cell. Magic extracts SG13G2's wells with their
+# resistance, so without the straps the rails of an array's rows meet only through hundreds of kilohms there.
 @dataclasses.dataclass(frozen=True)
 class Rules:
     """One kit's rule values in nanometres, with areas in um2."""
@@ -56,10 +58,12 @@ class Rules:
     m1_wide_width: int
     m1_wide_space: int
     via_size: int
+    via_space: int
     m1_enclose_via: int
     m1_enclose_via_one: int
     m2_space: int
     m2_enclose_via: int
+    supply_straps: bool
 
 
 # SkyWater SKY130 periphery rules
@@ -111,10 +115,12 @@ SKY130A = Rules(
     m1_wide_width=3000,             # m1.3a
     m1_wide_space=280,              # m1.3b
     via_size=150,                   # via.1a
+    via_space=170,                  # via.2
     m1_enclose_via=55,              # via.4a
     m1_enclose_via_one=85,          # via.5a
     m2_space=140,                   # m2.2
     m2_enclose_via=55,              # m2.4
+    supply_straps=False,
 )
 
 # Sky130 GDS layers
@@ -175,10 +181,12 @@ SG13G2 = Rules(
     m1_wide_width=390,              # M2.e line width
     m1_wide_space=240,              # M2.e
     via_size=190,                   # V2.a
+    via_space=220,                  # V2.b
     m1_enclose_via=5,               # V2.c
     m1_enclose_via_one=50,          # V2.c1
     m2_space=210,                   # M3.b
     m2_enclose_via=5,               # M3.c
+    supply_straps=True,
 )
 
 # SG13G2 GDS layers; None where the kit has no such layer

@@ -45,8 +45,9 @@ def reasons(evaluator, trial, guards, sigmas):
                                  f"{' at ' + corner if corner else ''} {seen:.4g} against its guarded target {need:.4g}")
                 elif round(other.area, 6) >= round(trial.area, 6):
                     row, change = biggest_change(spec, other, trial)
+                    effect = f"raises the worst {row} by {change:+.1f} %" if change >= 0 else f"lowers the worst {row} by {-change:.1f} %"
                     parts.append(f"{grown} to {value:g} um at no cost in area, since the strip's height is set elsewhere"
-                                 + (f"; against {floor} this raises the worst {row} by {change:+.1f} %" if row else ""))
+                                 + (f"; against {floor} this {effect}" if row else ""))
                 else:
                     parts.append(f"{what} {value:g} um, where the search left it; {floor} would save "
                                  f"{trial.area - other.area:.3f} um2 with every binding target still met")

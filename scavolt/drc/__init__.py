@@ -1,0 +1,47 @@
+"""The project's own rule checks on SG13G2"""
+
+from pathlib import Path
+
+import klayout.db as db
+
+# SG13G2 GDS layers, from the layer table of the SG13G2 Layout Rules
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0),
+          "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
+
+
+class CheckError(Exception):
+    """A layout that the check can't read or measure."""
+
+
+def read(path, top=None):
+    """The layout of a GDS file and its top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not a layout that KLayout can read ({str(error).splitlines()[0]})") from None
+    if top:
+        cell = layout.cell(top)
+        if cell is None:
+            raise CheckError(f"{path}: no cell {top}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"{path}: {len(tops)} top cells; name one with --top")
+        cell = tops[0]
+    return layout, cell
+
+
+def region(layout, cell, name):
+    """The merged shapes of a named layer over the whole hierarchy; None where the layout has no such layer."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return None
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def microns(value):
+    return f"{value / 1000:.3f}"

@@ -23,7 +23,19 @@ LVS on both kits is Magic and netgen through `signoff`. The specification asks f
 
 ## Kits
 
-sky130A is built through sign-off for every cell and the P10T 8x8 array. On SG13G2 the P10T cell is drawn and signed off after extraction, and its array is not drawn yet. The 6T and 8T are built there on the schematic: each has sizes (`cells/sizes/ihp-sg13g2/CELL.toml`), a sign-off configuration (`signoff/CELL_sg13g2.toml`) and the kit's device fits, and `make schematic` judges every row of the specification on its schematic netlist. The layout generator draws only the P10T on SG13G2, so `scavolt layout 6t --pdk ihp-sg13g2` stops with a message naming the pending row and exit status 2, and the pages P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Peer cells (`doc/peers.rst`) give the figures. Each kit's rule values sit in their own table in `scavolt/layout/rules.py`, cited by rule name. The write sweep ends at each kit's nominal device supply, which each configuration takes from its `[spice]` include (`benches/nominal_sky130.sp` and `benches/nominal_sg13g2.sp`).
+sky130A is built through sign-off for every cell and the P10T 8x8 array, and so are the P10T cell and its 8x8 array on SG13G2. The 6T and 8T are built on SG13G2 on the schematic: each has sizes (`cells/sizes/ihp-sg13g2/CELL.toml`), a sign-off configuration (`signoff/CELL_sg13g2.toml`) and the kit's device fits, and `make schematic` judges every row of the specification on its schematic netlist. The layout generator draws only the P10T on SG13G2, so `scavolt layout 6t --pdk ihp-sg13g2` stops with a message naming the pending row and exit status 2, and the pages P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Peer cells (`doc/peers.rst`) give the figures. Each kit's rule values sit in their own table in `scavolt/layout/rules.py`, cited by rule name. The write sweep ends at each kit's nominal device supply, which each configuration takes from its `[spice]` include (`benches/nominal_sky130.sp` and `benches/nominal_sg13g2.sp`).
+
+## Own checks on SG13G2
+
+The specification asks for three checks on SG13G2 that `signoff` does not make, and the project makes them with its own code. `make test` runs them on the SG13G2 `p10t`, and each stops with a non-zero status on a mismatch or a violation, and on an input that it can't read.
+
+| target | command | what it checks |
+|---|---|---|
+| `make klayout-lvs` | `python3 -m scavolt.lvs p10t --pdk ihp-sg13g2` | LVS with the kit's KLayout deck, judged from the deck's report, in `build/ihp-sg13g2/lvs/p10t/` |
+| `make sg13g2-rules` | `python3 -m scavolt.drc.lu_b GDS` | LU.b: every part of N+ Activ outside NWell within 20 um of a contacted pSD tie; prints the worst distance and where it lies |
+| `make sg13g2-rules` | `python3 -m scavolt.drc.wide_metal GDS` | the space beside wide lines on Metal1 to Metal5 and TopMetal2; prints the least margin and where it lies |
+
+The P10T on SG13G2 page, section Own checks, gives the method and the results on the cell.
 
 ## Commands
 
@@ -31,7 +43,7 @@ sky130A is built through sign-off for every cell and the P10T 8x8 array. On SG13
 |---|---|
 | `scavolt benches CELL` | renders the bench decks of the cell from `benches/*.sp.j2` into `build/benches/CELL/`, all or none |
 | `scavolt netlist CELL --pdk P` | netlists `cells/CELL.sch` with xschem and writes `build/P/netlist/CELL.spice` |
-| `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area, and for `p10t` on sky130A also the 8x8 array `build/P/gds/p10t_8x8.gds`; a kit that is not installed or a cell not drawn on the kit exits with status 2 |
+| `scavolt layout CELL --pdk P` | draws `build/P/gds/CELL.gds` and prints the cell's area, and for `p10t` also the 8x8 array `build/P/gds/p10t_8x8.gds`; a kit that is not installed or a cell not drawn on the kit exits with status 2 |
 | `scavolt signoff CELL --pdk P` | runs `signoff run signoff/CELL_KIT.toml` for each kit named (`sky130A`, `ihp-sg13g2` or `both`), with its output and exit status passed through |
 | `scavolt fit --pdk P [--corners tt,ss,ff,sf,fs] [--out DIR]` | sweeps the kit's core devices, fits the compact current equations and writes `DIR/P/CORNER.json` (default `tests/cases/fit`) |
 | `scavolt agree CELL[,CELL] --pdk P [--run DIR] [--samples N] [--doc FILE]` | compares the equations' figures with the last schematic run of each cell and prints the agreement table, exits 1 on a miss that `signoff/pending` does not list |
@@ -96,7 +108,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. So is its 8x8 array, `p10t_8x8` (711.110 um2), whose pattern test of 256 reads gives no wrong bit at any of the five corners on the schematic and after extraction, and which the planted fault `q_qb_short_pattern` fails. `signoff run` ends with SIGNOFF OPEN, because the `write_assist_sizes` fault stays in `signoff/pending`. The P10T on SKY130 page, section The 8x8 array, gives the slot of the test (9.25 ns), the delays that set it and the time of one extracted array transient (172 s). On ihp-sg13g2 the P10T cell is DRC and LVS clean in `signoff run signoff/p10t_sg13g2.toml`, at 14.57 um2, and every binding row of the bitcell is met on the schematic and after extraction. That run ends with SIGNOFF OPEN, because the kit's 8x8 array and its pattern row are not built yet and the `write_assist_sizes` fault is not caught there either (the P10T on SG13G2 page, sections Layout and Sign-off). The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 20.4 % and 1.3 % on ihp-sg13g2 (`scavolt agree p10t --pdk both --samples 1000` on the schematic run of `make schematic`, 25 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2 the P10T draws the least holding 1 at four corners of five and the most holding 0 at all five. The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. So is its 8x8 array, `p10t_8x8` (711.110 um2), whose pattern test of 256 reads gives no wrong bit at any of the five corners on the schematic and after extraction, and which the planted fault `q_qb_short_pattern` fails. `signoff run` ends with SIGNOFF OPEN, because the `write_assist_sizes` fault stays in `signoff/pending`. The P10T on SKY130 page, section The 8x8 array, gives the slot of the test (9.25 ns), the delays that set it and the time of one extracted array transient (172 s). On ihp-sg13g2 the P10T cell (14.569 um2, sized by `scavolt size`) and its 8x8 array (932.448 um2) are DRC and LVS clean in `signoff run signoff/p10t_sg13g2.toml`, and every binding row is met on the schematic and after extraction, the pattern test with no wrong bit at the five corners among them. The SG13G2 cell carries two supply straps in Metal3, without which the extracted array's rails meet only through the wells and the pattern test fails. That run too ends with SIGNOFF OPEN for the `write_assist_sizes` fault alone (the P10T on SG13G2 page). The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 16.1 % and 6.6 % on ihp-sg13g2 at the sized cell (`make agreement-page`, 26 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2, at the widths that `scavolt size` chose, the P10T draws the most of the three at every corner and state but fs holding 1, and twice its earlier leakage holding 1 at tt, because the sizer widened devices at no cost in area to raise the least margin of the leakage rows at ff (the P10T on SG13G2 page, section Sizes). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Equations
 
@@ -114,7 +126,7 @@ The sizer works in three steps.
 2. Optuna's TPE sampler, with the file's seed and after the file's count of random start-up trials, searches the widths (and the lengths that the file lets vary) on the kit's 5 nm grid, in batches whose trials run on a pool of worker processes. The start is the first trial. The first objective is the area that the layout generator computes for the sizes, and the second is the least margin over the predicted rows, so stretch rows weigh only where areas are equal and never reject a trial. A trial must meet every binding target at its worst corner, found by `worst()` over the row's own corners, and its equations' Monte Carlo must meet the sigma target.
 3. The best three candidates are rendered into `build/size/PDK/CELL/roundR/candidateK/` and simulated with `signoff sim ... --schematic --samples 0` at the five corners. The best one that signoff reports as meeting every binding row then runs the 40 samples at tt, where its mean less three sigma must also reach 0.75 sigma. That candidate is written to the sizes file, whole, with a reason for each device from the equations one step either side of its size. Where none passes, the targets move by the errors just seen and the search runs again, at most three times. The sizer then prints the best candidate and its misses, writes nothing and exits with status 1.
 
-The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. On ihp-sg13g2 `spec/bitcell.toml` holds no search space for any cell yet, so `scavolt size p10t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
+The sizer prints every trial and every run of `signoff sim` as it goes, and at the end the agreement table of the chosen size, with the predicted and simulated mean and sigma of the Monte Carlo. `build/size/PDK/CELL/report.txt` keeps the same table. `scavolt size p10t --pdk ihp-sg13g2 --vdd 0.9` sizes the P10T on SG13G2 with the areas of that kit's generator (the P10T on SG13G2 page, section Sizes). The generator draws no 6T or 8T on SG13G2 yet, so `scavolt size 6t --pdk ihp-sg13g2` stops with exit status 2, and `signoff/pending` lists it.
 
 The sizer reads the devices of any cell from its schematic netlist and the search space from `spec/bitcell.toml`, so the 6T needs no code of its own. A target can name the cells that it applies to (`cells = ["p10t"]` for the pattern row of the array), and the area target's figure `cell.area_um2` stands for the area of the cell being sized. The measured errors are kept for each cell and kit (`[error.CELL.PDK]`). In the search space a device may take the size of another (`PU2 = { same = "PU1" }`), so a symmetric cell stays symmetric, and a length given as a range is searched and stepped by the start as a width is. The package `scavolt/size/` holds the targets and their lock check (`spec.py`), the trials and the Optuna search (`search.py`), the ngspice check (`check.py`) and the writer (`write.py`).
 
