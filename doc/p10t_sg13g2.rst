@@ -493,9 +493,9 @@ Sign-off
 
 ``signoff run signoff/p10t_sg13g2.toml`` runs the kit's KLayout DRC deck, LVS with Magic and netgen, extraction with resistance and capacitance, every row of the specification on the extracted cell and array at the five corners with 40 mismatch samples at tt, and the faults. Run E1 was stopped during a fault that is no longer an entry (below), and run E2, the same command in CI, ends with::
 
-   SIGNOFF OPEN p10t_sg13g2 (not signed off): 5 passed; open: faults; not applicable: lef, rebuilt, goals
+   SIGNOFF OPEN p10t_sg13g2 (not signed off): 4 passed; open: faults; not applicable: lock, lef, rebuilt, goals
 
-The lock, DRC, LVS and extraction pass on ``p10t`` and ``p10t_8x8``, where LVS matches 10 devices and 9 ports in the cell and 640 devices and 58 ports in the array. Every row of the specification is met after extraction, the pattern row among them, and ``faults`` is open only for ``write_assist_sizes``, which ``signoff/pending`` lists. LVS is Magic and netgen, as ``signoff`` runs it on this kit. The specification asks for the kit's KLayout LVS deck as well, which ``signoff`` does not run, and ``signoff/pending`` keeps that item as a ``tool:`` row while the project's own run of that deck stands in (section Own checks).
+DRC, LVS and extraction pass on ``p10t`` and ``p10t_8x8``, and the lock, which CI can't compare as it has no copy of the locked files, passes in ``signoff lock`` and in runs made beside them, where LVS matches 10 devices and 9 ports in the cell and 640 devices and 58 ports in the array. Every row of the specification is met after extraction, the pattern row among them, and ``faults`` is open only for ``write_assist_sizes``, which ``signoff/pending`` lists. LVS is Magic and netgen, as ``signoff`` runs it on this kit. The specification asks for the kit's KLayout LVS deck as well, which ``signoff`` does not run, and ``signoff/pending`` keeps that item as a ``tool:`` row while the project's own run of that deck stands in (section Own checks).
 
 .. list-table::
    :header-rows: 1

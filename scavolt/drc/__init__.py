@@ -1,5 +1,7 @@
 """The project's own rule checks on SG13G2"""
 
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -45,3 +47,16 @@ def region(layout, cell, name):
 
 def microns(value):
     return f"{value / 1000:.3f}"
+
+
+def main(check, program, description, label, words=None):
+    """Run a check on the GDS that the command line names: its status, or 2 where the layout can't be measured."""
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--top", help="the cell to measure, where the file has more than one top cell")
+    args = parser.parse_args(words)
+    try:
+        return check(args.gds, args.top)
+    except CheckError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 2

@@ -1,12 +1,11 @@
 """LU.b substrate tie distance"""
 
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from . import CheckError, microns, read, region
+from . import CheckError, main as run, microns, read, region
 
 LIMIT = 20000
 SIDES = 1024
@@ -75,15 +74,7 @@ def check(path, top=None, say=print):
 
 
 def main(words=None):
-    parser = argparse.ArgumentParser(prog="python3 -m scavolt.drc.lu_b", description="LU.b on an SG13G2 layout")
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="the cell to measure, where the file has more than one top cell")
-    args = parser.parse_args(words)
-    try:
-        return check(args.gds, args.top)
-    except CheckError as error:
-        print(f"LU.b: {error}", file=sys.stderr)
-        return 2
+    return run(check, "python3 -m scavolt.drc.lu_b", "LU.b on an SG13G2 layout", "LU.b", words)
 
 
 if __name__ == "__main__":

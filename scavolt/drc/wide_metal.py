@@ -1,11 +1,10 @@
 """Space beside wide metal"""
 
-import argparse
 import sys
 
 import klayout.db as db
 
-from . import CheckError, microns, read, region
+from . import CheckError, main as run, microns, read, region
 
 # Layer, rule, width and run that a line must pass, and the space beside it, in nm (SG13G2 Layout Rules, 5.16, 5.17, 5.25)
 RULES = [("Metal1", "M1.e", 300, 1000, 220), ("Metal1", "M1.f", 10000, 10000, 600)]
@@ -72,15 +71,7 @@ def check(path, top=None, say=print):
 
 
 def main(words=None):
-    parser = argparse.ArgumentParser(prog="python3 -m scavolt.drc.wide_metal", description="space beside wide metal on an SG13G2 layout")
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="the cell to measure, where the file has more than one top cell")
-    args = parser.parse_args(words)
-    try:
-        return check(args.gds, args.top)
-    except CheckError as error:
-        print(f"wide metal: {error}", file=sys.stderr)
-        return 2
+    return run(check, "python3 -m scavolt.drc.wide_metal", "space beside wide metal on an SG13G2 layout", "wide metal", words)
 
 
 if __name__ == "__main__":
