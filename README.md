@@ -27,15 +27,15 @@ sky130A is built through sign-off for every cell and the P10T 8x8 array, and so 
 
 ## Own checks on SG13G2
 
-The specification asks for three checks on SG13G2 that `signoff` does not make, and the project makes them with its own code. `make test` runs them on the SG13G2 `p10t`, and each stops with a non-zero status on a mismatch or a violation, and on an input that it can't read.
+The specification asks for three checks on SG13G2 that `signoff` does not make, and the project makes them with its own code. `make test` runs them on the SG13G2 `p10t` and `p10t_8x8`, and each stops with a non-zero status on a mismatch or a violation, and on an input that it can't read.
 
 | target | command | what it checks |
 |---|---|---|
-| `make klayout-lvs` | `python3 -m scavolt.lvs p10t --pdk ihp-sg13g2` | LVS with the kit's KLayout deck, judged from the deck's report, in `build/ihp-sg13g2/lvs/p10t/` |
+| `make klayout-lvs` | `python3 -m scavolt.lvs CELL --pdk ihp-sg13g2` | LVS with the kit's KLayout deck, judged from the deck's report, in `build/ihp-sg13g2/lvs/CELL/` |
 | `make sg13g2-rules` | `python3 -m scavolt.drc.lu_b GDS` | LU.b: every part of N+ Activ outside NWell within 20 um of a contacted pSD tie; prints the worst distance and where it lies |
 | `make sg13g2-rules` | `python3 -m scavolt.drc.wide_metal GDS` | the space beside wide lines on Metal1 to Metal5 and TopMetal2; prints the least margin and where it lies |
 
-The P10T on SG13G2 page, section Own checks, gives the method and the results on the cell.
+The P10T on SG13G2 page, section Own checks, gives the method and the results on the cell and the array.
 
 ## Commands
 
@@ -136,4 +136,4 @@ The sizes of the 6T on sky130A come from `scavolt size 6t --pdk sky130A --vdd 0.
 
 ## CI time
 
-`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. At commit 311ff36, with the sizer's sizes committed, it took 12 min 55 s on 8 cores, of which pytest took 7 min 41 s (301 passed, 9 expected failures). The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI. With Debian's Python 3.13 building the environment, the leakage balance and the Monte Carlo sigma judged, it took 11 min 19 s on 8 cores at commit d5fc178, of which pytest took 6 min 46 s (319 passed, 9 expected failures). With the bench templates and their typed-deck comparison added, it took 14 min 59 s under `taskset -c 0,1` at commit f08370c, of which pytest took 6 min 48 s (337 passed, 9 expected failures). With the generic evaluator, whose speed shortens the sizer's tests, it took 5 min 55 s on 8 cores at commit 1c26743, of which pytest took 3 min 31 s (353 passed, 9 expected failures). With the junctions at the body, the grid widths inside the kit's bins and their tests, it took 6 min 18 s on 8 cores at commit 97a11a9, of which pytest took 3 min 51 s (364 passed, 9 expected failures). Under `taskset -c 0,1` it took 10 min 0 s at commit da8236a, of which pytest took 3 min 54 s (368 passed, 9 expected failures). With the 6T peer, whose schematics are judged at the five corners without samples and whose two configurations run `signoff run` whole, and with the sky130A pfet swept to 1.0 um, it took 10 min 13 s on 8 cores at commit 19b7044, of which pytest took 7 min 4 s (403 passed, 9 expected failures), while the runs of another layout on four of the cores shared the machine. Under `taskset -c 0,1` it took 15 min 8 s at commit 6840d19, of which pytest took 7 min 10 s (402 passed, 9 expected failures). The refit of the sky130A tt fit in `test_refit_of_one_corner_matches_the_committed_file` takes about 4 min of that, because the 70 pfet geometries are fitted one after another in one process. With the 8T peer added, it took 10 min 47 s on 8 cores at commit 5e57522, of which pytest took 7 min 13 s (425 passed, 9 expected failures), and 17 min 57 s under `taskset -c 0,1` at the same commit, of which pytest took 7 min 44 s, while the runs of `scavolt margins` used four of the other cores. With the P10T 8x8 array, whose pattern row `make schematic` judges on the schematic array and `signoff run` on the extracted array at the five corners, with the `q_qb_short_pattern` fault running it again, it took 26 min 36 s on 8 cores at commit beab735, of which pytest took 7 min 19 s (514 passed, 9 expected failures), the pattern row of `signoff run` 213 s with the rest of its rows, and its five faults 771 s, since the pattern fault runs its five extracted array transients one after another. Under `taskset -c 0,1` it took 37 min 25 s at the same commit, of which pytest took 7 min 4 s (514 passed, 9 expected failures), while another clone's CI ran on the other six cores, so it stays within the 60 min that CI is allowed on 2 cores. The docs-only commit b87088e that followed took 26 min 8 s under `taskset -c 2-7` beside it. With the P10T cell drawn and signed off on SG13G2, its three layout faults and their second `signoff run`, it took 28 min 26 s on 8 cores at commit 3079cbf, of which pytest took 7 min 17 s (541 passed, 9 expected failures). With the SG13G2 cell sized, its 8x8 array signed off with its pattern row at the five corners, the project's own SG13G2 checks and the two P10T runs of `signoff run` made together, it took 28 min 52 s on 8 cores at commit 246166c, of which pytest took 7 min 8 s (658 passed, 9 expected failures); the SG13G2 run took 332 s for its rows and 13 s for its faults, beside the SKY130 run's 287 s and 780 s. Under `taskset -c 0,1` it took 50 min 43 s at commit 091c0d3, which only shares the command line of the two rule scripts over 246166c, of which pytest took 7 min 27 s (658 passed, 9 expected failures); there the SG13G2 run took 1391 s for its rows and the SKY130 run 1209 s and 843 s, side by side on the two cores. That stays within the 60 min that CI is allowed on 2 cores. The SG13G2 pattern fault is no CI entry, because its five extracted array transients would add about a quarter of an hour there (design review R10).
+`.ci/run` was timed on clean clones of main with an empty HOME on 25 December 2026, after the sizer and its tests were added. With the machine's 8 cores it took 14 min 13 s at commit 4c830f3, of which pytest took 8 min 0 s. Under `taskset -c 0,1` it took 18 min 26 s at commit 63fd899, of which pytest took 7 min 24 s. At commit 311ff36, with the sizer's sizes committed, it took 12 min 55 s on 8 cores, of which pytest took 7 min 41 s (301 passed, 9 expected failures). The sizer's tests run their searches on two worker processes whatever the machine has, so pytest takes about as long on both. Each run built its virtual environment from PyPI. With Debian's Python 3.13 building the environment, the leakage balance and the Monte Carlo sigma judged, it took 11 min 19 s on 8 cores at commit d5fc178, of which pytest took 6 min 46 s (319 passed, 9 expected failures). With the bench templates and their typed-deck comparison added, it took 14 min 59 s under `taskset -c 0,1` at commit f08370c, of which pytest took 6 min 48 s (337 passed, 9 expected failures). With the generic evaluator, whose speed shortens the sizer's tests, it took 5 min 55 s on 8 cores at commit 1c26743, of which pytest took 3 min 31 s (353 passed, 9 expected failures). With the junctions at the body, the grid widths inside the kit's bins and their tests, it took 6 min 18 s on 8 cores at commit 97a11a9, of which pytest took 3 min 51 s (364 passed, 9 expected failures). Under `taskset -c 0,1` it took 10 min 0 s at commit da8236a, of which pytest took 3 min 54 s (368 passed, 9 expected failures). With the 6T peer, whose schematics are judged at the five corners without samples and whose two configurations run `signoff run` whole, and with the sky130A pfet swept to 1.0 um, it took 10 min 13 s on 8 cores at commit 19b7044, of which pytest took 7 min 4 s (403 passed, 9 expected failures), while the runs of another layout on four of the cores shared the machine. Under `taskset -c 0,1` it took 15 min 8 s at commit 6840d19, of which pytest took 7 min 10 s (402 passed, 9 expected failures). The refit of the sky130A tt fit in `test_refit_of_one_corner_matches_the_committed_file` takes about 4 min of that, because the 70 pfet geometries are fitted one after another in one process. With the 8T peer added, it took 10 min 47 s on 8 cores at commit 5e57522, of which pytest took 7 min 13 s (425 passed, 9 expected failures), and 17 min 57 s under `taskset -c 0,1` at the same commit, of which pytest took 7 min 44 s, while the runs of `scavolt margins` used four of the other cores. With the P10T 8x8 array, whose pattern row `make schematic` judges on the schematic array and `signoff run` on the extracted array at the five corners, with the `q_qb_short_pattern` fault running it again, it took 26 min 36 s on 8 cores at commit beab735, of which pytest took 7 min 19 s (514 passed, 9 expected failures), the pattern row of `signoff run` 213 s with the rest of its rows, and its five faults 771 s, since the pattern fault runs its five extracted array transients one after another. Under `taskset -c 0,1` it took 37 min 25 s at the same commit, of which pytest took 7 min 4 s (514 passed, 9 expected failures), while another clone's CI ran on the other six cores, so it stays within the 60 min that CI is allowed on 2 cores. The docs-only commit b87088e that followed took 26 min 8 s under `taskset -c 2-7` beside it. With the P10T cell drawn and signed off on SG13G2, its three layout faults and their second `signoff run`, it took 28 min 26 s on 8 cores at commit 3079cbf, of which pytest took 7 min 17 s (541 passed, 9 expected failures). With the SG13G2 cell sized, its 8x8 array signed off with its pattern row at the five corners, the project's own SG13G2 checks and the two P10T runs of `signoff run` made together, it took 28 min 52 s on 8 cores at commit 246166c, of which pytest took 7 min 8 s (658 passed, 9 expected failures); the SG13G2 run took 332 s for its rows and 13 s for its faults, beside the SKY130 run's 287 s and 780 s. Under `taskset -c 0,1` it took 50 min 43 s at commit 091c0d3, which only shares the command line of the two rule scripts over 246166c, of which pytest took 7 min 27 s (658 passed, 9 expected failures); there the SG13G2 run took 1391 s for its rows and the SKY130 run 1209 s and 843 s, side by side on the two cores. That stays within the 60 min that CI is allowed on 2 cores. The SG13G2 pattern fault is no CI entry, because its five extracted array transients, of which the one at ss had not ended after 11 min on eight cores under the short (run E1 of the P10T on SG13G2 page), would take it past that limit (design review R10).
