@@ -65,8 +65,8 @@ def judge(report, cell, wanted, say=print):
                     faults.append(f"{name} {kind} {sides[0]} (layout) against {sides[1]} (schematic): {pair.status()}")
         if layout and schematic and layout.name.lower() == cell.lower():
             top = (xref, circuits, layout, schematic)
-    if top is None:
-        raise CheckError(f"{report}: no comparison of the cell {cell}") if not faults else None
+    if top is None and not faults:
+        raise CheckError(f"{report}: no comparison of the cell {cell}")
     if top:
         xref, circuits, layout, schematic = top
         named = {(pair.first().name() if pair.first() else None, pair.second().name() if pair.second() else None)

@@ -143,10 +143,13 @@ class Strip:
     def span(self, width):
         return (self.base, self.base + width) if self.sign > 0 else (self.base - width, self.base)
 
+    def narrowest(self, junction):
+        """Width of the narrower gate beside a junction, counted from 0 at the left end."""
+        return min(width for _, _, width in self.gates[max(junction - 1, 0):junction + 1])
+
     def width(self, junction):
-        """Contact width of a junction, counted from 0 at the left end, widened where a narrow gate can't hold a licon."""
-        sides = self.gates[max(junction - 1, 0):junction + 1]
-        return max(min(width for _, _, width in sides), contact_width(self.drawing.rules))
+        """Contact width of a junction, widened where a narrow gate can't hold a licon."""
+        return max(self.narrowest(junction), contact_width(self.drawing.rules))
 
     def draw(self):
         """Draw the diffusion, stepping back by poly.4 where two widths meet."""
@@ -178,8 +181,7 @@ class Strip:
     def contact(self, junction, left):
         """Draw a junction's licons, and the diffusion round them where the gates beside are narrower, and return the bottom and top of their li1."""
         rules = self.drawing.rules
-        sides = self.gates[max(junction - 1, 0):junction + 1]
-        if min(width for _, _, width in sides) < contact_width(rules):
+        if self.narrowest(junction) < contact_width(rules):
             low, high = self.span(contact_width(rules))
             self.drawing.box("diff", left - rules.diff_enclose_licon, low, left + rules.licon_size + rules.diff_enclose_licon, high)
         for bottom, top in self.cuts(junction):
