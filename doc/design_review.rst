@@ -112,7 +112,7 @@ This table answers each finding of the design review of the plan (R1 to R12, as 
    * - S3
      - A pattern period set at ss is too short at fs, where the read stack is slower.
      - medium
-     - The slot of the pattern test comes from the slowest read and write of the extracted array over the five corners: the slowest read is 3.08 ns at fs and the slowest write 0.87 ns at sf, so the slot of 9.25 ns gives the read window 50 % slack. The bench prints both delays at every corner, so a change of size that slows a corner shows in the next run.
+     - The slot of the pattern test comes from the slowest read and write of the extracted array over the five corners: the slowest read is 3.08 ns at fs and the slowest write 0.87 ns at sf, so the slot of 9.25 ns gives the read window 50 % slack without mismatch and with the bench's ideal sources as drivers. The bench prints both delays at every corner, so a change of size that slows a corner shows in the next run.
      - Runs A1 and A2 of the P10T on SKY130 page, and ``test_delays_against_a_hand_calculation`` for the delays of the post script.
    * - S5
      - Checking three candidates at five corners and 40 samples each would take the sizer past 10 minutes.

@@ -216,7 +216,7 @@ The assisted figures repeat both sweeps with WLPU at VDD and WLPD at 0 from the 
 Standby leakage
 ~~~~~~~~~~~~~~~
 
-Two copies of the cell, each with its own sources, sit in the hold condition, one holding 0 and one holding 1 by ``.nodeset``. The bench checks that each copy holds its state with Q and QB at least 0.8 VDD apart, prints the gap as ``leak0_start_mv`` or ``leak1_start_mv`` where it does not, and fails the run. The leakage of a copy is the sum of the currents that its sources at VDD deliver (VDD, BL, RBL, WLB and WLPD), and its power is that current times VDD. The bench also prints ``return0_pa`` and ``return1_pa``, the current that comes back through the copy's sources at 0 V (VSS, WL, WLPU and RWL), and a test holds the two sums within 0.1 % of each other at tt and ff. They agreed within 2 parts per million at tt and ff in a run of ``signoff sim signoff/p10t_sky130.toml standby --schematic --samples 0`` on 25 December 2026.
+Two copies of the cell, each with its own sources, sit in the hold condition, one holding 0 and one holding 1 by ``.nodeset``. The bench checks that each copy holds its state with Q and QB at least 0.8 VDD apart, prints the gap as ``leak0_start_mv`` or ``leak1_start_mv`` where it does not, and fails the run. The leakage of a copy is the sum of the currents that its sources at VDD deliver (VDD, BL, RBL, WLB and WLPD), and its power is that current times VDD. The bench keeps ngspice's default gmin of 1 pS across every junction, which adds about 0.9 pA for each junction reverse biased at 0.9 V, so these figures bound the device leakage from above. The bench also prints ``return0_pa`` and ``return1_pa``, the current that comes back through the copy's sources at 0 V (VSS, WL, WLPU and RWL), and a test holds the two sums within 0.1 % of each other at tt and ff. They agreed within 2 parts per million at tt and ff in a run of ``signoff sim signoff/p10t_sky130.toml standby --schematic --samples 0`` on 25 December 2026.
 
 Runs
 ----
@@ -666,9 +666,11 @@ The bench is the template ``benches/pattern.sp.j2``, which ``make`` renders for 
      - 
      - 0.85
 
-The post script ``benches/pattern_delays.py`` turns the times that the deck measures into ``read_ns``, the slowest delay from RWL at VDD/2 to RBL at VDD/2 over the 128 reads of a 0. The bench ``pattern_timing`` (``benches/pattern_timing.sp.j2``) is the same test, which also saves the 64 nodes Q and gives ``write_ns``, the slowest delay from WL at VDD/2 to Q at VDD/2 over the 128 writes that flip a cell. It carries no row and serves to set the slot. The pattern bench itself saves only RBL and pc, because under a layout fault such as ``q_qb_short_pattern`` the nets inside the cells can't be probed.
+The post script ``benches/pattern_delays.py`` turns the times that the deck measures into ``read_ns``, the slowest delay from RWL at VDD/2 to RBL at VDD/2 over the 128 reads of a 0. The bench ``pattern_timing`` (``benches/pattern_timing.sp.j2``) is the same test, which also saves the 64 nodes Q and gives ``write_ns``, the slowest delay from WL at VDD/2 to Q at VDD/2 over the 128 writes that flip a cell. That delay ends when Q reaches VDD/2, before QB has followed and the cell has flipped, so it is no measure of the shortest write pulse. The timing bench carries no row and serves to set the slot. The pattern bench itself saves only RBL and pc, because under a layout fault such as ``q_qb_short_pattern`` the nets inside the cells can't be probed.
 
-The slot follows from the slowest corner of the extracted array (design review S3). With a slot of 10 ns (run A1) the slowest read took 3.08 ns at fs and the slowest write 0.87 ns at sf. The read window, from RWL rising to the judgement, is half a slot, so a slot of 9.25 ns gives the slowest read 50 % slack, and the write window of 0.65 slot leaves the slowest write 6.9 times its delay. The test at 9.25 ns a slot takes 592 ns. The pattern bench lets ngspice step by up to 2 ns, and the timing bench by up to 0.5 ns, because it interpolates its crossings; at 2 ns the slowest read at fs moves from 3.081 to 3.118 ns. One transient of the extracted array at fs, T, took 172 s on one core with the pattern bench (run A4) and 202 s with the timing bench, against the 100 s that the plan allows for the CI budget.
+The slot follows from the slowest corner of the extracted array (design review S3). With a slot of 10 ns (run A1) the slowest read took 3.08 ns at fs and the slowest write 0.87 ns at sf. The read window, from RWL rising to the judgement, is half a slot, so a slot of 9.25 ns gives the slowest read 50 % slack without mismatch. With the kit's mismatch at ss, sf and fs, some cells read too slowly for the read window or fall back after a write at this slot. The slot also assumes the bench's drive and sense. Every row line, every BL and the precharge gate pc are driven by ideal voltage sources whose edges take 0.005 of a slot, and each read is judged by RBL against VDD/2 with no sense element. Row drivers and sense inverters built from the kit's hd standard cells, whose pfets are high-threshold, are too slow for this slot at 0.9 V, so reads of 0 fail with them at the slow corners.
+
+The test at 9.25 ns a slot takes 592 ns. The pattern bench lets ngspice step by up to 2 ns, and the timing bench by up to 0.5 ns, because it interpolates its crossings; at 2 ns the slowest read at fs moves from 3.081 to 3.118 ns. One transient of the extracted array at fs, T, took 172 s on one core with the pattern bench (run A4) and 202 s with the timing bench, against the 100 s that the plan allows for the CI budget.
 
 .. list-table:: Pattern test of the 8x8 array, delays in ns
    :header-rows: 1

@@ -399,7 +399,7 @@ The 8T's margins are the 6T's, because its core is the same and its read stack h
 Comparison with the P10T
 ------------------------
 
-The tables set the three cells side by side on each kit. On sky130A the figures are those after extraction, from run E1 of the P10T on SKY130 page and runs E6 and E8, and the schematic figures of the same rows are in the Results tables above and on that page (run S1 there, run P1 here). On ihp-sg13g2 only the P10T has a layout, so the figures are those of the schematic, from runs G6 and G8 and from run S3 of the P10T on SG13G2 page for the P10T at the sizes that ``scavolt size`` chose there. Runs P2 and W on ihp-sg13g2 had the P10T's earlier sizes, every device at the minimum but PM4's length. The margins are in mV, the read current in uA, the leakage in pA and the area in um2. The Monte Carlo rows give mean less three sigma over 40 samples at tt, with sigma in brackets.
+The tables set the three cells side by side on each kit. On sky130A the figures are those after extraction, from run E1 of the P10T on SKY130 page and runs E6 and E8, and the schematic figures of the same rows are in the Results tables above and on that page (run S1 there, run P1 here). On ihp-sg13g2 only the P10T has a layout, so the figures are those of the schematic, from runs G6 and G8 and from run S3 of the P10T on SG13G2 page for the P10T at the sizes that ``scavolt size`` chose there. Runs P2 and W on ihp-sg13g2 had the P10T's earlier sizes, every device at the minimum but PM4's length. The margins are in mV, the read current in uA, the leakage in pA and the area in um2. The standby bench keeps ngspice's default gmin of 1 pS across every junction (the P10T on SKY130 page, section Standby leakage). On sky130A that gmin current is most of the 6T's and 8T's leakage, so the leakage rows of that table give no ratio of device leakage between the cells. The Monte Carlo rows give mean less three sigma over 40 samples at tt, with sigma in brackets.
 
 .. list-table:: sky130A, extracted
    :header-rows: 1
@@ -658,6 +658,6 @@ The P10T paper's headline is the standby power holding 0 and holding 1 over the 
      - 23.16
      - P10T
 
-The P10T's standby power is not the lowest. On sky130A the 6T draws the least at every corner and state but one, sf holding 1, where the P10T draws 4.510 pW against the 6T's 4.707 pW. There the P10T draws the most of the three at tt, ff and fs in both states, 3.3 times the 6T's power holding 0 at tt and 80 times at fs (323.2 against 4.06 pW). Its short pfets leak at the corners where the sky130A pfet is fast (ff and fs, whose fits carry 1.63 and 1.68 times the pfet's on-current at tt). Holding 0, the equations put 170 pA at fs through each of PM4, the p side of the transmission gate from BL, and PM1, the pull-up of Q, both 0.42 by 0.15 um, while the peers' only pfets are their pull-ups, lengthened to 0.55 um. On ihp-sg13g2, at the sizes that ``scavolt size`` chose, the P10T draws the most of the three at every corner and state but fs holding 1, where it draws the least, 16.44 against the 6T's 19.97 pW. With its earlier sizes, every device at the minimum but PM4's length, it drew the least holding 1 at tt, ss, ff and fs, 21 % less than the 6T at tt (run W). The sizer widened PM2, MN3 and the others at no cost in area to raise the least margin of the predicted rows, which the stretch rows of leakage at ff set, and that doubled the leakage holding 1 at tt (the P10T on SG13G2 page, section Sizes). No row bounds the standby power at tt beyond the 200 pA that both sizes meet many times over.
+The P10T's standby power is not the lowest. On sky130A the 6T draws the least at every corner and state but one, sf holding 1, where the P10T draws 4.510 pW against the 6T's 4.707 pW. There the P10T draws the most of the three at tt, ff and fs in both states. Its short pfets leak at the corners where the sky130A pfet is fast (ff and fs, whose fits carry 1.63 and 1.68 times the pfet's on-current at tt). Holding 0, the equations put 170 pA at fs through each of PM4, the p side of the transmission gate from BL, and PM1, the pull-up of Q, both 0.42 by 0.15 um, while the peers' only pfets are their pull-ups, lengthened to 0.55 um. Most of the 6T's and 8T's power on sky130A is the gmin current of the standby bench, as in the leakage rows above, so these figures bound their device leakage from above and give no ratio between the cells. On ihp-sg13g2, at the sizes that ``scavolt size`` chose, the P10T draws the most of the three at every corner and state but fs holding 1, where it draws the least, 16.44 against the 6T's 19.97 pW. With its earlier sizes, every device at the minimum but PM4's length, it drew the least holding 1 at tt, ss, ff and fs, 21 % less than the 6T at tt (run W). The sizer widened PM2, MN3 and the others at no cost in area to raise the least margin of the predicted rows, which the stretch rows of leakage at ff set, and that doubled the leakage holding 1 at tt (the P10T on SG13G2 page, section Sizes). No row bounds the standby power at tt beyond the 200 pA that both sizes meet many times over.
 
-The P10T paper compares the P10T's standby power with the 8T, 8TG and 9T cells, and gives no figure for the 6T. It reports that the P10T draws 4.91 % less than the 8T holding 1 at ff (its Section 4.1). Here the P10T draws 52 % more than the 8T holding 1 at ff on ihp-sg13g2 at its sized widths (153.62 against 100.78 pW), 12.7 % less at its earlier sizes (87.97 pW), and 10.2 times as much on sky130A (53.67 against 5.27 pW). Of the 6T the paper says that the P10T's hold condition replicates the 6T's back-to-back inverters and that the P10T's HSNM rises slightly at every corner but SF (its Section 4.2), and that the 6T's write margin is held back by the sizing of its access, pull-down and pull-up devices (its Section 4.4). These are context from another process node and never a pass mark.
+The P10T paper compares the P10T's standby power with the 8T, 8TG and 9T cells, and gives no figure for the 6T. It reports that the P10T draws 4.91 % less than the 8T holding 1 at ff (its Section 4.1). Here the P10T draws 52 % more than the 8T holding 1 at ff on ihp-sg13g2 at its sized widths (153.62 against 100.78 pW) and 12.7 % less at its earlier sizes (87.97 pW). Of the 6T the paper says that the P10T's hold condition replicates the 6T's back-to-back inverters and that the P10T's HSNM rises slightly at every corner but SF (its Section 4.2), and that the 6T's write margin is held back by the sizing of its access, pull-down and pull-up devices (its Section 4.4). These are context from another process node and never a pass mark.

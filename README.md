@@ -108,7 +108,7 @@ So with every residual inside its bound the equations' figures lie within about 
 
 ### Results
 
-The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. So is its 8x8 array, `p10t_8x8` (711.110 um2), whose pattern test of 256 reads gives no wrong bit at any of the five corners on the schematic and after extraction, and which the planted fault `q_qb_short_pattern` fails. `signoff run` ends with SIGNOFF OPEN, because the `write_assist_sizes` fault stays in `signoff/pending`. The P10T on SKY130 page, section The 8x8 array, gives the slot of the test (9.25 ns), the delays that set it and the time of one extracted array transient (172 s). On ihp-sg13g2 the P10T cell (14.569 um2, sized by `scavolt size`) and its 8x8 array (932.448 um2) are DRC and LVS clean in `signoff run signoff/p10t_sg13g2.toml`, and every binding row is met on the schematic and after extraction, the pattern test with no wrong bit at the five corners among them. The SG13G2 cell carries two supply straps in Metal3, without which the extracted array's rails meet only through the wells and the pattern test fails. That run too ends with SIGNOFF OPEN for the `write_assist_sizes` fault alone (the P10T on SG13G2 page). The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 16.1 % and 6.6 % on ihp-sg13g2 at the sized cell (`make agreement-page`, 26 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1, and the P10T draws 3.3 times the 6T's power holding 0 at tt. On ihp-sg13g2, at the widths that `scavolt size` chose, the P10T draws the most of the three at every corner and state but fs holding 1, and twice its earlier leakage holding 1 at tt, because the sizer widened devices at no cost in area to raise the least margin of the leakage rows at ff (the P10T on SG13G2 page, section Sizes). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
+The P10T cell on sky130A is DRC and LVS clean in `signoff run signoff/p10t_sky130.toml`, and every binding row that the bitcell can be judged on is met on the schematic and after extraction. The sizes come from `scavolt size`, and the cell misses the 10 um2 stretch row of area at 11.111 um2. So is its 8x8 array, `p10t_8x8` (711.110 um2), whose pattern test of 256 reads gives no wrong bit at any of the five corners on the schematic and after extraction, and which the planted fault `q_qb_short_pattern` fails. `signoff run` ends with SIGNOFF OPEN, because the `write_assist_sizes` fault stays in `signoff/pending`. The P10T on SKY130 page, section The 8x8 array, gives the slot of the test (9.25 ns), the delays that set it and the time of one extracted array transient (172 s). On ihp-sg13g2 the P10T cell (14.569 um2, sized by `scavolt size`) and its 8x8 array (932.448 um2) are DRC and LVS clean in `signoff run signoff/p10t_sg13g2.toml`, and every binding row is met on the schematic and after extraction, the pattern test with no wrong bit at the five corners among them. The SG13G2 cell carries two supply straps in Metal3, without which the extracted array's rails meet only through the wells and the pattern test fails. That run too ends with SIGNOFF OPEN for the `write_assist_sizes` fault alone (the P10T on SG13G2 page). The equations agree with ngspice within 1 % on HSNM, RSNM and write margin at every corner of both kits. The agreement table also judges the two Monte Carlo rows at tt: mean less three sigma within 15 %, and sigma within two standard errors of the 40 samples and the 1000 draws together, which is 23.1 %, so that a factor of 2 in the mismatch fails on its own. Each figure is judged once, and the terminal table, the page and the exit status print that one verdict. The sigma errors are 8.6 % on HSNM and 14.9 % on the write margin on sky130A, and 16.1 % and 6.6 % on ihp-sg13g2 at the sized cell (`make agreement-page`, 26 December 2026). The 6T and the 8T on sky130A end `signoff run` with SIGNOFF PASS, at 8.448 and 9.511 um2: each is DRC and LVS clean and meets every row after extraction, the write margin binding at 210.53 mV at fs (runs E6 and E8 of the Peer cells page). On ihp-sg13g2 both meet every row on the schematic, and their `signoff run` ends with SIGNOFF OPEN because they have no layout. The page Peer cells (`doc/peers.rst`) sets the three cells side by side. The P10T's read margin is 2.6 times the 6T's on sky130A, as the 8T's is, and its write margin 105 mV higher than either peer's. Its standby power is not the lowest: on sky130A the 6T draws the least at every corner and state but sf holding 1. On ihp-sg13g2, at the widths that `scavolt size` chose, the P10T draws the most of the three at every corner and state but fs holding 1, and twice its earlier leakage holding 1 at tt, because the sizer widened devices at no cost in area to raise the least margin of the leakage rows at ff (the P10T on SG13G2 page, section Sizes). The pages P10T on SKY130 (`doc/p10t_sky130.rst`), P10T on SG13G2 (`doc/p10t_sg13g2.rst`) and Agreement of the equations (`doc/agreement.rst`) give every figure and the runs that made them. The design review table is in `doc/design_review.rst`.
 
 ## Equations
 
